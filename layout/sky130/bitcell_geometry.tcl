@@ -1,0 +1,69 @@
+# Bitcell geometry, SKY130
+
+# Compute the bitcell's coordinates from the sizes, in um about the cell centre.
+# The bitcell and the tap both read this, so that their rails and well meet.
+
+# Read the device sizes.
+source [file join [file dirname [file normalize [info script]]] .. .. sizes sky130.tcl]
+set width_all $puf(width)
+set length_pulldown $puf(length_pulldown)
+set length_pullup $puf(length_pullup)
+set length_access $puf(length_access)
+if {$puf(width_pullup) != $width_all || $puf(width_pulldown) != $width_all || $puf(width_access) != $width_all} {
+    error "this layout draws one diffusion width for all six devices"
+}
+if {$length_pullup != $length_pulldown} {
+    error "this layout shares one gate between pull-up and pull-down"
+}
+
+# Set the rule values used below, in um.
+set contact 0.17
+set half_contact [expr {$contact / 2.0}]
+set contact_to_gate 0.055
+set diff_end 0.04
+set poly_endcap 0.13
+set li_enclosure 0.08
+set nwell_to_ndiff 0.34
+set nwell_min 0.84
+set poly_contact_to_ndiff 0.19
+set poly_contact_to_pdiff 0.235
+set edge_diff 0.135
+set via1 0.26
+set via2 0.28
+
+# Place the columns of the top strip, left to right.
+set x_vss 0.0
+set x_gate [expr {$x_vss + $half_contact + $contact_to_gate + $length_pulldown / 2.0}]
+set x_q [expr {$x_gate + $length_pulldown / 2.0 + $contact_to_gate + $half_contact}]
+set x_wl [expr {$x_q + $half_contact + $contact_to_gate + $length_access / 2.0}]
+set x_bl [expr {$x_wl + $length_access / 2.0 + $contact_to_gate + $half_contact}]
+set strip_left [expr {$x_vss - $half_contact - $diff_end}]
+set strip_right [expr {$x_bl + $half_contact + $diff_end}]
+set pdiff_right [expr {$x_q + $half_contact + $diff_end}]
+
+# Place the rows: pull-up diffusion on the centre line, n strips above and below.
+set half_width [expr {$width_all / 2.0}]
+set nwell_top [expr {max($nwell_min / 2.0, $half_width + 0.18)}]
+set strip_bottom [expr {$nwell_top + $nwell_to_ndiff}]
+set strip_top [expr {$strip_bottom + $width_all}]
+set y_strip [expr {($strip_bottom + $strip_top) / 2.0}]
+set poly_top [expr {$strip_top + $poly_endcap}]
+
+# Place the gate contacts between the pull-up diffusion and the strips.
+set x_gate_contact [expr {$strip_left - $poly_contact_to_ndiff - $half_contact}]
+set y_gate_contact [expr {$half_width + $poly_contact_to_pdiff + $half_contact}]
+set x_wl_contact [expr {$pdiff_right + $poly_contact_to_pdiff + $half_contact}]
+set y_wl_contact [expr {$strip_bottom - $poly_contact_to_ndiff - $half_contact}]
+set x_wl_via 0.58
+
+# Place the bit line via below the strip contact and the ground rail above it.
+set y_bl_via [expr {$y_strip - 0.07}]
+set bl_metal1_top [expr {$y_strip + $half_contact + 0.03}]
+set rail_bottom [expr {$bl_metal1_top + 0.14}]
+set rail 0.14
+
+# Size the cell on whole sites. Rows stack by translation, so a gate end faces no gate.
+set site_width 0.32
+set half_cell_x [expr {ceil(($strip_right + $edge_diff) / ($site_width / 2.0) - 1e-6) * $site_width / 2.0}]
+set half_cell_y [expr {max($rail_bottom + $rail, $strip_top + $edge_diff)}]
+

@@ -1,0 +1,51 @@
+# Drawing helpers for SKY130 cells
+
+# Keep the cell size and centre for the helpers below.
+proc cell_size {width height} {
+    set ::cell_width $width
+    set ::cell_height $height
+}
+
+# Paint one rectangle given in um about the cell centre.
+proc draw {layer x0 y0 x1 y1} {
+    set dx [expr {$::cell_width / 2.0}]
+    set dy [expr {$::cell_height / 2.0}]
+    box [format %.3fum [expr {$x0 + $dx}]] [format %.3fum [expr {$y0 + $dy}]] \
+        [format %.3fum [expr {$x1 + $dx}]] [format %.3fum [expr {$y1 + $dy}]]
+    paint $layer
+}
+
+# Paint a shape and its copy turned 180 degrees about the centre.
+proc draw_rotated_pair {layer x0 y0 x1 y1} {
+    draw $layer $x0 $y0 $x1 $y1
+    draw $layer [expr {-$x1}] [expr {-$y1}] [expr {-$x0}] [expr {-$y0}]
+}
+
+# Place a port label on a layer, in um about the cell centre.
+proc port_label {name layer x0 y0 x1 y1 index {use signal} {direction inout}} {
+    set dx [expr {$::cell_width / 2.0}]
+    set dy [expr {$::cell_height / 2.0}]
+    box [format %.3fum [expr {$x0 + $dx}]] [format %.3fum [expr {$y0 + $dy}]] \
+        [format %.3fum [expr {$x1 + $dx}]] [format %.3fum [expr {$y1 + $dy}]]
+    label $name c $layer
+    select area label
+    port make $index
+    port use $use
+    port class $direction
+    select clear
+}
+
+# Set the abutment box to the cell outline.
+proc set_outline {} {
+    box 0um 0um [format %.3fum $::cell_width] [format %.3fum $::cell_height]
+    property FIXED_BBOX [box values]
+}
+
+# Write GDS and LEF of the open cell into the build tree.
+proc write_views {cell build} {
+    file mkdir [file join $build mag] [file join $build gds] [file join $build lef]
+    cd [file join $build mag]
+    save $cell
+    gds write [file join .. gds $cell.gds]
+    lef write [file join .. lef $cell.lef]
+}
