@@ -1,0 +1,83 @@
+Design review findings
+======================
+
+This table keeps the serious findings of the design review of the plan, and the
+cases of its second review, with what now covers each. A finding marked "not built
+yet" names the issue whose part will carry its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Noise sized at the full-supply trip point puts about 144 mV rms on a
+       storage node where 1.4 mV is physical, and the bench FHD reads 48 %.
+     - high
+     - The noise source follows the supply through a ``pwl(v(VDD))`` envelope
+       from ``.noise`` at 0.1 to 0.5 V and the corner supply.
+     - Not built yet: issue 4 (noise sizing and its kT/C and held-cell checks).
+   * - 2
+     - Charge left from one power-up repeats its state on the next, so the FHD
+       reads 0 % and can never fail.
+     - high
+     - Each power-up is a fresh ``tran`` after ``reset`` from VDD = 0, and each
+       bench fails when a storage node starts above 1 mV.
+     - Not built yet: issue 4 (the planted leftover state) and the tile step
+       (the power-up benches).
+   * - 3
+     - A half reflected about one axis maps the Q cross-coupling onto the QB one
+       and shorts Q to QB.
+     - high
+     - The layout script draws one half and its copy turned 180 degrees about the
+       cell centre (``draw_rotated_pair`` in ``layout/sky130/draw.tcl``).
+     - The CI signoff run: lvs of ``puf_cell`` and the ``device_symmetry`` and
+       ``storage_c_symmetry`` rows (symmetry bench), with the ``storage_short``
+       and ``storage_metal`` faults.
+   * - 4
+     - The plan's CI budget summed to 61 CPU-minutes a kit, over the 60-minute
+       limit before any build.
+     - high
+     - Power-ups stop once every cell has resolved, and a configuration over
+       20 minutes on two cores is cut in simulated time, never in rows.
+     - The README records the wall time of each CI signoff run. The tile's timing
+       is not built yet (the tile step).
+   * - 5
+     - Statistical predictions compared where the comparison cannot fail (zero
+       flips at 3.09 sigma_n, FHD of 2 instances).
+     - high
+     - Planted offsets of 1 and 2 sigma_n with a probit fit, FHD over 12
+       instances, the ones fraction on the widened pull-up copy.
+     - Not built yet: issue 5.
+   * - 6
+     - One Pelgrom line through the origin predicts 2.7 to 2.9 times the SKY130
+       nfet mismatch at the latch sizes.
+     - high
+     - Monte Carlo at each drawn size and a grid around it, interpolated with the
+       kit's own form, failing on a residual over 20 %.
+     - Not built yet: issue 4.
+   * - 7
+     - SNM mismatch sampled at the typical corner only misses samples of 101 to
+       120 mV at the skewed corners.
+     - medium
+     - The lock's ``hold_snm_skewed`` and ``read_snm_skewed`` rows, 20 samples
+       at sf_hot and fs_hot at 1.62 V.
+     - The CI signoff run: butterfly bench on the extracted cell.
+   * - 8
+     - A bench that reads Q from the wrong bit line reports 0.49 for 0.51 and
+       0.27 for 0.73, and still passes.
+     - medium
+     - The power-up bench reads one cell by its inner name too and fails when the
+       two reads disagree.
+     - Not built yet: the tile step.
+   * - R2.1
+     - Second review. At -40 C a written cell whose supply is off for 10 ms keeps
+       a few hundred millivolts on its high node, so the next ramp returns the
+       written data instead of the fingerprint.
+     - high
+     - See ``doc/poweroff.md`` for the sequence the user must follow.
+     - The ``poweroff`` bench in the CI signoff run.

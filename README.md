@@ -1,0 +1,88 @@
+# MOOT
+
+MOOT (Mismatch-Ordered Onset Tool) sizes power-up-fingerprint SRAM. It turns the analytical start-up model of the 6T cell from *Modeling SRAM Start-up Characteristics For Physical Unclonable Functions* (chapter 4) into device sizes, and proves them on a fingerprint bitcell, its 8x8 tile and a StrongARM bit line latch, on SKY130 and SG13G2, over -40 to 125 C.
+
+This release holds the first block: the SKY130 bitcell `puf_cell` and its tap `puf_tap`, from schematic to a signed-off layout. The sizing tool, the tile, the latch and SG13G2 follow in later steps, and `signoff/pending` lists each of them.
+
+## The bitcell
+
+`puf_cell` is a 6T cell whose two cross-coupled inverters power up to a state set by their mismatch. A one is a cell that powers up with Q high.
+
+| Port | Use |
+|---|---|
+| BL, BLB | bit lines, metal 2, running down the column |
+| WL | word line, metal 3, through the cell centre |
+| Q, QB | storage nodes, labelled on local interconnect so that benches can force them |
+| VDD | supply rail, metal 1, through the cell centre over the n well |
+| VSS | ground rails, metal 1, along the top and bottom edges |
+
+| Device | W (um) | L (um) |
+|---|---|---|
+| pull-up, `sky130_fd_pr__pfet_01v8` | 0.42 | 0.15 |
+| pull-down, `sky130_fd_pr__nfet_01v8` | 0.42 | 0.15 |
+| access, `sky130_fd_pr__nfet_01v8` | 0.42 | 0.30 |
+
+The sizes come from the hand analysis in `doc/sizing.md` and live in `sizes/sky130.tcl`, which the layout script reads.
+
+The layout script `layout/sky130/puf_cell.tcl` draws one half of the cell and paints its copy turned 180 degrees about the cell centre. The two inverters are therefore identical by construction. A reflection about one axis would map one cross-coupling onto the other and short Q to QB. Both pull-ups share one p diffusion with the supply contact at the centre, and each n strip carries a pull-down and an access device. The cross-couplings pass on either side of the centre, and the word line runs through it.
+
+The cell is a row cell without taps, 2.56 by 2.73 um, eight sites of the project's 0.32 um site `puf_site`. Rows place `puf_tap` (three sites) at both ends, which ties the n well band to VDD and the substrate to VSS. Rows stack by translation, not by mirroring, because the gate ends sit close to the top and bottom edges.
+
+## Build and test
+
+You need Magic, netgen, ngspice, xschem, KLayout, tclsh and the `signoff` command on your PATH, and `PDK_ROOT` pointing at the process kits (`$PDK_ROOT/sky130A`).
+
+    make         # netlists from xschem, GDS, LEF and Magic views from the layout scripts, all under build/
+    make test    # the tests in tests/, run by tests/all.tcl
+
+`make lef` copies the built LEF into `lef/` after you change a layout. The sign-off holds the committed LEF to the built one.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges what the project builds. Only a run whose last line is SIGNOFF PASS is signed off. Run
+
+    signoff run signoff/puf_sky130.toml
+
+The configuration includes the locked specification `signoff/puf_sky130.limits.toml`, and `signoff/pending` lists what is open and why. A run ends in SIGNOFF OPEN while rows stay on that list.
+
+Figures of the extracted bitcell from `signoff run signoff/puf_sky130.toml` (its table is `build/signoff/puf_sky130/spec/table.md`):
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| hold SNM | at least 250 mV | 554 mV | tt, 125 C, 1.62 V, mismatch sample 18 |
+| read SNM | at least 120 mV | 238 mV | tt, 125 C, 1.62 V, mismatch sample 1 |
+| hold SNM, skewed corners | at least 250 mV | 485 mV | sf_hot, 1.62 V, sample 18 |
+| read SNM, skewed corners | at least 120 mV | 191 mV | sf_hot, 1.62 V, sample 1 |
+| hold leakage | at most 100 pA | 23.8 pA | tt, 27 C |
+| cell area | at most 8 um2 | 6.99 um2 | cell outline |
+| Q against QB capacitance | at most 1 % | 0 % | extracted netlist |
+| device size mismatch | at most 0 | 0 | extracted netlist |
+
+The same run passes drc, lvs of `puf_cell`, pex, lef, the lock and the three planted faults below. The tile's rows are not measured yet. lvs of `puf_tap` stays open on a `tool:` row, because signoff's lvs refuses a cell without devices. `tests/tap.test` stands in for it.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| spacing cut, n strip 50 nm too near the n well | `tests/faults/spacing_cut.patch` | drc |
+| Q shorted to BL | `tests/faults/storage_short.patch` | lvs of puf_cell |
+| extra metal 1 on Q only | `tests/faults/storage_metal.patch` | storage_c_symmetry |
+
+## Benches
+
+| Bench | What it does | Figures |
+|---|---|---|
+| butterfly | forces Q and reads QB, then the reverse, in hold and in read. `benches/sky130/butterfly_post.tcl` takes the largest square in each eye and the PUF static noise margin of the thesis (section 4.3.2) | hold_snm_mv, read_snm_mv, psnm_mv |
+| leakage | operating point of a cell in each stored state, bit lines at VDD, word line at VSS | hold_pa |
+| symmetry | reads the extracted netlist and compares Q with QB and each device with its rotated partner | storage_c_mismatch_pct, size_mismatch_count |
+
+## Files
+
+| Path | Holds |
+|---|---|
+| `xschem/sky130/` | schematics of the bitcell and the tap |
+| `layout/sky130/` | Magic Tcl drawing scripts |
+| `sizes/sky130.tcl` | device sizes |
+| `benches/sky130/` | ngspice decks and their post scripts |
+| `signoff/` | configuration, locked specification and pending list |
+| `lef/` | committed LEF of the cells and the row site |
+| `tests/` | tcltest files, `cases/` written here, `faults/` patches |
+| `doc/` | sizing analysis and design review table |
