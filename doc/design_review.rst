@@ -76,8 +76,24 @@ yet" names the issue whose part will carry its test.
      - Not built yet: the tile step.
    * - R2.1
      - Second review. At -40 C a written cell whose supply is off for 10 ms keeps
-       a few hundred millivolts on its high node, so the next ramp returns the
-       written data instead of the fingerprint.
+       tens of millivolts on its storage nodes, so the next ramp returns the
+       written data instead of the fingerprint. On the schematic at ss_cold the
+       written state came back after every off time up to 1.24 s.
      - high
-     - See ``doc/poweroff.md`` for the sequence the user must follow.
-     - The ``poweroff`` bench in the CI signoff run.
+     - The user guide ``doc/poweroff.md`` publishes the switch-off sequence: the
+       supply held at VSS, both bit lines at VSS, a word line pulse of 100 ns,
+       then a wait of 8 s before the ramp.
+     - The ``poweroff`` bench in the CI signoff run, rows ``poweroff_restored``,
+       ``poweroff_memory`` and ``poweroff_residual`` at tt, ss_cold and ff_hot
+       over 20 samples. ``tests/poweroff.test`` plants a missing pulse and a short
+       wait, each of which must break a row.
+   * - R2.1a
+     - Found while answering R2.1. At ss_cold a leftover of 1.4 mV on one node
+       outweighs a gate offset of 20 mV, so the plan's 1 mV start check lets a
+       leftover decide every cell within about 14 mV of balance. A time step of
+       20 ns through the ramp flipped the same cell. Both come from the planted
+       one-cell runs that ``doc/poweroff.md`` describes.
+     - high
+     - The tile's power-up benches start below 0.1 mV and step at most 10 ns
+       through the decision.
+     - Not built yet: the tile step. Its pending rows carry the rule.
