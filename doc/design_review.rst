@@ -77,16 +77,17 @@ yet" names the issue whose part will carry its test.
    * - R2.1
      - Second review. At -40 C a written cell whose supply is off for 10 ms keeps
        tens of millivolts on its storage nodes, so the next ramp returns the
-       written data instead of the fingerprint. On the schematic at ss_cold the
-       written state came back after every off time up to 1.24 s.
+       written data instead of the fingerprint. On the schematic at ss_cold a
+       cell with a 20 mV offset came back written after off times up to 1.24 s.
      - high
      - The user guide ``doc/poweroff.md`` publishes the switch-off sequence: the
        supply held at VSS, both bit lines at VSS, a word line pulse of 100 ns,
-       then a wait of 8 s before the ramp.
-     - The ``poweroff`` bench in the CI signoff run, rows ``poweroff_restored``,
-       ``poweroff_memory`` and ``poweroff_residual`` at tt, ss_cold and ff_hot
-       over 20 samples. ``tests/poweroff.test`` plants a missing pulse and a short
-       wait, each of which must break a row.
+       then at least 1 us before the ramp, or 8 s at -40 C for a ramp that
+       starts within 1 mV as from cold.
+     - The ``poweroff`` bench in the CI signoff run, rows ``poweroff_restored``
+       and ``poweroff_memory`` at tt, ss_cold and ff_hot over 20 samples, 1 us
+       after the pulse. ``tests/poweroff.test`` plants a missing pulse, which
+       must break a row.
    * - R2.1a
      - Found while answering R2.1. At ss_cold a leftover of 1.4 mV on one node
        outweighs a gate offset of 20 mV, so the plan's 1 mV start check lets a

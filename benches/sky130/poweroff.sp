@@ -1,14 +1,16 @@
 Bitcell power-off and discharge, SKY130
 
 * Power the cell up from 0 V, write one state, switch the supply off and hold it at VSS,
-* pulse the word line with both bit lines at VSS, wait, and power the cell up again.
+* pulse the word line with both bit lines at VSS, wait 1 us, and power the cell up again.
+* The short wait shows that the pulse alone erases the written state. A long wait would
+* hide a missing pulse at tt and ff_hot, where leakage clears the state within 1 ms.
 * The deck runs twice, writing 0 and then 1, so that one run writes against the fingerprint.
 * Run it with mismatch samples. The schematic cell without mismatch has no fingerprint of its
 * own, only one that rounding picks, so the deck stops with an error when mismatch is off.
 xdut BL BLB WL Q QB VDD VSS puf_cell
 
 .param supply = {vdd}
-.param wait = 8
+.param wait = 1e-6
 .param ramp_start = {24.3e-6 + wait}
 
 * Lower gmin far below the cell's leakage. ngspice puts gmin across every junction, and its
@@ -58,7 +60,7 @@ end
 let supply_v = v(level_node)
 let wait_s = v(wait_node)
 let stop_s = 24.3e-6 + wait_s + 20e-6
-let step_max = wait_s / 1000
+let step_max = max(wait_s / 1000, 10e-9)
 set supply = "$&supply_v"
 set stop = "$&stop_s"
 set step = "$&step_max"

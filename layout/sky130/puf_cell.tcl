@@ -107,7 +107,7 @@ port_label VSS metal1 0.3 [expr {-$half_cell_y}] 0.6 [expr {-$half_cell_y + 0.14
 set_outline
 property LEFclass CORE
 property LEFsite puf_site
-property LEFsymmetry "X Y"
+property LEFsymmetry Y
 write_views puf_cell $build
 puts "puf_cell: [format %.3f $::cell_width] x [format %.3f $::cell_height] um"
 quit -noprompt

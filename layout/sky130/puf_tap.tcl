@@ -45,7 +45,7 @@ port_label VSS metal1 [expr {-$half_cell_x}] [expr {$half_cell_y - $rail}] $half
 set_outline
 property LEFclass CORE
 property LEFsite puf_site
-property LEFsymmetry "X Y"
+property LEFsymmetry Y
 write_views puf_tap $build
 
 # Write the row site, one tap wide and one bitcell high.

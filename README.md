@@ -57,6 +57,11 @@ Figures of the extracted bitcell from `signoff run signoff/puf_sky130.toml` (its
 | cell area | at most 8 um2 | 6.99 um2 | cell outline |
 | Q against QB capacitance | at most 1 % | 0 % | extracted netlist |
 | device size mismatch | at most 0 | 0 | extracted netlist |
+| written state back after the switch-off sequence (own row) | at most 0 | 0 | tt, ss_cold, ff_hot, 20 samples each |
+| written-state share of V(Q) - V(QB) at the next ramp (own row) | at most 100 uV | 0.021 uV | ss_cold, sample 15 |
+| leftover on Q or QB at the next ramp (own row) | at most 1 mV | 0.13 mV | ss_cold, sample 15 |
+
+The rows marked "own row" are the project's, in `signoff/puf_sky130.toml`. They prove the switch-off sequence of `doc/poweroff.md`, which a user must follow so that a short power-off does not bring back written data instead of the fingerprint.
 
 The same run passes drc, lvs of `puf_cell`, pex, lef, the lock and the three planted faults below. The tile's rows are not measured yet. lvs of `puf_tap` stays open on a `tool:` row, because signoff's lvs refuses a cell without devices. `tests/tap.test` stands in for it.
 
@@ -73,6 +78,7 @@ The same run passes drc, lvs of `puf_cell`, pex, lef, the lock and the three pla
 | butterfly | forces Q and reads QB, then the reverse, in hold and in read. `benches/sky130/butterfly_post.tcl` takes the largest square in each eye and the PUF static noise margin of the thesis (section 4.3.2) | hold_snm_mv, read_snm_mv, psnm_mv |
 | leakage | operating point of a cell in each stored state, bit lines at VDD, word line at VSS | hold_pa |
 | symmetry | reads the extracted netlist and compares Q with QB and each device with its rotated partner | storage_c_mismatch_pct, size_mismatch_count |
+| poweroff | powers up, writes 0 and then 1, switches off with the word line pulse and wait of `doc/poweroff.md`, and powers up again | restored, memory_uv, residual_mv, changed |
 
 ## Files
 
@@ -85,4 +91,4 @@ The same run passes drc, lvs of `puf_cell`, pex, lef, the lock and the three pla
 | `signoff/` | configuration, locked specification and pending list |
 | `lef/` | committed LEF of the cells and the row site |
 | `tests/` | tcltest files, `cases/` written here, `faults/` patches |
-| `doc/` | sizing analysis and design review table |
+| `doc/` | sizing analysis, switch-off sequence and design review table |

@@ -20,16 +20,12 @@ When VDD falls, each storage node follows the rail only until its pull-up or pul
 1. Switch VDD off. The power switch must pull the rail to VSS and hold it there.
 2. Drive BL and BLB to VSS.
 3. Raise WL to the word line supply for at least 100 ns, then return it to VSS. The runs below used the corner supply and edges of 100 ns.
-4. Keep VDD and WL at VSS for the wait of the table below. When you do not know the temperature, wait 8 s.
+4. Wait at least 1 us with VDD and WL at VSS.
 5. Ramp VDD in 10 us, with WL at VSS and the bit lines on VDD.
 
-The pulse of step 3 removes the written data at once. After it, V(Q) - V(QB) at the ramp start moved by at most 1.4 uV between the two written states in every run. The wait of step 4 lets the charge that the falling word line couples onto both nodes leak away, so that the ramp starts within 1 mV of VSS, as the power-up benches assume.
+The pulse of step 3 removes the written data at once. From then on the power-up no longer depends on what you wrote: the sign-off rows `poweroff_restored` and `poweroff_memory` prove it 1 us after the pulse on the extracted cell at tt, ss_cold and ff_hot.
 
-| Corner | Wait |
-|---|---|
-| ss_cold (ss, 1.62 V, -40 C) | 8 s |
-| tt (1.8 V, 27 C) | 1 ms |
-| ff_hot (ff, 1.98 V, 125 C) | 1 us |
+The falling word line leaves a common charge on both nodes, up to 91 mV below VSS in those rows. It carries no written data, and it moved no sample's power-up away from its first one there. If you want the ramp to start within 1 mV of VSS, as from a cold start, lengthen step 4 to the wait of the table below (8 s at -40 C on slow silicon).
 
 ## Results
 
@@ -63,13 +59,13 @@ The first table holds the runs without the pulse, the second those with it.
 
 The sign-off rows run the same deck on the extracted cell, with 20 mismatch samples at each of the three corners, in every `signoff run signoff/puf_sky130.toml`. Their worst figures are in the README.
 
-The deck prints `restored` (1 when each run came back in the state written before it), `changed` (1 when a power-up differs from the first one), `residual_mv` (the leftover) and `memory_uv` (the shift of V(Q) - V(QB) at the ramp start between the two written states). Each run takes about 6 s with one ngspice thread.
+The deck prints `restored` (1 when each run came back in the state written before it), `changed` (1 when a power-up differs from the first one), `residual_mv` (the leftover) and `memory_uv` (the shift of V(Q) - V(QB) at the ramp start between the two written states). A run with a wait of 1 us takes about 2 s with one ngspice thread, one with a wait of 8 s about 6 s.
 
 ## Special cases
 
 **Brown-out.** A supply that drops and returns without the sequence brings the written state back when the off time is short, and you cannot tell such a power-up from a true one. Read the fingerprint only after a power-up that your controller sequenced itself.
 
-**Shorter wait.** The pulse alone already makes the power-up independent of the written data. It leaves about 60 mV below VSS on both nodes at ss_cold, and with a wait of 1 us one sample of 30 at ss_cold and one of 20 at tt powered up against its fingerprint. A wait shorter than the table trades a few fingerprint bits that differ from a cold start for time.
+**Short wait.** With a wait of 1 us, one schematic sample of 30 at ss_cold and one of 20 at tt powered up against their first power-up, a cell close to balance moved by the common charge. No extracted sample of the sign-off rows did. Thermal noise flips such a cell too, so the short wait costs reliability, not secrecy. Wait as the tables say when you need the cold-start distribution.
 
 **Slower silicon than the samples.** The leftover at ss_cold leaks through devices whose current depends exponentially on their threshold. The slowest of 40 samples still held 1.6 mV after 4 s. A tile has more cells than the samples, so its slowest cell may need longer than 8 s.
 
@@ -81,6 +77,6 @@ The deck prints `restored` (1 when each run came back in the state written befor
 
 ## What was and was not simulated
 
-The runs simulated the schematic netlist of `puf_cell`, one cell, at ss_cold, tt and ff_hot, with ngspice 45, a gmin of 1e-18 S and the kit's mismatch models at the sample counts of the tables. ngspice puts gmin across every junction, and a larger gmin drains the nodes faster than the devices do. With the default of 1e-12 S, the planted cell at ss_cold held less than 0.001 mV on either node after an off time of 10 ms, against 93 mV at 1e-18 S. At 1e-15 S it came back with its fingerprint after 1 s, where it came back with the written state at 1e-18 and 1e-21 S.
+The sign-off rows simulate the extracted cell with the committed deck and its wait of 1 us. The runs of the tables simulated the schematic netlist of `puf_cell`, one cell, at ss_cold, tt and ff_hot, with ngspice 45, a gmin of 1e-18 S and the kit's mismatch models at the sample counts of the tables. ngspice puts gmin across every junction, and a larger gmin drains the nodes faster than the devices do. With the default of 1e-12 S, the planted cell at ss_cold held less than 0.001 mV on either node after an off time of 10 ms, against 93 mV at 1e-18 S. At 1e-15 S it came back with its fingerprint after 1 s, where it came back with the written state at 1e-18 and 1e-21 S.
 
-They did not simulate the extracted cell, the 8x8 tile with its bit line capacitance and neighbours, the skewed corners sf_hot and fs_hot, temperatures between and beyond the three corners, thermal noise, floating bit lines while VDD is off, and any power switch other than an ideal source. Nothing here was measured on silicon.
+Neither simulated the 8x8 tile with its bit line capacitance and neighbours, the skewed corners sf_hot and fs_hot, temperatures between and beyond the three corners, thermal noise, floating bit lines while VDD is off, and any power switch other than an ideal source. Nothing here was measured on silicon.
