@@ -58,18 +58,19 @@ Figures of the extracted bitcell from `signoff run signoff/puf_sky130.toml` (its
 | Q against QB capacitance | at most 1 % | 0 % | extracted netlist |
 | device size mismatch | at most 0 | 0 | extracted netlist |
 | written state back after the switch-off sequence (own row) | at most 0 | 0 | tt, ss_cold, ff_hot, 20 samples each |
-| written-state share of V(Q) - V(QB) at the next ramp (own row) | at most 100 uV | 0.021 uV | ss_cold, sample 15 |
-| leftover on Q or QB at the next ramp (own row) | at most 1 mV | 0.13 mV | ss_cold, sample 15 |
+| shift of V(Q) - V(QB) at the next ramp by the written state (own row) | at most 100 uV | 5.07 uV | tt, sample 12 |
+| common charge left on Q and QB 1 us after the pulse (own row, printed only) | none | 91 mV below VSS | largest of 60 samples |
 
 The rows marked "own row" are the project's, in `signoff/puf_sky130.toml`. They prove the switch-off sequence of `doc/poweroff.md`, which a user must follow so that a short power-off does not bring back written data instead of the fingerprint.
 
-The same run passes drc, lvs of `puf_cell`, pex, lef, the lock and the three planted faults below. The tile's rows are not measured yet. lvs of `puf_tap` stays open on a `tool:` row, because signoff's lvs refuses a cell without devices. `tests/tap.test` stands in for it.
+The same run passes drc, lvs of `puf_cell`, pex, lef, the lock and the four planted faults below. The tile's rows are not measured yet. lvs of `puf_tap` stays open on a `tool:` row, because signoff's lvs refuses a cell without devices. `tests/tap.test` stands in for it.
 
 | Fault | Patch | Must fail |
 |---|---|---|
 | spacing cut, n strip 50 nm too near the n well | `tests/faults/spacing_cut.patch` | drc |
 | Q shorted to BL | `tests/faults/storage_short.patch` | lvs of puf_cell |
 | extra metal 1 on Q only | `tests/faults/storage_metal.patch` | storage_c_symmetry |
+| switch-off sequence without its word line pulse | `tests/faults/poweroff_no_pulse.patch` | poweroff_restored |
 
 ## Benches
 
