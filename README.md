@@ -47,23 +47,27 @@ The configuration includes the locked specification `signoff/puf_sky130.limits.t
 
 Figures of the extracted bitcell from `signoff run signoff/puf_sky130.toml` (its table is `build/signoff/puf_sky130/spec/table.md`):
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| hold SNM | at least 250 mV | 554 mV | tt, 125 C, 1.62 V, mismatch sample 18 |
-| read SNM | at least 120 mV | 238 mV | tt, 125 C, 1.62 V, mismatch sample 1 |
-| hold SNM, skewed corners | at least 250 mV | 485 mV | sf_hot, 1.62 V, sample 18 |
-| read SNM, skewed corners | at least 120 mV | 191 mV | sf_hot, 1.62 V, sample 1 |
-| hold leakage | at most 100 pA | 23.8 pA | tt, 27 C |
-| cell area | at most 8 um2 | 6.99 um2 | cell outline |
-| Q against QB capacitance | at most 1 % | 0 % | extracted netlist |
-| device size mismatch | at most 0 | 0 | extracted netlist |
-| written state back after the switch-off sequence (own row) | at most 0 | 0 | tt, ss_cold, ff_hot, 20 samples each |
-| shift of V(Q) - V(QB) at the next ramp by the written state (own row) | at most 100 uV | 5.07 uV | tt, sample 12 |
-| common charge left on Q and QB 1 us after the pulse (own row, printed only) | none | 91 mV below VSS | largest of 60 samples |
+| Row | Limit | Worst | Margin | Where |
+|---|---|---|---|---|
+| hold SNM | at least 250 mV | 554 mV | 304 mV | tt, 125 C, 1.62 V, mismatch sample 18 |
+| read SNM | at least 120 mV | 238 mV | 118 mV | tt, 125 C, 1.62 V, mismatch sample 1 |
+| hold SNM, skewed corners | at least 250 mV | 485 mV | 235 mV | sf_hot, 1.62 V, sample 18 |
+| read SNM, skewed corners | at least 120 mV | 191 mV | 71 mV | sf_hot, 1.62 V, sample 1 |
+| hold leakage | at most 100 pA | 23.8 pA | 76 pA | tt, 27 C |
+| cell area | at most 8 um2 | 6.99 um2 | 1.01 um2 | cell outline |
+| Q against QB capacitance | at most 1 % | 0 % | 1 % | extracted netlist |
+| device size mismatch | at most 0 | 0 | | extracted netlist |
+| written state back after the switch-off sequence (own row) | at most 0 | 0 | | tt, ss_cold, ff_hot, 20 samples each |
+| shift of V(Q) - V(QB) at the next ramp by the written state (own row) | at most 100 uV | 5.07 uV | 95 uV | tt, sample 12 |
+| common charge left on Q and QB 1 us after the pulse (own row, printed only) | none | 91 mV below VSS | | largest of 60 samples |
+
+The read SNM at the skewed corners is the tightest row. Outside the specification's points, 20 mismatch samples of the schematic at sf_hot, 1.98 V and 125 C gave 142 mV (`signoff sim signoff/puf_sky130.toml butterfly --corner sf_hot --schematic`).
 
 The rows marked "own row" are the project's, in `signoff/puf_sky130.toml`. They prove the switch-off sequence of `doc/poweroff.md`, which a user must follow so that a short power-off does not bring back written data instead of the fingerprint.
 
 The same run passes drc, lvs of `puf_cell`, pex, lef, the lock and the four planted faults below. The tile's rows are not measured yet. lvs of `puf_tap` stays open on a `tool:` row, because signoff's lvs refuses a cell without devices. `tests/tap.test` stands in for it.
+
+`.ci/run` on a clean clone, on two cores with an empty HOME, took 4 min 41 s in all. Its `signoff run signoff/puf_sky130.toml` took 241 s, of which the spec rows took 106 s and the planted faults 135 s.
 
 | Fault | Patch | Must fail |
 |---|---|---|
