@@ -16,7 +16,8 @@ if {$length_pullup != $length_pulldown} {
     error "this layout shares one gate between pull-up and pull-down"
 }
 
-# Set the rule values used below, in um.
+# Set the rule values used below, in um. A poly contact keeps 0.235 um from p
+# diffusion, the licon.9 spacing to the p implant that grows 0.125 um round it.
 set contact 0.17
 set half_contact [expr {$contact / 2.0}]
 set contact_to_gate 0.055
@@ -54,6 +55,8 @@ set x_gate_contact [expr {$strip_left - $poly_contact_to_ndiff - $half_contact}]
 set y_gate_contact [expr {$half_width + $poly_contact_to_pdiff + $half_contact}]
 set x_wl_contact [expr {$pdiff_right + $poly_contact_to_pdiff + $half_contact}]
 set y_wl_contact [expr {$strip_bottom - $poly_contact_to_ndiff - $half_contact}]
+
+# Stack the word line vias beside Q, clear of the bit line's metal 2.
 set x_wl_via 0.58
 
 # Place the bit line via below the strip contact and the ground rail above it.
