@@ -2,6 +2,7 @@
 
 package require tcltest 2.5
 namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 # Run benches/sky130/poweroff.sp and planted copies of it on the schematic cell at ss_cold,
 # seed 1, outside signoff. Each planted copy is the deck with a patch from
@@ -21,19 +22,6 @@ namespace eval ::poweroff_test {
     variable time_limit 300
     variable residual_max_mv 1
     variable mismatch_off_line "poweroff: mismatch is off"
-}
-
-proc ::poweroff_test::read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc ::poweroff_test::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # Read the simple key = value lines of each [[header]] block of a TOML file.

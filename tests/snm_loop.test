@@ -2,6 +2,7 @@
 
 package require tcltest 2.5
 namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 # Seevinck's loop method (noise sources in series with the inverter gates) and the
 # butterfly bench must give the same hold SNM of the schematic cell at tt, 27 C, 1.8 V.
@@ -14,19 +15,6 @@ set loop_file [file join $here cases snm_loop loop.sp]
 set bench_file [file join $root benches sky130 butterfly.sp]
 set post_file [file join $root benches sky130 butterfly_post.tcl]
 set vdd 1.8
-
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # Make a scratch folder beside the system's temporary files.
 proc scratch_folder {} {

@@ -2,6 +2,7 @@
 
 package require tcltest 2.5
 namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 # Stand in for signoff's lvs of puf_tap, which refuses a cell without devices:
 # extract a row of tap, bitcell and tap and check each body's net.
@@ -28,10 +29,7 @@ proc tap::extract_row {{build ""}} {
     if {![file exists $netlist]} {
         error "Magic wrote no row netlist"
     }
-    set channel [open $netlist]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [read_file $netlist]
 }
 
 # Read each transistor as model and its four nets.
@@ -91,13 +89,9 @@ test tap-5 {a tap without its n contact leaves the p bodies on a floating well} 
     set damaged [makeDirectory broken_build]
     file mkdir [file join $damaged mag]
     file copy -force [file join $tap::build mag puf_cell.mag] [file join $damaged mag]
-    set channel [open [file join $tap::build mag puf_tap.mag]]
-    set text [read $channel]
-    close $channel
+    set text [read_file [file join $tap::build mag puf_tap.mag]]
     regsub {<< nsubdiffcont >>\n(rect[^\n]*\n)+} $text {} text
-    set channel [open [file join $damaged mag puf_tap.mag] w]
-    puts -nonewline $channel $text
-    close $channel
+    write_file [file join $damaged mag puf_tap.mag] $text
     tap::p_body_nets [tap::devices [tap::extract_row $damaged]]
 } -match regexp -result {^w_\S+#$}
 
