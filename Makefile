@@ -3,41 +3,57 @@
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: point it at the process kits)
 endif
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+SKY130_MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SKY130_XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SG13G2_XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGIC := magic -dnull -noconsole -rcfile $(SKY130_MAGICRC)
+XSCHEM := xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 
-CELLS := puf_cell puf_tap
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+SKY130_CELLS := puf_cell puf_tap
+SG13G2_CELLS := puf_cell
+NETLISTS := $(SKY130_CELLS:%=build/sky130/netlist/%.spice) $(SG13G2_CELLS:%=build/sg13g2/netlist/%.spice)
+LAYOUTS := $(SKY130_CELLS:%=build/sky130/gds/%.gds)
 GEOMETRY := layout/sky130/draw.tcl layout/sky130/bitcell_geometry.tcl sizes/sky130.tcl
 
-.PHONY: all netlists layouts test signoff lef clean
+.PHONY: all netlists layouts test signoff lef kit model clean
 
 all: netlists layouts
 
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
 
-# Netlist each schematic as a subcircuit.
-build/netlist/%.spice: xschem/sky130/%.sch
+# Netlist each schematic as a subcircuit, with its kit's xschemrc.
+build/sky130/netlist/%.spice: xschem/sky130/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	$(XSCHEM) -o $(@D) -N $(@F) $<
+	$(XSCHEM) --rcfile $(SKY130_XSCHEMRC) -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+build/sg13g2/netlist/%.spice: xschem/sg13g2/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) --rcfile $(SG13G2_XSCHEMRC) -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
 # Draw each layout and write its GDS, LEF and Magic view.
-build/gds/%.gds: layout/sky130/%.tcl $(GEOMETRY)
-	@mkdir -p build
-	BUILD=$(CURDIR)/build $(MAGIC) $< > build/$*.layout.log 2>&1 || { cat build/$*.layout.log; exit 1; }
+build/sky130/gds/%.gds: layout/sky130/%.tcl $(GEOMETRY)
+	@mkdir -p build/sky130
+	BUILD=$(CURDIR)/build/sky130 $(MAGIC) $< > build/sky130/$*.layout.log 2>&1 || { cat build/sky130/$*.layout.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
 
-build/lef/%.lef: build/gds/%.gds
+build/sky130/lef/%.lef: build/sky130/gds/%.gds
 	@test -s $@
 
 # Copy the built LEF views to the committed ones, after a layout change.
-lef: $(CELLS:%=build/lef/%.lef)
-	cp $^ build/lef/puf_site.lef lef/
+lef: $(SKY130_CELLS:%=build/sky130/lef/%.lef)
+	cp $^ build/sky130/lef/puf_site.lef lef/
+
+# Fit the square law to each kit, and compare the model with ngspice at every corner.
+kit:
+	bin/moot kit --kit sky130
+	bin/moot kit --kit ihp-sg13g2
+
+model: netlists kit
+	bin/moot model --kit sky130
+	bin/moot model --kit ihp-sg13g2
 
 test: all
 	tclsh tests/all.tcl

@@ -1,9 +1,10 @@
 Design review findings
 ======================
 
-This table keeps the serious findings of the design review of the plan, and the
-cases of its second review, with what now covers each. A finding marked "not built
-yet" names the issue whose part will carry its test.
+This table keeps the serious findings of the design review of the plan, findings 9
+to 12 of its later review of the tile and noise part, and the cases of the project's
+second review, with what now covers each. A finding marked "not built yet" names the
+issue whose part will carry its test.
 
 .. list-table::
    :header-rows: 1
@@ -20,15 +21,16 @@ yet" names the issue whose part will carry its test.
      - high
      - The noise source follows the supply through a ``pwl(v(VDD))`` envelope
        from ``.noise`` at 0.1 to 0.5 V and the corner supply.
-     - Not built yet: issue 4 (noise sizing and its kT/C and held-cell checks).
+     - Not built yet: issue 9, step 3 (noise sizing and its kT/C and trip-point
+       checks), and issue 11, step 6 (the noisy benches).
    * - 2
      - Charge left from one power-up repeats its state on the next, so the FHD
        reads 0 % and can never fail.
      - high
      - Each power-up is a fresh ``tran`` after ``reset`` from VDD = 0, and each
        bench fails when a storage node starts above 1 mV.
-     - Not built yet: issue 4 (the planted leftover state) and the tile step
-       (the power-up benches).
+     - Not built yet: issue 9, step 3 (the planted leftover state), and issue 10,
+       step 5 (the tile's power-up benches).
    * - 3
      - A half reflected about one axis maps the Q cross-coupling onto the QB one
        and shorts Q to QB.
@@ -45,35 +47,69 @@ yet" names the issue whose part will carry its test.
      - Power-ups stop once every cell has resolved, and a configuration over
        20 minutes on two cores is cut in simulated time, never in rows.
      - The README records the wall time of each CI signoff run. The tile's timing
-       is not built yet (the tile step).
+       is not built yet: issue 10, step 5, and issue 11, step 6.
    * - 5
      - Statistical predictions compared where the comparison cannot fail (zero
        flips at 3.09 sigma_n, FHD of 2 instances).
      - high
      - Planted offsets of 1 and 2 sigma_n with a probit fit, FHD over 12
        instances, the ones fraction on the widened pull-up copy.
-     - Not built yet: issue 5.
+     - Not built yet: issue 5, step 4, and issue 11, step 6 (FHD over 12
+       instances).
    * - 6
      - One Pelgrom line through the origin predicts 2.7 to 2.9 times the SKY130
        nfet mismatch at the latch sizes.
      - high
      - Monte Carlo at each drawn size and a grid around it, interpolated with the
        kit's own form, failing on a residual over 20 %.
-     - Not built yet: issue 4.
+     - Not built yet: issue 9, step 3.
    * - 7
      - SNM mismatch sampled at the typical corner only misses samples of 101 to
        120 mV at the skewed corners.
      - medium
      - The lock's ``hold_snm_skewed`` and ``read_snm_skewed`` rows, 20 samples
        at sf_hot and fs_hot at 1.62 V.
-     - The CI signoff run: butterfly bench on the extracted cell.
+     - The CI signoff run: butterfly bench on the extracted SKY130 cell. SG13G2 is
+       not built yet: issue 12, step 7.
    * - 8
      - A bench that reads Q from the wrong bit line reports 0.49 for 0.51 and
        0.27 for 0.73, and still passes.
      - medium
      - The power-up bench reads one cell by its inner name too and fails when the
        two reads disagree.
-     - Not built yet: the tile step.
+     - Not built yet: issue 10, step 5.
+   * - 9
+     - A fixed noise grid of 0.1 to 0.5 V and the corner supply puts the ss_cold
+       decision near 0.84 V between grid points, and a linear rms envelope gives
+       about 51 times the true noise there.
+     - high
+     - The noise grid is set for each corner from its noiseless decision and
+       resolve supplies, every 50 mV, and the envelope interpolates log S.
+     - Not built yet: issue 9, step 3.
+   * - 10
+     - A held cell in a stored state shows 6 to 12 times less node rms than
+       sqrt(kT/C) under correctly sized noise, so a factor-of-2 window on it fails
+       a right bench.
+     - high
+     - One inverter is held at its trip point by a DC source on its input, and its
+       transient rms must lie within 20 % of what ``.noise`` integrates.
+     - Not built yet: issue 9, step 3.
+   * - 11
+     - The widened pull-up is a layout fault, under which only the top cell's
+       labels bind, so a bench that reads inner nodes crashes on it and catches
+       nothing.
+     - high
+     - The ``powerup`` bench reads every row through the bit lines, and
+       ``powerup_check`` runs the same ramp with inner reads on the clean tile.
+     - Not built yet: issue 10, step 5.
+   * - 12
+     - A 100 us trend ramp, the widened pull-up's re-run and the tile's extraction
+       bring a kit to about 60 CPU-minutes, 65 minutes on two cores for both kits.
+     - high
+     - NT of 10 ns, two power-ups a ramp for the trend, the fault counted as a whole
+       row, and simulated time cut until the measured budget closes.
+     - Not built yet: issue 10, step 5, and issue 11, step 6, which measure each
+       item on the extracted tile.
    * - R2.1
      - Second review. At -40 C a written cell whose supply is off for 10 ms keeps
        tens of millivolts on its storage nodes, so the next ramp returns the
@@ -97,4 +133,4 @@ yet" names the issue whose part will carry its test.
      - high
      - The tile's power-up benches start below 0.1 mV and step at most 10 ns
        through the decision.
-     - Not built yet: the tile step. Its pending rows carry the rule.
+     - Not built yet: issue 10, step 5. Its pending rows carry the rule.

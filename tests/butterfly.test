@@ -4,7 +4,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-set post [file join [file dirname $here] benches sky130 butterfly_post.tcl]
+set post [file join [file dirname $here] benches butterfly_post.tcl]
 set cases [file join $here cases butterfly]
 
 # The cases are sampled at VDD = 1.8 V with 5 mV steps, except fine_step (2 mV steps).

@@ -14,7 +14,7 @@ namespace eval ::poweroff_test {
     variable root [file dirname $tests]
     variable deck [file join $root benches sky130 poweroff.sp]
     variable cases [file join $tests cases poweroff]
-    variable netlist [file join $root build netlist puf_cell.spice]
+    variable netlist [file join $root build sky130 netlist puf_cell.spice]
     variable configuration [file join $root signoff puf_sky130.toml]
     variable specification [file join $root signoff puf_sky130.limits.toml]
     variable corner ss_cold

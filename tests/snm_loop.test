@@ -10,10 +10,10 @@ source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-set netlist_file [file join $root build netlist puf_cell.spice]
+set netlist_file [file join $root build sky130 netlist puf_cell.spice]
 set loop_file [file join $here cases snm_loop loop.sp]
-set bench_file [file join $root benches sky130 butterfly.sp]
-set post_file [file join $root benches sky130 butterfly_post.tcl]
+set bench_file [file join $root benches butterfly.sp]
+set post_file [file join $root benches butterfly_post.tcl]
 set vdd 1.8
 
 # Make a scratch folder beside the system's temporary files.

@@ -8,7 +8,7 @@ source [file join [file dirname [file normalize [info script]]] files.tcl]
 # extract a row of tap, bitcell and tap and check each body's net.
 namespace eval tap {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable build [file join $root build]
+    variable build [file join $root build sky130]
 }
 
 proc tap::extract_row {{build ""}} {

@@ -2,7 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here draw.tcl]
-set build [expr {[info exists env(BUILD)] ? $env(BUILD) : [file join $here .. .. build]}]
+set build [expr {[info exists env(BUILD)] ? $env(BUILD) : [file join $here .. .. build sky130]}]
 
 # Match the bitcell's height, rails and n well band, three sites wide.
 source [file join $here bitcell_geometry.tcl]

@@ -1,6 +1,6 @@
 # Butterfly test case generator
 
-# Writes the curve files that tests/butterfly.test feeds to benches/sky130/butterfly_post.tcl,
+# Writes the curve files that tests/butterfly.test feeds to benches/butterfly_post.tcl,
 # one folder a case, into OUTDIR (by default the folder of this script):
 #
 #     tclsh tests/cases/butterfly/make_cases.tcl [OUTDIR]

@@ -1,4 +1,4 @@
-Bitcell butterfly, SKY130
+Bitcell butterfly
 
 * Force one storage node through its port with a DC sweep and read the other,
 * in hold (word line off) and in read (word line on), both bit lines at the supply.
@@ -19,11 +19,15 @@ rforce_qb force_qb QB 1e15
 
 .control
 * Read the supply and set a step of VDD / 900.
+* Each sweep stops half a step past the supply, because a step printed to a few
+* digits can add up to just over the supply and drop the last point.
 op
 let supply_v = v(vdd)
 let step_v = supply_v / 900
+let stop_v = supply_v + step_v / 2
 set supply = "$&supply_v"
 set step = "$&step_v"
+set stop = "$&stop_v"
 echo "supply_v = $supply"
 
 * Each file holds the forced node in its first column and the other node in its second.
@@ -31,7 +35,7 @@ echo "supply_v = $supply"
 alter vwl dc = 0
 alter rforce_q = 1m
 alter rforce_qb = 1e15
-dc vforce_q 0 $supply $step
+dc vforce_q 0 $stop $step
 let forced = v(q)
 let other = v(qb)
 setscale forced
@@ -40,7 +44,7 @@ wrdata hold_q.txt other
 * Hold, force QB.
 alter rforce_q = 1e15
 alter rforce_qb = 1m
-dc vforce_qb 0 $supply $step
+dc vforce_qb 0 $stop $step
 let forced = v(qb)
 let other = v(q)
 setscale forced
@@ -48,7 +52,7 @@ wrdata hold_qb.txt other
 
 * Read, force QB.
 alter vwl dc = $supply
-dc vforce_qb 0 $supply $step
+dc vforce_qb 0 $stop $step
 let forced = v(qb)
 let other = v(q)
 setscale forced
@@ -57,7 +61,7 @@ wrdata read_qb.txt other
 * Read, force Q.
 alter rforce_q = 1m
 alter rforce_qb = 1e15
-dc vforce_q 0 $supply $step
+dc vforce_q 0 $stop $step
 let forced = v(q)
 let other = v(qb)
 setscale forced

@@ -1,0 +1,151 @@
+# Command line
+
+# Each subcommand declares its options as name, value hint, default and help. Every
+# option takes a value, --kit is required, and an unknown option, a missing value or an
+# unknown kit is an input error (exit status 2). {kit} in a default is the kit's folder.
+
+namespace eval moot::cli {
+    variable commands {
+        kit {
+            summary "fit square-law Vth, beta and lambda of each bitcell device to the kit's models"
+            options {
+                --kit {NAME "" "kit: sky130 or ihp-sg13g2"}
+                --sizes {FILE sizes/{kit}.tcl "device sizes to fit at"}
+                --output {FILE build/kit/{name}/params.tcl "parameter file to write"}
+                --jobs {N 2 "ngspice runs at once, one thread each"}
+            }
+        }
+        model {
+            summary "predict the bitcell's VTCs, critical points and margins and compare them with the ngspice butterfly"
+            options {
+                --kit {NAME "" "kit: sky130 or ihp-sg13g2"}
+                --sizes {FILE sizes/{kit}.tcl "device sizes of the cell"}
+                --params {FILE build/kit/{name}/params.tcl "parameter file from moot kit"}
+                --corner {NAME all "one corner of the kit's locked limits, or all"}
+                --temp {C "" "temperature in C, in place of the corner's"}
+                --vdd {V "" "supply in V, in place of the corner's"}
+                --netlist {FILE build/{kit}/netlist/puf_cell.spice "schematic netlist of the cell"}
+                --report {FILE build/signoff/puf_{kit}/report.json "signoff report of the extracted cell, used when present"}
+                --output {FILE build/model/{name}/table.csv "table to write"}
+                --jobs {N 2 "ngspice runs at once, one thread each"}
+            }
+        }
+    }
+}
+
+# Print the usage of the tool or of one subcommand.
+proc moot::cli::usage {{command ""}} {
+    variable commands
+    if {$command eq ""} {
+        set lines [list "usage: moot COMMAND --kit KIT \[OPTIONS\]" "" "commands:"]
+        dict for {name entry} $commands {
+            lappend lines [format "  %-8s %s" $name [dict get $entry summary]]
+        }
+        lappend lines "" "moot COMMAND --help lists the options of a command."
+        return [join $lines \n]
+    }
+    set entry [dict get $commands $command]
+    set lines [list "usage: moot $command --kit KIT \[OPTIONS\]" "" [dict get $entry summary] "" "options:"]
+    dict for {option spec} [dict get $entry options] {
+        lassign $spec hint default help
+        set text [format "  %-10s %-5s %s" $option $hint $help]
+        if {$default ne ""} {
+            append text " (default $default)"
+        }
+        lappend lines $text
+    }
+    join $lines \n
+}
+
+# Parse the options of a subcommand into a dict keyed by option name without dashes.
+proc moot::cli::parse {command arguments} {
+    variable commands
+    set specs [dict get $commands $command options]
+    set values {}
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments option]
+        if {![dict exists $specs $option]} {
+            moot::input_error "unknown option '$option' (moot $command --help lists them)"
+        }
+        if {[llength $arguments] == 0} {
+            moot::input_error "option $option needs a value"
+        }
+        set arguments [lassign $arguments value]
+        set key [string range $option 2 end]
+        if {[dict exists $values $key]} {
+            moot::input_error "option $option is given twice"
+        }
+        dict set values $key $value
+    }
+    if {![dict exists $values kit]} {
+        moot::input_error "--kit is required (the kits are [join [moot::kits::names] { and }])"
+    }
+    set kit [moot::kits::get [dict get $values kit]]
+    set given [dict keys $values]
+
+    # Fill the defaults, relative to the project root.
+    dict for {option spec} $specs {
+        set key [string range $option 2 end]
+        if {![dict exists $values $key]} {
+            set default [lindex $spec 1]
+            set default [string map [list {{kit}} [dict get $kit folder] {{name}} [dict get $kit name]] $default]
+            if {[string match */* $default]} {
+                set default [file join $moot::root $default]
+            }
+            dict set values $key $default
+        }
+    }
+    dict set values kit $kit
+    dict set values given $given
+    return $values
+}
+
+# Run the command line; returns the exit status.
+proc moot::cli::main {arguments} {
+    variable commands
+    set prefix moot
+    set status [catch {
+        set arguments [lassign $arguments command]
+        if {$command in {"" help --help -h}} {
+            puts [usage]
+            return 0
+        }
+        if {![dict exists $commands $command]} {
+            moot::input_error "unknown command '$command': the commands are [join [dict keys $commands] {, }]"
+        }
+        set prefix "moot $command"
+        if {[lsearch -exact $arguments --help] >= 0} {
+            puts [usage $command]
+            return 0
+        }
+        set options [parse $command $arguments]
+        set command_line "bin/moot $command [join $arguments]"
+        switch -- $command {
+            kit {
+                moot::fit::run [dict get $options kit] [dict get $options sizes] \
+                    [dict get $options output] [dict get $options jobs] $command_line
+            }
+            model {
+                moot::compare::run $options
+            }
+        }
+        return 0
+    } result options]
+    if {$status == 2} {
+        return $result
+    }
+    if {$status == 0} {
+        return 0
+    }
+    set code [dict get $options -errorcode]
+    if {[lrange $code 0 1] eq {MOOT INPUT}} {
+        puts stderr "$prefix: $result"
+        return 2
+    }
+    if {[lrange $code 0 1] eq {MOOT RUN}} {
+        puts stderr "$prefix: $result"
+        return 1
+    }
+    puts stderr "$prefix: internal error: [dict get $options -errorinfo]"
+    return 1
+}

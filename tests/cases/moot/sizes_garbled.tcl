@@ -1,0 +1,7 @@
+# Sizes with a garbled width, for tests/cli.test
+set puf(width_pullup) wide
+set puf(width_pulldown) 0.42
+set puf(width_access) 0.42
+set puf(length_pullup) 0.15
+set puf(length_pulldown) 0.15
+set puf(length_access) 0.30

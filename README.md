@@ -2,7 +2,7 @@
 
 MOOT (Mismatch-Ordered Onset Tool) sizes power-up-fingerprint SRAM. It turns the analytical start-up model of the 6T cell from *Modeling SRAM Start-up Characteristics For Physical Unclonable Functions* (chapter 4) into device sizes, and proves them on a fingerprint bitcell, its 8x8 tile and a StrongARM bit line latch, on SKY130 and SG13G2, over -40 to 125 C.
 
-This release holds the first block: the SKY130 bitcell `puf_cell` and its tap `puf_tap`, from schematic to a signed-off layout. The sizing tool, the tile, the latch and SG13G2 follow in later steps, and `signoff/pending` lists each of them.
+This release holds the first block, the SKY130 bitcell `puf_cell` and its tap `puf_tap` from schematic to a signed-off layout, and the first part of the tool: `bin/moot` fits the square-law model to both kits and compares it with ngspice. The SG13G2 bitcell has its schematic and first sizes. The sizing step, the tile, the latch and the SG13G2 layout follow in later steps, and `signoff/pending` lists each of them.
 
 ## The bitcell
 
@@ -30,10 +30,11 @@ The cell is a row cell without taps, 2.56 by 2.73 um, eight sites of the project
 
 ## Build and test
 
-You need Magic, netgen, ngspice, xschem, KLayout, tclsh and the `signoff` command on your PATH, and `PDK_ROOT` pointing at the process kits (`$PDK_ROOT/sky130A`).
+You need Magic, netgen, ngspice, xschem, KLayout, tclsh with tcllib and the `signoff` command on your PATH, and `PDK_ROOT` pointing at the process kits (`$PDK_ROOT/sky130A` and `$PDK_ROOT/ihp-sg13g2`).
 
-    make         # netlists from xschem, GDS, LEF and Magic views from the layout scripts, all under build/
+    make         # netlists from xschem, GDS, LEF and Magic views from the layout scripts, under build/KIT/
     make test    # the tests in tests/, run by tests/all.tcl
+    make model   # fit the model to both kits and compare it with ngspice at every corner
 
 `make lef` copies the built LEF into `lef/` after you change a layout. The sign-off holds the committed LEF to the built one.
 
@@ -76,11 +77,22 @@ The same run passes drc, lvs of `puf_cell`, pex, lef, the lock and the four plan
 | extra metal 1 on Q only | `tests/faults/storage_metal.patch` | storage_c_symmetry |
 | switch-off sequence without its word line pulse | `tests/faults/poweroff_no_pulse.patch` | poweroff_restored |
 
+## The model
+
+`bin/moot kit` fits square-law Vth, beta and lambda of each bitcell device to the kit's models at every process and temperature of the locked limits. `bin/moot model` evaluates the thesis's model of chapter 4 at each corner and prints it against an ngspice butterfly of the schematic cell: hold SNM, PSNM, trip points and the critical points A to D. `doc/model.md` is its guide, with the fit method and every figure.
+
+| Kit | Hold SNM at tt, model / ngspice | Worst ratio of hold SNM and PSNM over the other corners |
+|---|---|---|
+| SKY130, 1.8 V, 27 C | 716.5 / 721.6 mV | 0.936 (PSNM at ff_hot) |
+| SG13G2, 1.2 V, 27 C | 494.1 / 485.2 mV | 0.887 (PSNM at ff_hot) |
+
+The figures come from `bin/moot model --kit sky130` and `bin/moot model --kit ihp-sg13g2`. At ss_cold the model has no prediction on either kit, because the fitted Vtn + |Vtp| exceeds the corner's supply. `doc/model.md` gives that miss with its figures.
+
 ## Benches
 
 | Bench | What it does | Figures |
 |---|---|---|
-| butterfly | forces Q and reads QB, then the reverse, in hold and in read. `benches/sky130/butterfly_post.tcl` takes the largest square in each eye and the PUF static noise margin of the thesis (section 4.3.2) | hold_snm_mv, read_snm_mv, psnm_mv |
+| butterfly | forces Q and reads QB, then the reverse, in hold and in read. `benches/butterfly_post.tcl` takes the largest square in each eye and the PUF static noise margin of the thesis (section 4.3.2), with the geometry of `moot/butterfly.tcl` that the model shares. `bin/moot model` runs the same deck on both kits | hold_snm_mv, read_snm_mv, psnm_mv |
 | leakage | operating point of a cell in each stored state, bit lines at VDD, word line at VSS | hold_pa |
 | symmetry | reads the extracted netlist and compares Q with QB and each device with its rotated partner | storage_c_mismatch_pct, size_mismatch_count |
 | poweroff | powers up, writes 0 and then 1, switches off with the word line pulse and wait of `doc/poweroff.md`, and powers up again | restored, memory_uv, residual_mv, changed |
@@ -89,11 +101,13 @@ The same run passes drc, lvs of `puf_cell`, pex, lef, the lock and the four plan
 
 | Path | Holds |
 |---|---|
-| `xschem/sky130/` | schematics of the bitcell and the tap |
+| `bin/moot`, `moot/` | the command line and the Tcl package: kit fit, model, butterfly geometry, comparison |
+| `xschem/sky130/`, `xschem/sg13g2/` | schematics of the bitcell and the tap, and of the SG13G2 bitcell |
 | `layout/sky130/` | Magic Tcl drawing scripts |
-| `sizes/sky130.tcl` | device sizes |
-| `benches/sky130/` | ngspice decks and their post scripts |
+| `sizes/sky130.tcl`, `sizes/sg13g2.tcl` | device sizes |
+| `benches/` | the butterfly deck and its post script, shared by the kits |
+| `benches/sky130/` | the other SKY130 decks and the symmetry command |
 | `signoff/` | configuration, locked specification and pending list |
 | `lef/` | committed LEF of the cells and the row site |
 | `tests/` | tcltest files, `cases/` written here, `faults/` patches |
-| `doc/` | sizing analysis, switch-off sequence and design review table |
+| `doc/` | sizing analysis, model guide, switch-off sequence and design review table |
