@@ -15,7 +15,7 @@ NETLISTS := $(SKY130_CELLS:%=build/sky130/netlist/%.spice) $(SG13G2_CELLS:%=buil
 LAYOUTS := $(SKY130_CELLS:%=build/sky130/gds/%.gds)
 GEOMETRY := layout/sky130/draw.tcl layout/sky130/bitcell_geometry.tcl sizes/sky130.tcl
 
-.PHONY: all netlists layouts test signoff lef kit model clean
+.PHONY: all netlists layouts test signoff lef kit noise model clean
 
 all: netlists layouts
 
@@ -46,16 +46,24 @@ build/sky130/lef/%.lef: build/sky130/gds/%.gds
 lef: $(SKY130_CELLS:%=build/sky130/lef/%.lef)
 	cp $^ build/sky130/lef/puf_site.lef lef/
 
-# Fit the square law to each kit, and compare the model with ngspice at every corner.
+# Fit the square law and measure the mismatch of each kit, size the noise at tt and the
+# extreme corners, and compare the model with ngspice at every corner.
+NOISE_CORNERS := tt ss_cold ff_hot
+
 kit:
 	bin/moot kit --kit sky130
 	bin/moot kit --kit ihp-sg13g2
+
+noise: netlists
+	for kit in sky130 ihp-sg13g2; do \
+		for corner in $(NOISE_CORNERS); do bin/moot noise --kit $$kit --corner $$corner || exit 1; done; \
+	done
 
 model: netlists kit
 	bin/moot model --kit sky130
 	bin/moot model --kit ihp-sg13g2
 
-test: all
+test: all kit noise
 	tclsh tests/all.tcl
 
 signoff: all

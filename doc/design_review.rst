@@ -2,8 +2,8 @@ Design review findings
 ======================
 
 This table keeps the serious findings of the design review of the plan, findings 9
-to 12 of its later review of the tile and noise part, and the cases of the project's
-second review, with what now covers each. A finding marked "not built yet" names the
+to 12 of its later review of the tile and noise part, the cases of the project's
+second review, and what the project found while building, with what now covers each. A finding marked "not built yet" names the
 issue whose part will carry its test.
 
 .. list-table::
@@ -21,16 +21,21 @@ issue whose part will carry its test.
      - high
      - The noise source follows the supply through a ``pwl(v(VDD))`` envelope
        from ``.noise`` at 0.1 to 0.5 V and the corner supply.
-     - Not built yet: issue 9, step 3 (noise sizing and its kT/C and trip-point
-       checks), and issue 11, step 6 (the noisy benches).
+     - ``moot noise`` sizes S at each corner's own grid (``doc/noise.md``).
+       ``tests/noise.test`` holds an RC node to kT/C and, at tt, ss_cold and ff_hot
+       of both kits, the trip-point transient rms to the ``.noise`` rms within
+       20 %; the density at the corner supply is 290 to 22 000 times that at the
+       decision. The noisy benches are not built yet: issue 11, step 6.
    * - 2
      - Charge left from one power-up repeats its state on the next, so the FHD
        reads 0 % and can never fail.
      - high
      - Each power-up is a fresh ``tran`` after ``reset`` from VDD = 0, and each
        bench fails when a storage node starts above 1 mV.
-     - Not built yet: issue 9, step 3 (the planted leftover state), and issue 10,
-       step 5 (the tile's power-up benches).
+     - ``moot::powerup`` checks every ramp start against 0.1 mV.
+       ``tests/powerup.test`` runs repeated power-ups of one cell, and a planted
+       leftover of 0.11 mV on Q fails while 0.09 mV passes. The tile's power-up
+       benches are not built yet: issue 10, step 5.
    * - 3
      - A half reflected about one axis maps the Q cross-coupling onto the QB one
        and shorts Q to QB.
@@ -62,7 +67,11 @@ issue whose part will carry its test.
      - high
      - Monte Carlo at each drawn size and a grid around it, interpolated with the
        kit's own form, failing on a residual over 20 %.
-     - Not built yet: issue 9, step 3.
+     - ``moot kit`` measures 200 pairs at each drawn size and six or more grid
+       points around it and fails on a residual over 20 %
+       (``doc/model.md``, Mismatch). ``tests/pelgrom.test`` holds the drawn pairs
+       to the kits' own parameters by hand and plants a residual of 20.1 % and a
+       section without mismatch, which fail.
    * - 7
      - SNM mismatch sampled at the typical corner only misses samples of 101 to
        120 mV at the skewed corners.
@@ -85,7 +94,10 @@ issue whose part will carry its test.
      - high
      - The noise grid is set for each corner from its noiseless decision and
        resolve supplies, every 50 mV, and the envelope interpolates log S.
-     - Not built yet: issue 9, step 3.
+     - ``moot noise`` sets each corner's grid from its noiseless decision and
+       resolve supplies, and its B sources interpolate ln S. ``tests/noise.test``
+       checks the grid, the log interpolation against hand figures a decade and
+       four decades apart, and the B source in ngspice.
    * - 10
      - A held cell in a stored state shows 6 to 12 times less node rms than
        sqrt(kT/C) under correctly sized noise, so a factor-of-2 window on it fails
@@ -93,7 +105,8 @@ issue whose part will carry its test.
      - high
      - One inverter is held at its trip point by a DC source on its input, and its
        transient rms must lie within 20 % of what ``.noise`` integrates.
-     - Not built yet: issue 9, step 3.
+     - ``tests/noise.test``: the trip-point check at tt, ss_cold and ff_hot of both
+       kits (ratios 0.92 to 1.00), and a source moved off the node, which fails.
    * - 11
      - The widened pull-up is a layout fault, under which only the top cell's
        labels bind, so a bench that reads inner nodes crashes on it and catches
@@ -134,3 +147,26 @@ issue whose part will carry its test.
      - The tile's power-up benches start below 0.1 mV and step at most 10 ns
        through the decision.
      - Not built yet: issue 10, step 5. Its pending rows carry the rule.
+   * - R3.1
+     - Found while sizing the noise. With ngspice's default trapezoidal rule the
+       SG13G2 cell at ss_cold, with a +5 mV offset, jumped from Q ahead to the
+       other state in one step while resolving, so a bench would read a wrong
+       state.
+     - high
+     - The power-up decks integrate with gear. The tile's benches, which signoff
+       runs, must set the same option.
+     - ``tests/powerup.test`` keeps the gear run, which resolves to a one, and the
+       trapezoidal copy, which jumps to a zero. The tile's benches are not built
+       yet: issue 10, step 5.
+   * - R3.2
+     - Found while sizing the noise. ngspice's ``trnoise`` draws anew in every run
+       whatever ``.option seed`` says, so no noisy run repeats, against the rule of
+       fixed seeds.
+     - medium
+     - The unit sources are ``trrandom`` Gaussian draws held for NT, which follow
+       the seed and have the same low-frequency density. They repeat after
+       ``reset``, so a bench that repeats power-ups in one run gives each its own
+       sources.
+     - ``tests/noise.test`` runs the written sources with a fixed seed against kT/C
+       and the hand envelope. The noisy tile benches are not built yet: issue 11,
+       step 6.

@@ -7,12 +7,24 @@
 namespace eval moot::cli {
     variable commands {
         kit {
-            summary "fit square-law Vth, beta and lambda of each bitcell device to the kit's models"
+            summary "fit square-law Vth, beta and lambda of each bitcell device to the kit's models, and measure its mismatch"
             options {
                 --kit {NAME "" "kit: sky130 or ihp-sg13g2"}
                 --sizes {FILE sizes/{kit}.tcl "device sizes to fit at"}
-                --output {FILE build/kit/{name}/params.tcl "parameter file to write"}
+                --output {FILE build/kit/{name}/params.tcl "parameter file to write; pelgrom.csv and pelgrom.tcl go beside it"}
+                --samples {N 200 "mismatch pairs a grid point, at least 200"}
                 --jobs {N 2 "ngspice runs at once, one thread each"}
+            }
+        }
+        noise {
+            summary "find a corner's decision window and size the storage-node noise sources from .noise"
+            options {
+                --kit {NAME "" "kit: sky130 or ihp-sg13g2"}
+                --corner {NAME "" "corner of the kit's locked limits (required)"}
+                --sizes {FILE sizes/{kit}.tcl "device sizes of the cell"}
+                --netlist {FILE build/{kit}/netlist/puf_cell.spice "schematic netlist of the cell"}
+                --offset {V 0.005 "planted gate offset of the noiseless power-up"}
+                --output {FOLDER build/noise/{name}/{corner} "folder for the envelope, the sources and the runs"}
             }
         }
         model {
@@ -84,11 +96,15 @@ proc moot::cli::parse {command arguments} {
     set given [dict keys $values]
 
     # Fill the defaults, relative to the project root.
+    if {[dict exists $specs --corner] && [lindex [dict get $specs --corner] 1] eq "" && ![dict exists $values corner]} {
+        moot::input_error "--corner is required"
+    }
+    set corner [expr {[dict exists $values corner] ? [dict get $values corner] : ""}]
     dict for {option spec} $specs {
         set key [string range $option 2 end]
         if {![dict exists $values $key]} {
             set default [lindex $spec 1]
-            set default [string map [list {{kit}} [dict get $kit folder] {{name}} [dict get $kit name]] $default]
+            set default [string map [list {{kit}} [dict get $kit folder] {{name}} [dict get $kit name] {{corner}} $corner] $default]
             if {[string match */* $default]} {
                 set default [file join $moot::root $default]
             }
@@ -123,10 +139,13 @@ proc moot::cli::main {arguments} {
         switch -- $command {
             kit {
                 moot::fit::run [dict get $options kit] [dict get $options sizes] \
-                    [dict get $options output] [dict get $options jobs] $command_line
+                    [dict get $options output] [dict get $options jobs] [dict get $options samples] $command_line
             }
             model {
                 moot::compare::run $options
+            }
+            noise {
+                moot::noise::run $options $command_line
             }
         }
         return 0

@@ -180,8 +180,11 @@ proc moot::fit::fit_run {run temp roles supply} {
 }
 
 # Run moot kit: fit every device at every process and temperature, write params.tcl.
-proc moot::fit::run {kit sizes_path output workers command_line} {
+proc moot::fit::run {kit sizes_path output workers samples command_line} {
     set sizes [moot::sizes::read_file $sizes_path]
+    if {![string is integer -strict $samples] || $samples < $moot::pelgrom::least_samples} {
+        moot::input_error "the mismatch needs at least $moot::pelgrom::least_samples samples a point, not '$samples'"
+    }
     set supply [moot::kits::typical_supply $kit]
     set processes [lsort -unique [lmap corner [moot::kits::corners $kit] {dict get $corner process}]]
     set temperatures [lmap temp [moot::kits::temperatures $kit] {format %g $temp}]
@@ -229,5 +232,8 @@ proc moot::fit::run {kit sizes_path output workers command_line} {
     set params [dict create kit [dict get $kit name] supply $supply devices $devices fits $fits]
     moot::params::write_file $output $params $command_line
     moot::progress kit "wrote $output"
+
+    # Measure the local mismatch of every device type.
+    moot::pelgrom::run $kit $devices [file dirname $output] $samples $workers $command_line
     return $params
 }

@@ -1,8 +1,9 @@
 # Process kits
 
 # Each kit names its folder in the project, its locked limits, its model library and
-# the way one section of that library is chosen, its two 1.8 V or 1.2 V devices and the
-# instance line that places one of them. {w} and {l} are in um.
+# the way one section of that library is chosen, without and with local mismatch, its
+# two 1.8 V or 1.2 V devices and the instance line that places one of them. {w} and {l}
+# are in um.
 
 namespace eval moot::kits {
     variable table {
@@ -11,6 +12,7 @@ namespace eval moot::kits {
             limits signoff/puf_sky130.limits.toml
             library {sky130A/libs.tech/combined/sky130.lib.spice}
             section {%s}
+            mismatch {%s_mm}
             nfet sky130_fd_pr__nfet_01v8
             pfet sky130_fd_pr__pfet_01v8
             instance {X{name} {d} {g} {s} {b} {model} L={l} W={w} nf=1 ad={ad} as={ad} pd={pd} ps={pd} nrd={nr} nrs={nr} sa=0 sb=0 sd=0 mult=1}
@@ -23,6 +25,7 @@ namespace eval moot::kits {
             limits signoff/puf_sg13g2.limits.toml
             library {ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib}
             section {mos_%s}
+            mismatch {mos_%s_mismatch}
             nfet sg13_lv_nmos
             pfet sg13_lv_pmos
             instance {X{name} {d} {g} {s} {b} {model} w={w}u l={l}u ng=1 m=1}
@@ -157,10 +160,10 @@ proc moot::kits::instance {kit name model d g s b w l} {
         {{w}} $w {{l}} $l {{ad}} $area {{pd}} $perimeter {{nr}} $squares] [dict get $kit instance]
 }
 
-# Lines that load one process section of the kit's models.
-proc moot::kits::model_lines {kit process} {
+# Lines that load one process section of the kit's models, with mismatch if asked.
+proc moot::kits::model_lines {kit process {mismatch 0}} {
     set library [pdk_path [dict get $kit library]]
-    set section [format [dict get $kit section] $process]
+    set section [format [dict get $kit [expr {$mismatch ? "mismatch" : "section"}]] $process]
     list ".lib \"$library\" $section"
 }
 

@@ -74,19 +74,19 @@ test cli-2.3 {an option given twice fails} -body {
 } -result ok
 
 test cli-2.4 {an unknown command fails} -body {
-    expect_input_error [moot fit --kit sky130] {moot: unknown command 'fit': the commands are kit, model}
+    expect_input_error [moot fit --kit sky130] {moot: unknown command 'fit': the commands are kit, noise, model}
 } -result ok
 
 test cli-2.5 {each command prints its options with --help and exits 0} -body {
     set misses {}
-    foreach command {kit model} {
+    foreach command {kit noise model} {
         lassign [moot $command --help] status errors output
         if {$status != 0 || ![string match "usage: moot $command --kit KIT*--kit *" $output]} {
             lappend misses "$command: status $status, output '$output'"
         }
     }
     lassign [moot --help] status errors output
-    if {$status != 0 || ![string match "*commands:*kit*model*" $output]} {
+    if {$status != 0 || ![string match "*commands:*kit*noise*model*" $output]} {
         lappend misses "moot --help: status $status"
     }
     expr {[llength $misses] ? [join $misses "; "] : "ok"}
@@ -110,6 +110,27 @@ test cli-2.8 {a corner without a fit in the parameter file fails} -body {
 test cli-2.9 {a supply that is not a number fails} -body {
     expect_input_error [moot model --kit sky130 --params $params --corner tt --vdd high] \
         {moot model: --vdd 'high' is not a positive number of volts}
+} -result ok
+
+test cli-2.10 {moot kit refuses fewer than 200 mismatch samples} -body {
+    expect_input_error [moot kit --kit sky130 --samples 199] \
+        {moot kit: the mismatch needs at least 200 samples a point, not '199'}
+} -result ok
+
+test cli-2.11 {moot noise needs a corner} -body {
+    expect_input_error [moot noise --kit sky130] {moot noise: --corner is required}
+} -result ok
+
+test cli-2.12 {moot noise rejects the kit nokit} -body {
+    expect_input_error [moot noise --kit nokit --corner tt] {moot noise: unknown kit 'nokit': the kits are sky130 and ihp-sg13g2}
+} -result ok
+
+test cli-2.13 {moot noise rejects a corner the kit lacks} -body {
+    expect_input_error [moot noise --kit ihp-sg13g2 --corner nocorner] {moot noise: kit ihp-sg13g2 has no corner 'nocorner'*}
+} -result ok
+
+test cli-2.14 {moot noise rejects a zero offset} -body {
+    expect_input_error [moot noise --kit sky130 --corner tt --offset 0] {moot noise: --offset '0' is not a non-zero number of volts}
 } -result ok
 
 # Parameter files.

@@ -4,9 +4,9 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] files.tcl]
 
-# Fit both kits with bin/moot kit, then run bin/moot model at every corner of each, the
-# way a user does. The SKY130 run reads a signoff report from tests/cases/moot, so
-# that its extracted column is known.
+# make kit fits both kits before the tests. These run bin/moot model at every corner of
+# each, the way a user does. The SKY130 run reads a signoff report from
+# tests/cases/moot, so that its extracted column is known.
 set root [file dirname [file dirname [file normalize [info script]]]]
 set moot [file join $root bin moot]
 set report [file join $root tests cases moot report_hold.json]
@@ -64,12 +64,14 @@ proc within_30_percent {table corner} {
 
 set outputs {}
 
-test compare-1.1 {moot kit fits every device at every process and temperature of both kits} -body {
+test compare-1.1 {moot kit fitted every device at every process and temperature of both kits} -body {
     set counts {}
     foreach kit {sky130 ihp-sg13g2} {
-        moot kit --kit $kit
-        set params [moot::params::read_file [file join $root build kit $kit params.tcl]]
-        lappend counts [dict size [dict get $params fits]]
+        set path [file join $root build kit $kit params.tcl]
+        if {![file exists $path]} {
+            error "$path is missing: run make kit"
+        }
+        lappend counts [dict size [dict get [moot::params::read_file $path] fits]]
     }
     return $counts
 } -result {45 45}

@@ -1,0 +1,331 @@
+# Storage-node noise sizing
+
+# moot noise sizes the thermal noise sources of the power-up benches for one corner
+# (the plan's Noise section, findings 1, 9 and 10 of its design review):
+#   1. a noiseless single-cell power-up with a planted offset gives the decision supply,
+#      where |V(Q) - V(QB)| first exceeds 4 UT, and the resolve supply;
+#   2. at every 50 mV from 0.1 V below the decision supply to 0.1 V above the resolve
+#      supply, and at the corner supply, each inverter is held at its trip point by a DC
+#      source on its input and .noise finds the current noise density S at its output,
+#      referred to a current source on that node; S is the white floor, the least density
+#      up to 1 / (2 NT) for NT = 10 ns, below which the devices' flicker noise rises;
+#   3. NT is the largest step that keeps 1 / (2 NT) ten times above the output node's
+#      bandwidth at the decision supply, and at most 10 ns;
+#   4. the envelope interpolates ln S between grid points, and the sources' rms is
+#      sqrt(S / (2 NT)) for a one-sided density S, on a unit source held for NT.
+# Below the grid ln S falls on along the line of its first two points, as a
+# subthreshold current does; above it S holds its last value.
+
+namespace eval moot::noise {
+    variable grid_step 0.05
+    variable margin 0.1
+    variable longest_step 10e-9
+    variable band_factor 10.0
+    variable points_per_decade 20
+    variable lowest_frequency 1.0
+    variable highest_frequency 1e10
+}
+
+# Grid of supplies: from decision - 0.1 V every 50 mV to resolve + 0.1 V, and the corner supply.
+proc moot::noise::grid {decision resolve vdd} {
+    variable grid_step
+    variable margin
+    set supplies {}
+    set first [expr {max($grid_step, $decision - $margin)}]
+    set last [expr {min($vdd, $resolve + $margin)}]
+    for {set k 0} {$first + $k * $grid_step <= $last + 1e-9} {incr k} {
+        lappend supplies [format %.4f [expr {$first + $k * $grid_step}]]
+    }
+    foreach supply [list $last $vdd] {
+        if {[format %.4f $supply] > [lindex $supplies end]} {
+            lappend supplies [format %.4f $supply]
+        }
+    }
+    return $supplies
+}
+
+# Write the .noise deck of one corner: at each supply, hold inverter 1 (input Q, output
+# QB) and inverter 2 (input QB, output Q) at the trip point that a cell with Q tied to
+# QB settles at, and find the density referred to a current source on the output.
+proc moot::noise::deck {kit process temp netlist supplies} {
+    variable points_per_decade
+    variable lowest_frequency
+    variable highest_frequency
+    set lines [list "Storage-node noise of held inverters, [dict get $kit name], $process, $temp C"]
+    lappend lines {*}[moot::kits::model_lines $kit $process] ".include \"$netlist\"" ".temp $temp" \
+        "vsupply VDD 0 [lindex $supplies 0]" \
+        "* The cell with Q tied to QB settles at the trip point of its equal inverters." \
+        "xtrip VDD VDD 0 T T VDD 0 puf_cell" \
+        "xone VDD VDD 0 Q1 QB1 VDD 0 puf_cell" "vin1 Q1 0 0" "iout1 0 QB1 dc 0 ac 1" \
+        "xtwo VDD VDD 0 Q2 QB2 VDD 0 puf_cell" "vin2 QB2 0 0" "iout2 0 Q2 dc 0 ac 1" \
+        ".control" "set wr_singlescale"
+    set index 0
+    foreach supply $supplies {
+        incr index
+        lappend lines "alter vsupply dc = $supply" "op" "let trip = v(t)" "set trip_value = \"\$&trip\"" \
+            "echo \"trip_$index = \$trip_value\"" \
+            "alter vin1 dc = \$trip_value" "alter vin2 dc = \$trip_value"
+        foreach inverter {1 2} output {QB1 Q2} {
+            lappend lines "noise v($output) iout$inverter dec $points_per_decade $lowest_frequency $highest_frequency" \
+                "setplot previous" "wrdata noise_${index}_$inverter.txt inoise_spectrum onoise_spectrum"
+        }
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Read one noise spectrum: a list of {frequency input_density_a2_hz output_density_v2_hz}.
+proc moot::noise::read_spectrum {path} {
+    set rows {}
+    foreach row [moot::spice::read_table $path 3] {
+        lassign $row frequency input output
+        lappend rows [list $frequency [expr {$input * $input}] [expr {$output * $output}]]
+    }
+    return $rows
+}
+
+# The white floor of a spectrum up to a frequency: the least input-referred density.
+proc moot::noise::floor {spectrum top} {
+    set least ""
+    foreach row $spectrum {
+        lassign $row frequency input
+        if {$frequency > $top * (1 + 1e-9)} break
+        if {$least eq "" || $input < $least} {
+            set least $input
+        }
+    }
+    if {$least eq "" || $least <= 0} {
+        moot::run_error "a noise spectrum has no positive density below [format %g $top] Hz"
+    }
+    return $least
+}
+
+# Bandwidth of the output node: where |Z| = onoise / inoise falls to 1 / sqrt 2 of its
+# value at the lowest frequency.
+proc moot::noise::bandwidth {spectrum} {
+    lassign [lindex $spectrum 0] - input output
+    set low [expr {sqrt($output / $input)}]
+    set previous ""
+    foreach row $spectrum {
+        lassign $row frequency input output
+        set impedance [expr {sqrt($output / $input)}]
+        if {$impedance < $low / sqrt(2.0)} {
+            if {$previous eq ""} {
+                return $frequency
+            }
+            lassign $previous f0 z0
+            set target [expr {$low / sqrt(2.0)}]
+            return [expr {exp(log($f0) + (log($frequency) - log($f0)) * (log($z0) - log($target)) / (log($z0) - log($impedance)))}]
+        }
+        set previous [list $frequency $impedance]
+    }
+    moot::run_error [format "the output node's bandwidth lies above %g Hz" [lindex $spectrum end 0]]
+}
+
+# The larger of two densities, naming which inverter gave it: {inverter density}.
+proc moot::noise::larger {one two} {
+    if {$two > $one} {
+        return [list 2 $two]
+    }
+    list 1 $one
+}
+
+# Order two supplies by their distance from a target.
+proc moot::noise::nearer {target a b} {
+    set da [expr {abs($a - $target)}]
+    set db [expr {abs($b - $target)}]
+    expr {$da < $db ? -1 : ($da > $db ? 1 : 0)}
+}
+
+# Noise step for a bandwidth: the largest step whose band 1 / (2 NT) lies ten times
+# above it, and at most 10 ns.
+proc moot::noise::step_for {bandwidth} {
+    variable longest_step
+    variable band_factor
+    expr {min($longest_step, 1.0 / (2.0 * $band_factor * $bandwidth))}
+}
+
+# The rms amplitude of a white source of one-sided density S at step NT.
+proc moot::noise::amplitude {density step} {
+    expr {sqrt($density / (2.0 * $step))}
+}
+
+# The pwl points of ln S against the supply, with the line of the first two points
+# carried down to 0 V and the last value held above the grid.
+proc moot::noise::envelope_points {envelope} {
+    if {[llength $envelope] < 2} {
+        moot::run_error "an envelope needs two grid points, not [llength $envelope]"
+    }
+    set points {}
+    lassign [lindex $envelope 0] v0 s0
+    lassign [lindex $envelope 1] v1 s1
+    if {$v0 > 0} {
+        set slope [expr {(log($s1) - log($s0)) / ($v1 - $v0)}]
+        lappend points 0 [format %.6g [expr {log($s0) - $slope * $v0}]]
+    }
+    foreach point $envelope {
+        lassign $point supply density
+        lappend points $supply [format %.6g [expr {log($density)}]]
+    }
+    lappend points [format %.6g [expr {[lindex $envelope end 0] + 10.0}]] [format %.6g [expr {log([lindex $envelope end 1])}]]
+    return $points
+}
+
+# Log interpolation of the envelope at one supply, as the B source computes it.
+proc moot::noise::density_at {envelope supply} {
+    set points [envelope_points $envelope]
+    set pairs {}
+    foreach {v y} $points {
+        lappend pairs [list $v $y]
+    }
+    expr {exp([moot::butterfly::interpolate $pairs $supply])}
+}
+
+# Write the noise sources of one cell as the subcircuit puf_noise: a unit white source
+# on its own node for each storage node, and a B source that injects it, scaled by the
+# envelope of the supply, into that node. A bench instantiates it once a cell.
+# The unit source is trrandom, a Gaussian draw held for NT, because its draws follow
+# the run's seed; trnoise draws anew in every run whatever the seed. Both have the
+# density 2 NT at low frequencies, one-sided, for 1 V rms.
+proc moot::noise::subcircuit {envelope step title} {
+    set points [join [envelope_points $envelope] ", "]
+    set lines [list "* $title" \
+        ".subckt puf_noise Q QB VDD VSS" \
+        "* Unit white noise, a Gaussian draw of 1 V rms held for [format %g $step] s."]
+    foreach node {Q QB} {
+        set name [string tolower $node]
+        lappend lines "vunit_$name unit_$name VSS dc 0 trrandom(2 [format %g $step] 0 1 0)" \
+            "binject_$name VSS $node i = v(unit_$name, VSS) * sqrt(exp(pwl(v(VDD, VSS), $points)) / [format %.6g [expr {2.0 * $step}]])"
+    }
+    lappend lines ".ends puf_noise"
+    join $lines \n
+}
+
+# Run moot noise at one corner.
+proc moot::noise::run {options command_line} {
+    variable longest_step
+    set kit [dict get $options kit]
+    set corner [moot::kits::corner $kit [dict get $options corner]]
+    dict with corner {}
+    set sizes [moot::sizes::read_file [dict get $options sizes]]
+    set netlist [dict get $options netlist]
+    moot::compare::check_netlist $kit $netlist $sizes [dict get $options sizes]
+    set offset [dict get $options offset]
+    if {![moot::is_number $offset] || $offset == 0} {
+        moot::input_error "--offset '$offset' is not a non-zero number of volts"
+    }
+    set folder [dict get $options output]
+
+    # Find the decision window.
+    moot::progress noise [format "%s %s: noiseless power-up at %g C and %g V, offset %g mV" \
+        [dict get $kit name] $name $temp $vdd [expr {1000 * $offset}]]
+    set run [file join $folder powerup]
+    moot::spice::run_all $kit [list [list $run powerup [moot::powerup::deck $kit $process $temp $vdd $netlist offset $offset]]] 1
+    set rows [moot::powerup::read_run [file join $run powerup_1.txt]]
+    moot::powerup::check_start "the noiseless power-up" $rows
+    set window [moot::powerup::window $rows $temp]
+    foreach key {decision resolve} {
+        if {[dict get $window $key] eq ""} {
+            moot::run_error "the noiseless power-up at $name never reaches its $key supply"
+        }
+    }
+    set decision [dict get $window decision]
+    set resolve [dict get $window resolve]
+    moot::progress noise [format "window: decision at %.4f V, resolve at %.4f V, power-up state %d" $decision $resolve [dict get $window state]]
+
+    # Size the noise at every grid supply.
+    set supplies [grid $decision $resolve $vdd]
+    set run [file join $folder noise]
+    moot::progress noise "[llength $supplies] grid supplies: [join $supplies {, }] V"
+    moot::spice::run_all $kit [list [list $run noise [deck $kit $process $temp $netlist $supplies]]] 1
+    set top [expr {1.0 / (2.0 * $longest_step)}]
+    set envelope {}
+    set bandwidths {}
+    set index 0
+    foreach supply $supplies {
+        incr index
+        set densities {}
+        foreach inverter {1 2} {
+            set spectrum [read_spectrum [file join $run noise_${index}_$inverter.txt]]
+            lappend densities [floor $spectrum $top]
+            dict set bandwidths $supply $inverter [bandwidth $spectrum]
+        }
+        lassign [larger {*}$densities] which density
+        lappend envelope [list $supply $density]
+    }
+
+    # Set the step from the bandwidth at the grid supply nearest the decision supply.
+    set at_decision [lindex [lsort -command [list moot::noise::nearer $decision] $supplies] 0]
+    set bandwidth [tcl::mathfunc::max {*}[dict values [dict get $bandwidths $at_decision]]]
+    set step [step_for $bandwidth]
+    moot::progress noise [format "output node bandwidth at %s V: %.4g Hz, so NT = %.4g s (noise band %.4g Hz)" \
+        $at_decision $bandwidth $step [expr {1.0 / (2.0 * $step)}]]
+
+    # Print and write the envelope and the sources.
+    moot::progress noise [format "%8s %14s %12s %14s" "VDD (V)" "S (A2/Hz)" "rms (A)" "bandwidth (Hz)"]
+    set csv [list "vdd_v,density_a2_hz,rms_a"]
+    foreach point $envelope {
+        lassign $point supply density
+        set rms [amplitude $density $step]
+        moot::progress noise [format "%8s %14.4g %12.4g %14.4g" $supply $density $rms \
+            [tcl::mathfunc::max {*}[dict values [dict get $bandwidths $supply]]]]
+        lappend csv [format "%s,%.6g,%.6g" $supply $density $rms]
+    }
+    moot::write_text [file join $folder envelope.csv] "[join $csv \n]\n"
+    set title "Storage-node noise sources, [dict get $kit name] $name, generated by $command_line. Do not edit."
+    moot::write_text [file join $folder noise.spice] "[subcircuit $envelope $step $title]\n"
+    set summary [list "kit [dict get $kit name]" "corner $name" "decision $decision" "resolve $resolve" \
+        "step $step" "bandwidth $bandwidth"]
+    moot::write_text [file join $folder window.tcl] "# Decision window and noise step, generated by $command_line\n[join $summary \n]\n"
+    moot::progress noise "wrote [file join $folder envelope.csv] and [file join $folder noise.spice]"
+    dict create decision $decision resolve $resolve step $step bandwidth $bandwidth envelope $envelope supplies $supplies
+}
+
+# Write the trip-point check of one corner: inverter 1 held at its trip point at one
+# supply, with the sized source on its output QB1, first through .noise integrated over
+# the band that the transient sees, 1 / duration to 1 / (2 NT), then through a
+# transient with the sources of noise.spice. The transient starts from the operating
+# point and is read from settle seconds on.
+proc moot::noise::trip_deck {kit process temp netlist sources supply step duration} {
+    set low [expr {1.0 / $duration}]
+    set high [expr {1.0 / (2.0 * $step)}]
+    set lines [list "Trip-point noise check, [dict get $kit name], $process, $temp C, $supply V"]
+    lappend lines {*}[moot::kits::model_lines $kit $process] ".include \"$netlist\"" \
+        ".include \"$sources\"" ".temp $temp" ".option method=gear seed=1" \
+        "vsupply VDD 0 $supply" \
+        "xtrip VDD VDD 0 T T VDD 0 puf_cell" \
+        "xone VDD VDD 0 Q1 QB1 VDD 0 puf_cell" "vin1 Q1 0 dc 0 ac 1" \
+        "xnoise QB1 Q1 VDD 0 puf_noise" \
+        ".control" "set wr_singlescale" "op" "let trip = v(t)" "set trip_value = \"\$&trip\"" \
+        "alter vin1 dc = \$trip_value" \
+        "noise v(QB1) vin1 dec 50 [format %g $low] [format %g $high]" \
+        "print onoise_total" \
+        "tran [format %g $step] [format %g $duration] 0 [format %g $step]" \
+        "wrdata trip.txt v(QB1)" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Judge a trip-point check run: the transient rms from settle seconds on against the
+# .noise rms, within a fraction. Returns {transient_rms noise_rms}.
+proc moot::noise::trip_check {folder settle tolerance} {
+    set log [moot::read_text [file join $folder trip.log] "ngspice log"]
+    if {![regexp -line {^onoise_total = (\S+)} $log -> integrated] || ![moot::is_number $integrated]} {
+        moot::run_error "$folder/trip.log holds no onoise_total"
+    }
+    set values {}
+    foreach row [moot::spice::read_table [file join $folder trip.txt] 2] {
+        lassign $row time value
+        if {$time >= $settle} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] < 1000} {
+        moot::run_error "$folder/trip.txt holds [llength $values] points after settling, fewer than 1000"
+    }
+    set rms [moot::pelgrom::sigma $values]
+    if {$integrated <= 0 || abs($rms / $integrated - 1) > $tolerance} {
+        moot::run_error [format "the sized source gives %.4g V rms on the held node, against %.4g V from .noise, beyond %.0f %%" \
+            $rms $integrated [expr {100 * $tolerance}]]
+    }
+    list $rms $integrated
+}

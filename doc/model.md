@@ -10,7 +10,7 @@ MOOT's model is the square-law model of the 6T cell from *Modeling SRAM Start-up
 
 | Command | Reads | Writes |
 |---|---|---|
-| `moot kit` | the kit's models under `$PDK_ROOT`, `sizes/KIT.tcl`, the locked limits for the corners and temperatures | `build/kit/KIT/params.tcl`, and one ngspice run folder a process under `build/kit/KIT/runs/` |
+| `moot kit` | the kit's models under `$PDK_ROOT`, `sizes/KIT.tcl`, the locked limits for the corners and temperatures | `build/kit/KIT/params.tcl`, `pelgrom.csv` and `pelgrom.tcl`, and one ngspice run folder a process and a mismatch grid point under `build/kit/KIT/runs/` |
 | `moot model` | the parameter file, the sizes, the schematic netlist `build/KIT/netlist/puf_cell.spice`, `benches/butterfly.sp`, and the signoff report of the extracted cell where one exists | the printed table, `build/model/KIT/table.csv`, and one run folder a corner under `build/model/KIT/runs/` |
 
 The kits are `sky130` and `ihp-sg13g2`. Each command prints its options with `--help`.
@@ -20,6 +20,7 @@ The kits are `sky130` and `ihp-sg13g2`. Each command prints its options with `--
 | `--kit NAME` | both | required | the kit |
 | `--sizes FILE` | both | `sizes/sky130.tcl` or `sizes/sg13g2.tcl` | device sizes |
 | `--jobs N` | both | 2 | ngspice runs at once, one thread each |
+| `--samples N` | kit | 200 | mismatch pairs a grid point, at least 200 |
 | `--output FILE` | both | under `build/` | the file to write |
 | `--params FILE` | model | `build/kit/KIT/params.tcl` | the fit |
 | `--corner NAME` | model | all | one corner of the locked limits |
@@ -52,6 +53,35 @@ The extracted column holds the hold SNM of the signoff report, at the corners wh
 | Ioff | the drain sweep at zero gate | the current at the supply, for the leakage hand sum in `doc/sizing.md` |
 
 lambda is taken at the overdrive that each inverter device has at the trip point of a balanced inverter at the fit supply, (supply - Vtn - |Vtp|) / 2, with thresholds first found without lambda. On SKY130 at tt and 27 C that is 0.255 V. The transition's gain is set there, and the fitted lambda grows steeply towards threshold (from 0.34 at 0.5 V to 2.1 at 0.1 V of overdrive for the SKY130 pull-down), so a fixed bias would not serve the cold corners.
+
+## Mismatch
+
+`moot kit` also measures the local mismatch of each device type from the kit's mismatch section at tt and 27 C (`tt_mm` on SKY130, `mos_tt_mismatch` on SG13G2). Every instance draws its own mismatch, so one ngspice run holds the 200 pairs of a grid point, with a fixed seed for each point.
+
+| Step | Method |
+|---|---|
+| grid | each drawn W x L, and W and 2 W by L and 2 L, 4 W by L, W by 4 L and 4 W by 4 L around it |
+| threshold | constant current, Id = 100 nA x W / L at a drain voltage of 50 mV, from a gate sweep in 10 mV steps, interpolating ln Id |
+| beta | the two currents at equal overdrive, 0.3 V below full gate drive on the first device and dVth lower on the second, so that a pure threshold difference leaves none |
+| A_VT | sigma(dVth) sqrt(W L), of the pair |
+| geometry form | sigma(dVth) = (c0 + c1 / L + c2 / W + c3 / (W L)) / sqrt(W L), least squares weighted to relative error, the terms of the SKY130 models' own geometry factors. Between grid points the tool uses this form; at a grid point, the measured sigma |
+| limits | a residual above 20 % at any grid point fails, and so does a pair with no threshold difference |
+
+`pelgrom.csv` has the columns device, w_um, l_um, samples, sigma_dvth_mv, sigma_dbeta_pct and avt_mv_um. `pelgrom.tcl` holds the form's coefficients for the later steps.
+
+From `make kit`, at the drawn sizes:
+
+| Kit | Device | W x L (um) | sigma(dVth) of a pair | A_VT | sigma(dbeta/beta) | Worst residual of the form |
+|---|---|---|---|---|---|---|
+| SKY130 | nfet, pull-down | 0.42 x 0.15 | 86.4 mV | 21.7 mV um | 4.0 % | 6.5 % |
+| SKY130 | nfet, access | 0.42 x 0.30 | 35.3 mV | 12.5 mV um | 1.1 % | |
+| SKY130 | pfet, pull-up | 0.42 x 0.15 | 30.8 mV | 7.7 mV um | 0.26 % | 4.4 % |
+| SG13G2 | nmos, pull-down and access | 0.30 x 0.13 | 28.5 mV | 5.6 mV um | 3.2 % | 9.3 % |
+| SG13G2 | pmos, pull-up | 0.30 x 0.13 | 16.6 mV | 3.3 mV um | 3.0 % | 6.3 % |
+
+A_VT is far from constant on SKY130: the nfet's falls from 21.7 to 5.9 mV um between 0.42 x 0.15 and 1.68 x 1.2 um, which is finding 6 of the plan's review, and why no single Pelgrom line serves. SKY130 varies the threshold alone, yet its nfet shows a beta difference of up to 4 % at equal overdrive. The model couples mobility to the threshold, so a threshold draw also changes the current above threshold. The figure is reported as measured. SG13G2 also varies W, L and mobility.
+
+`tests/pelgrom.test` holds each drawn pair to within 20 % of the sigma that the kit's own mismatch parameters give by hand: 78.4, 33.0, 27.9 and 15.8 mV for the four rows of SKY130 pull-down, SKY130 pull-up, SG13G2 nmos and SG13G2 pmos.
 
 ## The model
 
