@@ -15,7 +15,7 @@ NETLISTS := $(SKY130_CELLS:%=build/sky130/netlist/%.spice) $(SG13G2_CELLS:%=buil
 LAYOUTS := $(SKY130_CELLS:%=build/sky130/gds/%.gds)
 GEOMETRY := layout/sky130/draw.tcl layout/sky130/bitcell_geometry.tcl sizes/sky130.tcl
 
-.PHONY: all netlists layouts test signoff lef kit noise model clean
+.PHONY: all netlists layouts test signoff lef kit noise skew compare model clean
 
 all: netlists layouts
 
@@ -59,11 +59,25 @@ noise: netlists
 		for corner in $(NOISE_CORNERS); do bin/moot noise --kit $$kit --corner $$corner || exit 1; done; \
 	done
 
-model: netlists kit
+# Predict the start-up statistics where the noise is sized. The full comparison with
+# noisy power-ups, 400 at 1 and 2 sigma_n, runs outside CI.
+skew: netlists kit noise
+	for kit in sky130 ihp-sg13g2; do \
+		for corner in $(NOISE_CORNERS); do bin/moot skew --kit $$kit --corner $$corner || exit 1; done; \
+	done
+
+compare: skew
+	for kit in sky130 ihp-sg13g2; do \
+		for corner in $(NOISE_CORNERS); do \
+			bin/moot flips --kit $$kit --corner $$corner --sigmas 1,2 --runs 400 || exit 1; \
+		done; \
+	done
+
+model: netlists kit skew
 	bin/moot model --kit sky130
 	bin/moot model --kit ihp-sg13g2
 
-test: all kit noise
+test: all kit noise skew
 	tclsh tests/all.tcl
 
 signoff: all

@@ -59,8 +59,14 @@ issue whose part will carry its test.
      - high
      - Planted offsets of 1 and 2 sigma_n with a probit fit, FHD over 12
        instances, the ones fraction on the widened pull-up copy.
-     - Not built yet: issue 5, step 4, and issue 11, step 6 (FHD over 12
-       instances).
+     - ``bin/moot flips`` plants 1 and 2 sigma_n with 400 noisy power-ups each and
+       fits sigma_n by probit (``make compare``, ``doc/skew.md``): within 11 % of
+       the prediction at tt and ff_hot of both kits. CI runs 100 power-ups at
+       1 sigma_n at tt with a window derived to reject a factor of 2.
+       ``tests/skew.test`` also moves the ones fraction up with a wider Q-side
+       pull-up, predicted and simulated. At ss_cold the comparison fails on both
+       kits and stays a listed miss. The FHD over 12 instances is not built yet:
+       issue 11, step 6.
    * - 6
      - One Pelgrom line through the origin predicts 2.7 to 2.9 times the SKY130
        nfet mismatch at the latch sizes.
@@ -169,4 +175,26 @@ issue whose part will carry its test.
        sources.
      - ``tests/noise.test`` runs the written sources with a fixed seed against kT/C
        and the hand envelope. The noisy tile benches are not built yet: issue 11,
+       step 6.
+   * - R4.1
+     - Found while predicting sigma_n. The noise that chooses the state is put on
+       at 40 to 320 mV at tt and ss_cold, far below the decision supply where the
+       difference of V(Q) and V(QB) reaches 4 UT (0.35 to 1.10 V), so the plan's grid from
+       0.1 V below the decision supply left that noise to an extrapolation, which
+       was up to 2 times low on SG13G2 at tt.
+     - high
+     - ``moot noise`` carries its grid down to 50 mV and holds the first density
+       below it.
+     - ``tests/noise.test`` (the grid and the envelope below it); ``doc/skew.md``
+       gives where the noise counts.
+   * - R4.2
+     - Found while comparing sigma_n. At ss_cold, noisy power-ups of both kits
+       flip 35 % at 1 sigma_n and 24 to 30 % at 2 sigma_n, far from a normal
+       noise, so the linear prediction of sigma_n and of the FHD misses there by
+       about 3 times.
+     - medium
+     - The ss_cold FHD is to come from the tile's noisy bench by simulation, not
+       from the prediction.
+     - Listed misses ``skew-8.sky130.ss_cold`` and ``skew-8.ihp-sg13g2.ss_cold``
+       in ``tests/misses.txt``. The tile's noisy bench is not built yet: issue 11,
        step 6.

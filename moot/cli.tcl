@@ -27,6 +27,36 @@ namespace eval moot::cli {
                 --output {FOLDER build/noise/{name}/{corner} "folder for the envelope, the sources and the runs"}
             }
         }
+        skew {
+            summary "predict sigma_m, sigma_n, the fully-skewed mismatch, the cell classes, the ones fraction and the FHD at a corner"
+            options {
+                --kit {NAME "" "kit: sky130 or ihp-sg13g2"}
+                --corner {NAME tt "corner of the kit's locked limits"}
+                --sizes {FILE sizes/{kit}.tcl "device sizes of the cell"}
+                --netlist {FILE build/{kit}/netlist/puf_cell.spice "schematic netlist of the cell"}
+                --params {FILE build/kit/{name}/params.tcl "parameter file from moot kit, with its mismatch tables beside it"}
+                --noise {FOLDER build/noise/{name}/{corner} "noise folder from moot noise at the corner"}
+                --ramp {S 10e-6 "ramp time for the corner supply"}
+                --confidence {SIGMAS 3.09 "noise sigmas beyond which a cell is fully skewed"}
+                --output {FOLDER build/skew/{name}/{corner} "folder for the results and the runs"}
+            }
+        }
+        flips {
+            summary "count flips of noisy single-cell power-ups at planted offsets of sigma_n and fit sigma_n by probit"
+            options {
+                --kit {NAME "" "kit: sky130 or ihp-sg13g2"}
+                --corner {NAME tt "corner of the kit's locked limits"}
+                --sizes {FILE sizes/{kit}.tcl "device sizes of the cell"}
+                --netlist {FILE build/{kit}/netlist/puf_cell.spice "schematic netlist of the cell"}
+                --noise {FOLDER build/noise/{name}/{corner} "noise folder from moot noise at the corner"}
+                --skew {FOLDER build/skew/{name}/{corner} "folder of moot skew at the corner"}
+                --sigmas {LIST 1 "planted offsets in sigma_n, by commas; 1 alone is the short form"}
+                --runs {N 100 "power-ups at each offset"}
+                --seed {N 1 "seed of the first deck of 100 power-ups"}
+                --jobs {N 2 "ngspice runs at once, one thread each"}
+                --output {FOLDER build/flips/{name}/{corner} "folder for the counts and the runs"}
+            }
+        }
         model {
             summary "predict the bitcell's VTCs, critical points and margins and compare them with the ngspice butterfly"
             options {
@@ -38,6 +68,8 @@ namespace eval moot::cli {
                 --vdd {V "" "supply in V, in place of the corner's"}
                 --netlist {FILE build/{kit}/netlist/puf_cell.spice "schematic netlist of the cell"}
                 --report {FILE build/signoff/puf_{kit}/report.json "signoff report of the extracted cell, used when present"}
+                --skew {FOLDER build/skew/{name} "folders of moot skew by corner, whose predictions are added when present"}
+                --flips {FOLDER build/flips/{name} "folders of moot flips by corner, whose fitted sigma_n is added when present"}
                 --output {FILE build/model/{name}/table.csv "table to write"}
                 --jobs {N 2 "ngspice runs at once, one thread each"}
             }
@@ -99,7 +131,12 @@ proc moot::cli::parse {command arguments} {
     if {[dict exists $specs --corner] && [lindex [dict get $specs --corner] 1] eq "" && ![dict exists $values corner]} {
         moot::input_error "--corner is required"
     }
-    set corner [expr {[dict exists $values corner] ? [dict get $values corner] : ""}]
+    set corner ""
+    if {[dict exists $values corner]} {
+        set corner [dict get $values corner]
+    } elseif {[dict exists $specs --corner]} {
+        set corner [lindex [dict get $specs --corner] 1]
+    }
     dict for {option spec} $specs {
         set key [string range $option 2 end]
         if {![dict exists $values $key]} {
@@ -146,6 +183,12 @@ proc moot::cli::main {arguments} {
             }
             noise {
                 moot::noise::run $options $command_line
+            }
+            skew {
+                moot::skew::run $options $command_line
+            }
+            flips {
+                moot::skew::flips $options $command_line
             }
         }
         return 0

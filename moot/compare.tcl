@@ -25,8 +25,9 @@ namespace eval moot::compare {
     }
 }
 
-# Read the six devices of puf_cell from a schematic netlist: a list of {role w l} in um.
-# A pfet is a pull-up, an nfet gated by WL an access device, any other nfet a pull-down.
+# Read the six devices of puf_cell from a schematic netlist: a list of {device w l} in
+# um, device ROLE_SIDE. A pfet is a pull-up, an nfet gated by WL an access device, any
+# other nfet a pull-down; the side is the storage node, Q or QB, that it touches.
 proc moot::compare::netlist_devices {kit path} {
     set text [moot::read_text $path "schematic netlist"]
     set text [regsub -all {\n\+} $text " "]
@@ -52,6 +53,14 @@ proc moot::compare::netlist_devices {kit path} {
         } else {
             moot::input_error "$path: $name is a $model, which is neither [dict get $kit nfet] nor [dict get $kit pfet]"
         }
+        set nodes [string toupper [list $drain $source]]
+        if {"Q" in $nodes} {
+            set side q
+        } elseif {"QB" in $nodes} {
+            set side qb
+        } else {
+            moot::input_error "$path: $name touches neither Q nor QB"
+        }
         set sizes {}
         foreach word [lrange $words 6 end] {
             if {[regexp {^([A-Za-z]+)=(.*)$} $word -> key value] && [string tolower $key] in {w l}} {
@@ -61,10 +70,10 @@ proc moot::compare::netlist_devices {kit path} {
         if {![dict exists $sizes w] || ![dict exists $sizes l]} {
             moot::input_error "$path: $name gives no W or no L"
         }
-        lappend devices [list $role [dict get $sizes w] [dict get $sizes l]]
+        lappend devices [list ${role}_$side [dict get $sizes w] [dict get $sizes l]]
     }
-    if {[llength $devices] != 6} {
-        moot::input_error "$path: puf_cell holds [llength $devices] transistors, not 6"
+    if {[llength $devices] != 6 || [llength [lsort -unique [lmap d $devices {lindex $d 0}]]] != 6} {
+        moot::input_error "$path: puf_cell holds [llength $devices] transistors, not one of each role on each side"
     }
     return $devices
 }
@@ -86,14 +95,15 @@ proc moot::compare::length_um {kit value path name} {
     expr {$number * $scale * 1e6}
 }
 
-# Check that a netlist draws the sizes of a sizes file.
-proc moot::compare::check_netlist {kit path sizes sizes_path} {
+# Check that a netlist draws the sizes of a sizes file, device by device.
+proc moot::compare::check_netlist {kit path sizes_path} {
+    set sizes [moot::sizes::read_sides $sizes_path]
     foreach device [netlist_devices $kit $path] {
-        lassign $device role w l
+        lassign $device name w l
         foreach key {w l} value [list $w $l] {
-            if {abs($value - [dict get $sizes $role $key]) > 1e-6} {
-                moot::input_error [format "%s draws a %s with %s = %g um, but %s gives %g um" \
-                    $path $role $key $value $sizes_path [dict get $sizes $role $key]]
+            if {abs($value - [dict get $sizes $name $key]) > 1e-6} {
+                moot::input_error [format "%s draws %s with %s = %g um, but %s gives %g um" \
+                    $path $name $key $value $sizes_path [dict get $sizes $name $key]]
             }
         }
     }
@@ -189,7 +199,7 @@ proc moot::compare::run {options} {
     }
     moot::params::check_sizes $params $sizes $sizes_path
     set netlist [dict get $options netlist]
-    check_netlist $kit $netlist $sizes $sizes_path
+    check_netlist $kit $netlist $sizes_path
 
     # Choose the corners and their points.
     if {[dict get $options corner] eq "all"} {
@@ -293,6 +303,35 @@ proc moot::compare::run {options} {
         }
         if {[dict exists $report $name]} {
             puts "  extracted: worst sample of signoff row [lindex [dict get $report $name] 1]"
+        }
+
+        # Add the start-up predictions of moot skew where they exist.
+        set skew_folder [file join [dict get $options skew] $name]
+        if {[file exists [file join $skew_folder skew.tcl]] && [dict get $options corner] eq "all"
+            && [dict get $options temp] eq "" && [dict get $options vdd] eq ""} {
+            set predicted [moot::skew::read_results $skew_folder]
+            set fitted ""
+            set flips_path [file join [dict get $options flips] $name flips.tcl]
+            if {[file exists $flips_path]
+                && [regexp -line {^sigma_n_fitted (\S+)$} [moot::read_text $flips_path] -> fitted_value]} {
+                set fitted $fitted_value
+            }
+            puts "  start-up predictions of moot skew:"
+            foreach {figure key scale unit simulated partner} [list \
+                sigma_m sigma_m 1000 mV "" "the tile's power-ups (issue 10, step 5)" \
+                sigma_n sigma_n 1000 mV $fitted "bin/moot flips --sigmas 1,2 --runs 400 (make compare)" \
+                fully_skewed fully 1000 mV [expr {$fitted eq "" ? "" : [dict get $predicted confidence] * $fitted}] \
+                    "the probit fit of sigma_n, times the confidence (make compare)" \
+                ones_fraction ones 1 "" "" "the powerup bench on the tile (issue 10, step 5)" \
+                fhd fhd 100 % "" "the powerup_noise bench on the tile (issue 11, step 6)"] {
+                set value [expr {$scale * [dict get $predicted $key]}]
+                set measured [expr {$simulated eq "" ? "" : $scale * $simulated}]
+                set ratio [expr {$measured ne "" && $measured != 0 ? [format %.3f [expr {$value / $measured}]] : ""}]
+                puts [format "  %-13s %10.4g %10s %7s  %s" $figure $value [expr {$measured eq "" ? "-" : [format %.4g $measured]}] \
+                    [expr {$ratio eq "" ? "-" : $ratio}] [expr {$measured eq "" ? "simulated by $partner" : "from $partner"}]]
+                lappend csv [join [list $name $vdd $temp $figure [format %.6g $value] \
+                    [expr {$measured eq "" ? "" : [format %.6g $measured]}] $unit $ratio "" "\"\"" "\"simulated by $partner\""] ,]
+            }
         }
     }
     moot::write_text [dict get $options output] "[join $csv \n]\n"

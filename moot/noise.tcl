@@ -5,20 +5,22 @@
 #   1. a noiseless single-cell power-up with a planted offset gives the decision supply,
 #      where |V(Q) - V(QB)| first exceeds 4 UT, and the resolve supply;
 #   2. at every 50 mV from 0.1 V below the decision supply to 0.1 V above the resolve
-#      supply, and at the corner supply, each inverter is held at its trip point by a DC
-#      source on its input and .noise finds the current noise density S at its output,
+#      supply, carried down to 50 mV, and at the corner supply, each inverter is held
+#      at its trip point by a DC source on its input and .noise finds the current
+#      noise density S at its output,
 #      referred to a current source on that node; S is the white floor, the least density
 #      up to 1 / (2 NT) for NT = 10 ns, below which the devices' flicker noise rises;
 #   3. NT is the largest step that keeps 1 / (2 NT) ten times above the output node's
 #      bandwidth at the decision supply, and at most 10 ns;
 #   4. the envelope interpolates ln S between grid points, and the sources' rms is
 #      sqrt(S / (2 NT)) for a one-sided density S, on a unit source held for NT.
-# Below the grid ln S falls on along the line of its first two points, as a
-# subthreshold current does; above it S holds its last value.
+# Below the grid, under 50 mV, S holds its first value, since the held inverter's
+# density levels off there; above it S holds its last value.
 
 namespace eval moot::noise {
     variable grid_step 0.05
     variable margin 0.1
+    variable lowest_supply 0.05
     variable longest_step 10e-9
     variable band_factor 10.0
     variable points_per_decade 20
@@ -26,12 +28,20 @@ namespace eval moot::noise {
     variable highest_frequency 1e10
 }
 
-# Grid of supplies: from decision - 0.1 V every 50 mV to resolve + 0.1 V, and the corner supply.
+# Grid of supplies: from decision - 0.1 V every 50 mV to resolve + 0.1 V, and the corner
+# supply, carried down in the same steps to the lowest point above 50 mV. The state is
+# chosen where the cell's differential loop gain passes one, far below the decision
+# supply (doc/noise.md), so the noise there must come from .noise too.
 proc moot::noise::grid {decision resolve vdd} {
     variable grid_step
     variable margin
+    variable lowest_supply
     set supplies {}
-    set first [expr {max($grid_step, $decision - $margin)}]
+    set first [expr {$decision - $margin}]
+    while {$first - $grid_step >= $lowest_supply - 1e-9} {
+        set first [expr {$first - $grid_step}]
+    }
+    set first [expr {max($first, $lowest_supply)}]
     set last [expr {min($vdd, $resolve + $margin)}]
     for {set k 0} {$first + $k * $grid_step <= $last + 1e-9} {incr k} {
         lappend supplies [format %.4f [expr {$first + $k * $grid_step}]]
@@ -150,18 +160,16 @@ proc moot::noise::amplitude {density step} {
     expr {sqrt($density / (2.0 * $step))}
 }
 
-# The pwl points of ln S against the supply, with the line of the first two points
-# carried down to 0 V and the last value held above the grid.
+# The pwl points of ln S against the supply, with the first value held from 0 V to the
+# grid and the last value held above it.
 proc moot::noise::envelope_points {envelope} {
     if {[llength $envelope] < 2} {
         moot::run_error "an envelope needs two grid points, not [llength $envelope]"
     }
     set points {}
     lassign [lindex $envelope 0] v0 s0
-    lassign [lindex $envelope 1] v1 s1
     if {$v0 > 0} {
-        set slope [expr {(log($s1) - log($s0)) / ($v1 - $v0)}]
-        lappend points 0 [format %.6g [expr {log($s0) - $slope * $v0}]]
+        lappend points 0 [format %.6g [expr {log($s0)}]]
     }
     foreach point $envelope {
         lassign $point supply density
@@ -207,9 +215,8 @@ proc moot::noise::run {options command_line} {
     set kit [dict get $options kit]
     set corner [moot::kits::corner $kit [dict get $options corner]]
     dict with corner {}
-    set sizes [moot::sizes::read_file [dict get $options sizes]]
     set netlist [dict get $options netlist]
-    moot::compare::check_netlist $kit $netlist $sizes [dict get $options sizes]
+    moot::compare::check_netlist $kit $netlist [dict get $options sizes]
     set offset [dict get $options offset]
     if {![moot::is_number $offset] || $offset == 0} {
         moot::input_error "--offset '$offset' is not a non-zero number of volts"
@@ -328,4 +335,47 @@ proc moot::noise::trip_check {folder settle tolerance} {
             $rms $integrated [expr {100 * $tolerance}]]
     }
     list $rms $integrated
+}
+
+# Read the window file of a noise folder: a dict of kit, corner, decision, resolve,
+# step and bandwidth.
+proc moot::noise::read_window {folder} {
+    set path [file join $folder window.tcl]
+    set window {}
+    foreach line [split [moot::read_text $path "noise window file"] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^(\w+) (\S+)$} $line -> key value]} {
+            moot::input_error "noise window file $path has a line that is not 'key value': $line"
+        }
+        dict set window $key $value
+    }
+    foreach key {kit corner decision resolve step bandwidth} {
+        if {![dict exists $window $key]} {
+            moot::input_error "noise window file $path gives no $key"
+        }
+    }
+    foreach key {decision resolve step bandwidth} {
+        if {![moot::is_number [dict get $window $key]]} {
+            moot::input_error "noise window file $path: $key is not a number"
+        }
+    }
+    return $window
+}
+
+# Read the envelope of a noise folder: a list of {vdd density}.
+proc moot::noise::read_envelope {folder} {
+    set path [file join $folder envelope.csv]
+    set lines [split [string trim [moot::read_text $path "noise envelope"]] \n]
+    if {[lindex $lines 0] ne "vdd_v,density_a2_hz,rms_a"} {
+        moot::input_error "noise envelope $path has the header '[lindex $lines 0]'"
+    }
+    set envelope {}
+    foreach line [lrange $lines 1 end] {
+        lassign [split $line ,] supply density rms
+        if {![moot::is_number $supply] || ![moot::is_number $density] || $density <= 0} {
+            moot::input_error "noise envelope $path has a line that is not a supply and a positive density: $line"
+        }
+        lappend envelope [list $supply $density]
+    }
+    return $envelope
 }

@@ -365,3 +365,56 @@ proc moot::pelgrom::write_file {path kit result command_line} {
     }
     moot::write_text $path "[join $lines \n]\n"
 }
+
+# Read the tables that moot kit wrote beside a parameter file: a dict of type to its
+# rows and coefficients, as run returns it.
+proc moot::pelgrom::read_files {folder} {
+    set csv_path [file join $folder pelgrom.csv]
+    set lines [split [string trim [moot::read_text $csv_path "mismatch table"]] \n]
+    if {[lindex $lines 0] ne "device,w_um,l_um,samples,sigma_dvth_mv,sigma_dbeta_pct,avt_mv_um"} {
+        moot::input_error "mismatch table $csv_path has the header '[lindex $lines 0]'"
+    }
+    set result {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != 7} {
+            moot::input_error "mismatch table $csv_path line $number has [llength $fields] fields, not 7"
+        }
+        lassign $fields type w l samples dvth dbeta avt
+        foreach value [list $w $l $dvth $dbeta] {
+            if {![moot::is_number $value]} {
+                moot::input_error "mismatch table $csv_path line $number holds '$value', not a number"
+            }
+        }
+        set rows [expr {[dict exists $result $type rows] ? [dict get $result $type rows] : {}}]
+        lappend rows [dict create w $w l $l sigma_dvth [expr {$dvth / 1000.0}] sigma_dbeta [expr {$dbeta / 100.0}]]
+        dict set result $type rows $rows
+    }
+    set form_path [file join $folder pelgrom.tcl]
+    set text [moot::read_text $form_path "mismatch form file"]
+    foreach line [split $text \n] {
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
+        if {[catch {llength $line} count] || $count != 3 || [lindex $line 0] ne "form" \
+            || [llength [lindex $line 2]] != 4} {
+            moot::input_error "mismatch form file $form_path has a line that is not 'form TYPE {c0 c1 c2 c3}': $line"
+        }
+        lassign $line - type coefficients
+        foreach value $coefficients {
+            if {![moot::is_number $value]} {
+                moot::input_error "mismatch form file $form_path: '$value' is not a number"
+            }
+        }
+        if {![dict exists $result $type]} {
+            moot::input_error "mismatch form file $form_path has a form of $type, which the table lacks"
+        }
+        dict set result $type coefficients $coefficients
+    }
+    dict for {type entry} $result {
+        if {![dict exists $entry coefficients]} {
+            moot::input_error "mismatch form file $form_path has no form of $type"
+        }
+    }
+    return $result
+}

@@ -14,39 +14,49 @@ namespace eval moot::powerup {
 }
 
 # Copy puf_cell of a schematic netlist as puf_cell_offset, with the offset source
-# voffset in series with the Q-side pull-down's gate, which is QB.
+# voffset in series with the gate of the Q-side pull-down and voffset_pullup in series
+# with the gate of the Q-side pull-up. Both gates are QB, and each source lowers its
+# gate by its parameter, offset or offset_pullup, so a positive value of either
+# favours a one.
 proc moot::powerup::offset_cell {kit netlist_path} {
     set text [regsub -all {\n\+} [moot::read_text $netlist_path "schematic netlist"] " "]
     set inside 0
     set body {}
-    set found 0
+    set found {pulldown 0 pullup 0}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         set keyword [string tolower [lindex $words 0]]
         if {$keyword eq ".subckt" && [lindex $words 1] eq "puf_cell"} {
             set inside 1
-            lappend body ".subckt puf_cell_offset [join [lrange $words 2 end]] offset=0"
+            lappend body ".subckt puf_cell_offset [join [lrange $words 2 end]] offset=0 offset_pullup=0"
             continue
         }
         if {!$inside} continue
         if {$keyword eq ".ends"} {
-            lappend body "voffset QB QB_gate dc {offset}" ".ends"
+            lappend body "voffset QB QB_gate dc {offset}" "voffset_pullup QB QB_pullup_gate dc {offset_pullup}" ".ends"
             set inside 0
             break
         }
         if {[string match {[xm]*} $keyword]} {
             lassign $words name drain gate source body_net model
-            if {$model eq [dict get $kit nfet] && [string toupper $gate] eq "QB" && [string toupper $drain] eq "Q"} {
-                lset words 2 QB_gate
-                incr found
+            if {[string toupper $gate] eq "QB" && [string toupper $drain] eq "Q"} {
+                if {$model eq [dict get $kit nfet]} {
+                    lset words 2 QB_gate
+                    dict incr found pulldown
+                } elseif {$model eq [dict get $kit pfet]} {
+                    lset words 2 QB_pullup_gate
+                    dict incr found pullup
+                }
             }
             lappend body [join $words]
         } elseif {[string index $keyword 0] ne "*"} {
             lappend body $line
         }
     }
-    if {$found != 1} {
-        moot::input_error "$netlist_path: puf_cell has $found pull-downs from Q gated by QB, not 1"
+    dict for {role count} $found {
+        if {$count != 1} {
+            moot::input_error "$netlist_path: puf_cell has $count ${role}s from Q gated by QB, not 1"
+        }
     }
     join $body \n
 }

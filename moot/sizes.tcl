@@ -1,13 +1,14 @@
 # Device sizes
 
 # A sizes file is Tcl that sets the array puf: width_ROLE and length_ROLE in um for the
-# pull-up, pull-down and access devices. It is read in a safe interpreter, so that it
-# can set variables and nothing else.
+# pull-up, pull-down and access devices. width_ROLE_q or length_ROLE_q may set the Q
+# side's device apart, as a planted asymmetry does. It is read in a safe interpreter,
+# so that it can set variables and nothing else.
 
 namespace eval moot::sizes {}
 
-# Read a sizes file: a dict of role to {w W l L}.
-proc moot::sizes::read_file {path} {
+# Read a sizes file into the array values: a dict of index to value.
+proc moot::sizes::read_array {path} {
     set text [moot::read_text $path "sizes file"]
     set reader [interp create -safe]
     foreach command [$reader eval {info commands}] {
@@ -22,20 +23,46 @@ proc moot::sizes::read_file {path} {
     }
     set values [$reader eval {array get puf}]
     interp delete $reader
-    array set puf $values
+    return $values
+}
 
+# Check one size of a sizes file.
+proc moot::sizes::size {path values index} {
+    if {![dict exists $values $index]} {
+        moot::input_error "sizes file $path sets no puf($index)"
+    }
+    set value [dict get $values $index]
+    if {![moot::is_number $value] || $value <= 0} {
+        moot::input_error "sizes file $path: puf($index) is '$value', not a positive number of um"
+    }
+    expr {double($value)}
+}
+
+# Read a sizes file: a dict of role to {w W l L}.
+proc moot::sizes::read_file {path} {
+    set values [read_array $path]
     set sizes {}
     foreach {role type} $moot::kits::roles {
         foreach {key name} {w width l length} {
-            set index ${name}_$role
-            if {![info exists puf($index)]} {
-                moot::input_error "sizes file $path sets no puf($index)"
+            dict set sizes $role $key [size $path $values ${name}_$role]
+        }
+    }
+    return $sizes
+}
+
+# Read the six devices of a sizes file: a dict of ROLE_SIDE to {w W l L}, SIDE q or qb.
+proc moot::sizes::read_sides {path} {
+    set values [read_array $path]
+    set sizes {}
+    foreach {role type} $moot::kits::roles {
+        foreach side {q qb} {
+            foreach {key name} {w width l length} {
+                set index ${name}_${role}_$side
+                if {![dict exists $values $index]} {
+                    set index ${name}_$role
+                }
+                dict set sizes ${role}_$side $key [size $path $values $index]
             }
-            set value $puf($index)
-            if {![moot::is_number $value] || $value <= 0} {
-                moot::input_error "sizes file $path: puf($index) is '$value', not a positive number of um"
-            }
-            dict set sizes $role $key [expr {double($value)}]
         }
     }
     return $sizes

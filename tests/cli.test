@@ -74,12 +74,12 @@ test cli-2.3 {an option given twice fails} -body {
 } -result ok
 
 test cli-2.4 {an unknown command fails} -body {
-    expect_input_error [moot fit --kit sky130] {moot: unknown command 'fit': the commands are kit, noise, model}
+    expect_input_error [moot fit --kit sky130] {moot: unknown command 'fit': the commands are kit, noise, skew, flips, model}
 } -result ok
 
 test cli-2.5 {each command prints its options with --help and exits 0} -body {
     set misses {}
-    foreach command {kit noise model} {
+    foreach command {kit noise skew flips model} {
         lassign [moot $command --help] status errors output
         if {$status != 0 || ![string match "usage: moot $command --kit KIT*--kit *" $output]} {
             lappend misses "$command: status $status, output '$output'"
@@ -131,6 +131,14 @@ test cli-2.13 {moot noise rejects a corner the kit lacks} -body {
 
 test cli-2.14 {moot noise rejects a zero offset} -body {
     expect_input_error [moot noise --kit sky130 --corner tt --offset 0] {moot noise: --offset '0' is not a non-zero number of volts}
+} -result ok
+
+test cli-2.15 {moot skew rejects a ramp that is not a positive time} -body {
+    expect_input_error [moot skew --kit sky130 --ramp 0] {moot skew: --ramp '0' is not a positive number of seconds}
+} -result ok
+
+test cli-2.16 {moot flips rejects a garbled list of offsets} -body {
+    expect_input_error [moot flips --kit sky130 --sigmas 1,x] {moot flips: --sigmas holds 'x', not a multiple of sigma_n of 0 or more}
 } -result ok
 
 # Parameter files.
@@ -193,7 +201,7 @@ test cli-4.4 {a sizes file that runs a command fails and runs nothing} -body {
 
 test cli-4.5 {a netlist that draws other sizes than the sizes file fails} -body {
     expect_input_error [moot model --kit sky130 --params $params --netlist [file join $cases netlist_wide_pullup.spice]] \
-        {moot model: */netlist_wide_pullup.spice draws a pullup with w = 0.84 um, but * gives 0.42 um}
+        {moot model: */netlist_wide_pullup.spice draws pullup_q with w = 0.84 um, but * gives 0.42 um}
 } -result ok
 
 test cli-4.6 {a missing netlist fails} -body {

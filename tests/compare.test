@@ -121,7 +121,7 @@ test compare-1.2 {the fitted square law meets a separate ngspice operating point
     expr {[llength $misses] ? [join $misses "; "] : "ok"}
 } -result ok
 
-test compare-1.3 {moot model runs at every corner of both kits} -body {
+test compare-1.3 {moot model runs at every corner of both kits, with the start-up predictions at three} -body {
     dict set outputs sky130 [moot model --kit sky130 --report $report]
     dict set outputs ihp-sg13g2 [moot model --kit ihp-sg13g2]
     set counts {}
@@ -129,7 +129,7 @@ test compare-1.3 {moot model runs at every corner of both kits} -body {
         lappend counts [dict size [read_table [file join $root build model $kit table.csv]]]
     }
     return $counts
-} -result {60 60}
+} -result {75 75}
 
 foreach kit {sky130 ihp-sg13g2} {
     foreach corner {tt ss_cold ff_hot sf_hot fs_hot} {

@@ -72,10 +72,9 @@ test noise-1.2 {the envelope four decades apart interpolates ln S, not the rms} 
     list [expr {abs($rms / 7.071e-10 - 1) < 0.001}] [expr {3.571e-9 / $rms > 2}]
 } -result {1 1}
 
-test noise-1.3 {below the grid ln S follows the line of its first two points} -body {
-    # At 0.45 V the line through (0.50, ln 1e-28) and (0.55, ln 1e-27) gives 1e-29.
+test noise-1.3 {below the grid S holds its first value} -body {
     format %.4g [moot::noise::density_at $decade 0.45]
-} -result 1e-29
+} -result 1e-28
 
 test noise-1.4 {above the grid S holds its last value} -body {
     format %.4g [moot::noise::density_at $decade 1.8]
@@ -201,9 +200,9 @@ test noise-5.1 {the larger density is taken in either order} -body {
     list [moot::noise::larger 2e-28 3e-28] [moot::noise::larger 3e-28 2e-28]
 } -result {{2 3e-28} {1 3e-28}}
 
-test noise-5.2 {the grid runs every 50 mV from 0.1 V below the decision to 0.1 V above the resolve supply} -body {
+test noise-5.2 {the grid runs every 50 mV from 0.1 V below the decision to 0.1 V above the resolve supply, carried down to 50 mV} -body {
     moot::noise::grid 0.6449 0.6593 1.8
-} -result {0.5449 0.5949 0.6449 0.6949 0.7449 0.7593 1.8000}
+} -result {0.0949 0.1449 0.1949 0.2449 0.2949 0.3449 0.3949 0.4449 0.4949 0.5449 0.5949 0.6449 0.6949 0.7449 0.7593 1.8000}
 
 test noise-5.3 {a grid point that lands on the upper end is not repeated} -body {
     moot::noise::grid 0.1508 0.1508 1.32

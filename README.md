@@ -2,7 +2,7 @@
 
 MOOT (Mismatch-Ordered Onset Tool) sizes power-up-fingerprint SRAM. It turns the analytical start-up model of the 6T cell from *Modeling SRAM Start-up Characteristics For Physical Unclonable Functions* (chapter 4) into device sizes, and proves them on a fingerprint bitcell, its 8x8 tile and a StrongARM bit line latch, on SKY130 and SG13G2, over -40 to 125 C.
 
-This release holds the first block, the SKY130 bitcell `puf_cell` and its tap `puf_tap` from schematic to a signed-off layout, and the first parts of the tool: `bin/moot` fits the square-law model to both kits and compares it with ngspice, measures the devices' mismatch, and sizes the storage-node noise of the power-up benches. The SG13G2 bitcell has its schematic and first sizes. The sizing step, the tile, the latch and the SG13G2 layout follow in later steps, and `signoff/pending` lists each of them.
+This release holds the first block, the SKY130 bitcell `puf_cell` and its tap `puf_tap` from schematic to a signed-off layout, and the first parts of the tool: `bin/moot` fits the square-law model to both kits and compares it with ngspice, measures the devices' mismatch, sizes the storage-node noise of the power-up benches, and predicts the start-up statistics. The SG13G2 bitcell has its schematic and first sizes. The sizing step, the tile, the latch and the SG13G2 layout follow in later steps, and `signoff/pending` lists each of them.
 
 ## The bitcell
 
@@ -36,9 +36,11 @@ You need Magic, netgen, ngspice, xschem, KLayout, tclsh with tcllib and the `sig
     make test    # the tests in tests/, run by tests/all.tcl
     make kit     # fit the model and measure the mismatch of both kits, under build/kit/
     make noise   # size the noise at tt, ss_cold and ff_hot of both kits, under build/noise/
+    make skew    # predict sigma_m, sigma_n, the cell classes and the FHD there, under build/skew/
+    make compare # 400 noisy power-ups at 1 and 2 sigma_n against the prediction, outside CI
     make model   # compare the model with ngspice at every corner
 
-`make test` runs `make kit noise` first.
+`make test` runs `make kit noise skew` first.
 
 `make lef` copies the built LEF into `lef/` after you change a layout. The sign-off holds the committed LEF to the built one.
 
@@ -92,7 +94,7 @@ The same run passes drc, lvs of `puf_cell`, pex, lef, the lock and the four plan
 
 The figures come from `bin/moot model --kit sky130` and `bin/moot model --kit ihp-sg13g2`. At ss_cold the model has no prediction on either kit, because the fitted Vtn + |Vtp| exceeds the corner's supply. `doc/model.md` gives that miss with its figures.
 
-`bin/moot kit` also measures 200 mismatch pairs at each drawn size and a grid around it. The pull-down pair differs by 86.4 mV rms on SKY130 and 28.5 mV on SG13G2 (`make kit`). `bin/moot noise` finds each corner's decision window from a noiseless power-up and sizes the storage-node noise sources there from `.noise`, and `doc/noise.md` is its guide.
+`bin/moot kit` also measures 200 mismatch pairs at each drawn size and a grid around it. The pull-down pair differs by 86.4 mV rms on SKY130 and 28.5 mV on SG13G2 (`make kit`). `bin/moot noise` finds each corner's decision window from a noiseless power-up and sizes the storage-node noise sources there from `.noise`, and `doc/noise.md` is its guide. `bin/moot skew` predicts sigma_m, sigma_n, the fully-skewed mismatch, the cell classes, the ones fraction and the FHD, and `bin/moot flips` checks sigma_n against noisy power-ups, within 11 % at tt and ff_hot of both kits but about 3 times off at ss_cold (`doc/skew.md`, from `make compare`).
 
 ## Benches
 
@@ -107,7 +109,7 @@ The figures come from `bin/moot model --kit sky130` and `bin/moot model --kit ih
 
 | Path | Holds |
 |---|---|
-| `bin/moot`, `moot/` | the command line and the Tcl package: kit fit, mismatch, model, butterfly geometry, comparison, power-ups and noise sizing |
+| `bin/moot`, `moot/` | the command line and the Tcl package: kit fit, mismatch, model, butterfly geometry, comparison, power-ups, noise sizing and start-up statistics |
 | `xschem/sky130/`, `xschem/sg13g2/` | schematics of the bitcell and the tap, and of the SG13G2 bitcell |
 | `layout/sky130/` | Magic Tcl drawing scripts |
 | `sizes/sky130.tcl`, `sizes/sg13g2.tcl` | device sizes |
@@ -116,4 +118,4 @@ The figures come from `bin/moot model --kit sky130` and `bin/moot model --kit ih
 | `signoff/` | configuration, locked specification and pending list |
 | `lef/` | committed LEF of the cells and the row site |
 | `tests/` | tcltest files, `cases/` written here, `faults/` patches |
-| `doc/` | sizing analysis, model and noise guides, switch-off sequence and design review table |
+| `doc/` | sizing analysis, model, noise and start-up guides, switch-off sequence and design review table |

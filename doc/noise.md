@@ -28,10 +28,10 @@ A bench connects `puf_noise` to a cell's storage nodes and to its supply, for ex
 ## Method
 
 1. A noiseless single-cell power-up at the corner, with the offset in series with the Q-side pull-down's gate, ramps VDD from 0 at the slope of 10 us for the corner supply. The decision supply is where |V(Q) - V(QB)| first exceeds 4 UT, the resolve supply where it first exceeds 90 % of the supply from the decision on.
-2. The grid runs every 50 mV from 0.1 V below the decision supply to 0.1 V above the resolve supply, and adds the corner supply.
+2. The grid runs every 50 mV from 0.1 V below the decision supply to 0.1 V above the resolve supply, and adds the corner supply. It goes on down in the same steps to 50 mV, because the noise that chooses the state is put on far below the decision supply (`doc/skew.md`).
 3. At each grid supply a copy of the cell with Q tied to QB settles at the trip point. Each inverter is then held there by a DC source on its input, and `.noise` refers the noise at its output to a current source on that node, from 1 Hz to 10 GHz. S is the least of that density up to 50 MHz, the white floor. The devices' flicker noise rises below it.
 4. NT is the largest step that keeps the noise band 1 / (2 NT) ten times above the output node's bandwidth at the decision supply, and at most 10 ns.
-5. Each source is a unit white source, a Gaussian draw of 1 V rms held for NT, which a B source multiplies by sqrt(S(VDD) / (2 NT)). S(VDD) interpolates ln S between grid points. Below the grid ln S falls on along the line of its first two points, as a subthreshold current does, and above it S holds its last value.
+5. Each source is a unit white source, a Gaussian draw of 1 V rms held for NT, which a B source multiplies by sqrt(S(VDD) / (2 NT)). S(VDD) interpolates ln S between grid points. Below the grid, under 50 mV, S holds its first value, since the held inverter's density levels off there, and above the grid S holds its last value.
 
 Both inverters are sized, and each grid supply takes the larger of their densities. For the symmetric cell they are equal.
 

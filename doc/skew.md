@@ -1,0 +1,88 @@
+# Start-up statistics
+
+`moot skew` predicts how the cell's mismatch and its storage-node noise share the power-up decision: the mismatch sigma_m, the noise sigma_n, the fully-skewed mismatch, the share of cells in each class of *Modeling SRAM Start-up Characteristics For Physical Unclonable Functions*, section 3.3, the ones fraction and the fractional Hamming distance (FHD) between power-ups of one instance. `moot flips` checks sigma_n against noisy ngspice power-ups.
+
+Every offset here is a gate offset of the Q-side pull-down, the offset that the benches plant, positive towards a one (Q high). A pull-up threshold difference enters through its weight, the response to a pull-up gate offset over the response to a pull-down gate offset.
+
+## Running it
+
+    bin/moot skew --kit sky130 --corner tt
+    bin/moot flips --kit sky130 --corner tt --sigmas 1 --runs 100      # the short form, in CI
+    make skew                                                          # tt, ss_cold and ff_hot of both kits
+    make compare                                                       # 400 power-ups at 1 and 2 sigma_n, outside CI
+
+`moot skew` needs `make kit` (the fit and the mismatch tables) and `make noise` (the envelope of the corner).
+
+| Option | Commands | Default | Use |
+|---|---|---|---|
+| `--kit NAME` | both | required | the kit |
+| `--corner NAME` | both | tt | a corner of the locked limits |
+| `--sizes FILE`, `--netlist FILE` | both | the kit's | the cell; `puf(width_pullup_q)` and the like set one side apart |
+| `--noise FOLDER` | both | `build/noise/KIT/CORNER` | the envelope and the window |
+| `--ramp S` | skew | 10e-6 | ramp time for the corner supply |
+| `--confidence SIGMAS` | skew | 3.09 | noise sigmas beyond which a cell is fully skewed |
+| `--sigmas LIST` | flips | 1 | planted offsets in sigma_n, by commas |
+| `--runs N` | flips | 100 | power-ups at each offset |
+| `--seed N` | flips | 1 | seed of the first deck of 100 power-ups; each further deck takes the next |
+
+`moot skew` writes `build/skew/KIT/CORNER/skew.tcl`, and `moot model` adds its figures to its table at that corner, with the run that gives or will give each simulated partner.
+
+## Method
+
+While V(Q) - V(QB) stays small the cell is linear in it, so its sign late in that phase is the sign of a sum: delta B for a planted offset delta, plus the noise charge put on the storage nodes at each moment s, weighted by G(s), the difference it leaves at that late time T. For a differential noise current of two-sided density S(VDD), which is the one-sided density of one node's source, the noise variance is V = integral of G(s)^2 S ds, and
+
+    sigma_n = sqrt(V) / B.
+
+Noiseless ngspice power-ups measure B and G in one run: a cell with an offset of 0.1 mV and one with twice it (the two must agree within 5 %, or the run fails as not linear), a cell with a pull-up offset, the cell as drawn, and a cell for every 10 mV of the ramp with a charge of 2e-19 C put on Q as the ramp passes it, each less a cell left alone. T is where the offset cell's difference has grown a hundred times. These cells are the cell made symmetric, its Q-side devices taking their QB-side partners' sizes, so that they follow the balanced common mode. The cell as drawn gives a systematic offset, where one side differs.
+
+The rest follows from sigma_m and sigma_n.
+
+| Figure | Formula |
+|---|---|
+| sigma_m | sqrt(sigma_pd^2 + (w sigma_pu)^2), the pull-down and pull-up pair sigmas of `moot kit` at the drawn sizes, w the pull-up weight |
+| fully-skewed mismatch | 3.09 sigma_n, one flip in a thousand power-ups |
+| classes | non-skewed below 0.5 sigma_n, fully skewed beyond the fully-skewed mismatch, partially skewed between, for offsets normal with sigma_m |
+| ones fraction | Phi(offset / sqrt(sigma_m^2 + sigma_n^2)), 0.5 for a symmetric cell |
+| FHD | arccos(sigma_m^2 / (sigma_m^2 + sigma_n^2)) / pi |
+
+Beta mismatch is left out. SKY130 varies the threshold only, and SG13G2's beta differences of 3 % would weigh about 1 mV in gate offset at the overdrives of the decision.
+
+The state is chosen at low supply. The charge that counts most is put on at 40 to 320 mV at tt and ss_cold, far below the decision supply of `moot noise` (4 UT of difference, 0.35 to 1.10 V there), so `moot noise` carries its grid down to 50 mV. There the pull-ups carry far more current than the pull-downs, and a pull-up offset weighs 2 to 19 times a pull-down offset at tt and ss_cold. A first form of the method, linearised at the trip point of a held inverter, put sigma_n 40 % low on SG13G2 at tt: at low supply the common mode lags far below the trip point.
+
+## Predictions
+
+From `make skew`, on the schematic netlists at a 10 us ramp.
+
+| Kit | Corner | sigma_m (mV) | sigma_n (mV) | Pull-up weight | Fully skewed (mV, share of Vth) | Non / partially / fully skewed | FHD |
+|---|---|---|---|---|---|---|---|
+| SKY130 | tt | 382.6 | 8.46 | 12.1 | 26.1, 4.0 % | 0.9 / 4.6 / 94.6 % | 0.99 % |
+| SKY130 | ss_cold | 598.3 | 7.49 | 19.2 | 23.1, 3.0 % | 0.5 / 2.6 / 96.9 % | 0.56 % |
+| SKY130 | ff_hot | 89.1 | 2.36 | 0.71 | 7.3, 1.4 % | 1.1 / 5.5 / 93.5 % | 1.19 % |
+| SG13G2 | tt | 45.0 | 6.04 | 2.09 | 18.7, 4.1 % | 5.4 / 26.9 / 67.8 % | 6.01 % |
+| SG13G2 | ss_cold | 110.9 | 7.90 | 6.45 | 24.4, 4.4 % | 2.8 / 14.6 / 82.6 % | 3.20 % |
+| SG13G2 | ff_hot | 32.0 | 2.73 | 0.88 | 8.4, 2.7 % | 3.4 / 17.4 / 79.2 % | 3.83 % |
+
+## Against noisy power-ups
+
+Each power-up is one cell of a deck of 100 with its own noise sources from `noise.spice`, the planted offset in series with the Q-side pull-down's gate, and a fixed seed for each deck. A flip is a power-up that ends against the offset. At 1 sigma_n a right sigma_n flips 15.9 %; a sigma_n twice as large flips 30.9 %, half as large 2.3 %.
+
+From `bin/moot flips --kit KIT --corner CORNER --sigmas 1,2 --runs 400 --jobs 4`, which `make compare` runs with two jobs and the same seeds:
+
+| Kit | Corner | Flips at 1 sigma_n | Flips at 2 sigma_n | sigma_n by probit (mV) | Probit over predicted |
+|---|---|---|---|---|---|
+| SKY130 | tt | 17.5 % | 3.5 % | 9.28 | 1.097 |
+| SKY130 | ss_cold | 35.5 % | 29.8 % | 26.1 | 3.48 |
+| SKY130 | ff_hot | 17.5 % | 1.5 % | 2.23 | 0.948 |
+| SG13G2 | tt | 15.2 % | 4.0 % | 6.68 | 1.104 |
+| SG13G2 | ss_cold | 35.8 % | 24.2 % | 22.4 | 2.84 |
+| SG13G2 | ff_hot | 14.5 % | 2.0 % | 2.64 | 0.968 |
+
+At tt and ff_hot of both kits the probit lies within 11 % of the prediction. At ss_cold on both kits it does not: the flips barely fall from 1 to 2 sigma_n, so the noise there is not normal at all and no single sigma_n describes it. The linear method cannot follow what decides those cells, and its ss_cold figures, the FHD among them, are too optimistic. The tile's noisy bench will give the ss_cold FHD by simulation. The two ss_cold cases of the short form stay in `tests/skew.test` as listed misses.
+
+### The short form
+
+CI runs 100 power-ups at the predicted 1 sigma_n on each kit at tt and passes on 7 to 22 flips. The window's ends are the midpoints on the probit scale between the prediction and a factor of 2 either way: Phi(-1.5) = 6.7 % and Phi(-0.75) = 22.7 %. For a right sigma_n the count is binomial with a mean of 15.9 and a sigma of 3.7, inside the window 96 % of the time; a sigma_n twice too small (30.9 % expected) passes 3 % of the time and one twice too large (2.3 %) under 1 %. Its seeds are fixed, so a run repeats. The run of `make test` for this change counted 15 flips on each kit.
+
+### Direction
+
+`tests/skew.test` widens the Q-side pull-up, 0.42 to 0.50 um on SKY130 and 0.30 to 0.36 um on SG13G2, in copies of the sizes and the netlist. The prediction moves the ones fraction of one cell without mismatch to 1.000 on both kits and that of a tile to 0.672, and 100 noisy power-ups of the widened cell gave 100 ones on each kit. The single cell saturates, so this checks the direction, which the tile's fault of step 5 checks again with mismatch.
