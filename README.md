@@ -74,7 +74,7 @@ The rows marked "own row" are the project's, in `signoff/puf_sky130.toml`. They 
 
 The same run passes drc, lvs of `puf_cell`, pex, lef, the lock and the four planted faults below. The tile's rows are not measured yet. lvs of `puf_tap` stays open on a `tool:` row, because signoff's lvs refuses a cell without devices. `tests/tap.test` stands in for it.
 
-`.ci/run` on a clean clone, on two cores with an empty HOME, took 8 min 43 s in all. The build, `make kit noise` and the tests took about 4 min 30 s of it, and `signoff run signoff/puf_sky130.toml` 249 s, of which the spec rows took 107 s and the planted faults 142 s.
+`.ci/run` on a clean clone, on two cores with an empty HOME, took 11 min 36 s in all. The build, `make kit noise skew` and the tests took about 7 min 30 s of it, and `signoff run signoff/puf_sky130.toml` 240 s, of which the spec rows took 104 s and the planted faults 136 s.
 
 | Fault | Patch | Must fail |
 |---|---|---|
