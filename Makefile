@@ -4,18 +4,18 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set: point it at the process kits)
 endif
 SKY130_MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-SKY130_XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SKY130_XSCHEMRC := xschem/sky130/xschemrc
 SG13G2_XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGIC := magic -dnull -noconsole -rcfile $(SKY130_MAGICRC)
 XSCHEM := xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 
-SKY130_CELLS := puf_cell puf_tap
+SKY130_CELLS := puf_cell puf_tap puf_tile8
 SG13G2_CELLS := puf_cell
 NETLISTS := $(SKY130_CELLS:%=build/sky130/netlist/%.spice) $(SG13G2_CELLS:%=build/sg13g2/netlist/%.spice)
 LAYOUTS := $(SKY130_CELLS:%=build/sky130/gds/%.gds)
 GEOMETRY := layout/sky130/draw.tcl layout/sky130/bitcell_geometry.tcl sizes/sky130.tcl
 
-.PHONY: all netlists layouts test signoff lef kit noise skew compare model clean
+.PHONY: all netlists layouts test signoff lef kit noise skew compare model budget clean
 
 all: netlists layouts
 
@@ -23,7 +23,7 @@ netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
 
 # Netlist each schematic as a subcircuit, with its kit's xschemrc.
-build/sky130/netlist/%.spice: xschem/sky130/%.sch
+build/sky130/netlist/%.spice: xschem/sky130/%.sch xschem/sky130/puf_cell.sym xschem/sky130/puf_tap.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) --rcfile $(SKY130_XSCHEMRC) -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
@@ -38,6 +38,9 @@ build/sky130/gds/%.gds: layout/sky130/%.tcl $(GEOMETRY)
 	@mkdir -p build/sky130
 	BUILD=$(CURDIR)/build/sky130 $(MAGIC) $< > build/sky130/$*.layout.log 2>&1 || { cat build/sky130/$*.layout.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
+
+# Place the signed-off cells in the tile.
+build/sky130/gds/puf_tile8.gds: build/sky130/gds/puf_cell.gds build/sky130/gds/puf_tap.gds
 
 build/sky130/lef/%.lef: build/sky130/gds/%.gds
 	@test -s $@
@@ -76,6 +79,13 @@ compare: skew
 model: netlists kit skew
 	bin/moot model --kit sky130
 	bin/moot model --kit ihp-sg13g2
+
+# Time one power-up of the 8x8 tile of each kit, noiseless and noisy, outside CI. After
+# a signoff run the extracted SKY130 tile is timed too.
+EXTRACTED_TILE := build/signoff/puf_sky130/netlists/puf_tile8.spice
+
+budget: netlists noise
+	tclsh benches/budget.tcl build/budget $(wildcard $(EXTRACTED_TILE))
 
 test: all kit noise skew
 	tclsh tests/all.tcl

@@ -3,8 +3,9 @@ Design review findings
 
 This table keeps the serious findings of the design review of the plan, findings 9
 to 12 of its later review of the tile and noise part, the cases of the project's
-second review, and what the project found while building, with what now covers each. A finding marked "not built yet" names the
-issue whose part will carry its test.
+second review, and what the project found while building, with what now covers
+each. A finding marked "not built yet" names the issue whose part will carry its
+test.
 
 .. list-table::
    :header-rows: 1
@@ -34,8 +35,11 @@ issue whose part will carry its test.
        bench fails when a storage node starts above 1 mV.
      - ``moot::powerup`` checks every ramp start against 0.1 mV.
        ``tests/powerup.test`` runs repeated power-ups of one cell, and a planted
-       leftover of 0.11 mV on Q fails while 0.09 mV passes. The tile's power-up
-       benches are not built yet: issue 10, step 5.
+       leftover of 0.11 mV on Q fails while 0.09 mV passes. On the tile, the
+       ``powerup_start`` row of ``powerup_check`` holds every storage node to
+       0.1 mV at the ramp start, 20 samples at tt, ss_cold and ff_hot, in the CI
+       signoff run; ``tests/tile.test`` plants a node at 0.11 mV. The noisy
+       benches are not built yet: issue 11, step 6.
    * - 3
      - A half reflected about one axis maps the Q cross-coupling onto the QB one
        and shorts Q to QB.
@@ -51,8 +55,10 @@ issue whose part will carry its test.
      - high
      - Power-ups stop once every cell has resolved, and a configuration over
        20 minutes on two cores is cut in simulated time, never in rows.
-     - The README records the wall time of each CI signoff run. The tile's timing
-       is not built yet: issue 10, step 5, and issue 11, step 6.
+     - The README's Budget section: one extracted tile power-up timed on one
+       ngspice thread, the spec and faults groups of the CI signoff run, and the
+       noisy benches of both kits estimated from ``benches/budget.tcl``
+       (``make budget``). The noisy benches are measured in issue 11, step 6.
    * - 5
      - Statistical predictions compared where the comparison cannot fail (zero
        flips at 3.09 sigma_n, FHD of 2 instances).
@@ -92,7 +98,12 @@ issue whose part will carry its test.
      - medium
      - The power-up bench reads one cell by its inner name too and fails when the
        two reads disagree.
-     - Not built yet: issue 10, step 5.
+     - ``powerup_check`` reads every cell by name in the same run as its bit line
+       read, and its ``powerup_read`` row, 20 samples at tt, ss_cold and ff_hot,
+       fails on any disagreement. The ``pullup_widened`` fault moves the extracted
+       tile's ones fraction up, to 0.585 at tt (README). ``tests/tile.test`` reads
+       a pattern in both senses and compares the bit line fraction of a schematic
+       run with the count of its storage nodes.
    * - 9
      - A fixed noise grid of 0.1 to 0.5 V and the corner supply puts the ss_cold
        decision near 0.84 V between grid points, and a linear rms envelope gives
@@ -120,15 +131,20 @@ issue whose part will carry its test.
      - high
      - The ``powerup`` bench reads every row through the bit lines, and
        ``powerup_check`` runs the same ramp with inner reads on the clean tile.
-     - Not built yet: issue 10, step 5.
+     - The CI signoff run: ``powerup`` touches only the tile's ports and the
+       ``pullup_widened`` fault, a layout fault, is caught by ``ones_fraction``
+       itself; ``powerup_check`` carries the start, resolution and read rows on the
+       clean tile.
    * - 12
      - A 100 us trend ramp, the widened pull-up's re-run and the tile's extraction
        bring a kit to about 60 CPU-minutes, 65 minutes on two cores for both kits.
      - high
      - NT of 10 ns, two power-ups a ramp for the trend, the fault counted as a whole
        row, and simulated time cut until the measured budget closes.
-     - Not built yet: issue 10, step 5, and issue 11, step 6, which measure each
-       item on the extracted tile.
+     - The README's Budget section measures the noiseless items on the extracted
+       tile and the CI run, counts the widened pull-up as a whole row, and
+       estimates the noisy benches of both kits. The noisy benches are measured in
+       issue 11, step 6.
    * - R2.1
      - Second review. At -40 C a written cell whose supply is off for 10 ms keeps
        tens of millivolts on its storage nodes, so the next ramp returns the
@@ -152,7 +168,9 @@ issue whose part will carry its test.
      - high
      - The tile's power-up benches start below 0.1 mV and step at most 10 ns
        through the decision.
-     - Not built yet: issue 10, step 5. Its pending rows carry the rule.
+     - ``benches/sky130/powerup.sp`` steps at most 10 ns and starts from the
+       operating point at VDD = 0; ``powerup_start`` holds the start to 0.1 mV.
+       The noisy benches are not built yet: issue 11, step 6.
    * - R3.1
      - Found while sizing the noise. With ngspice's default trapezoidal rule the
        SG13G2 cell at ss_cold, with a +5 mV offset, jumped from Q ahead to the
@@ -162,8 +180,8 @@ issue whose part will carry its test.
      - The power-up decks integrate with gear. The tile's benches, which signoff
        runs, must set the same option.
      - ``tests/powerup.test`` keeps the gear run, which resolves to a one, and the
-       trapezoidal copy, which jumps to a zero. The tile's benches are not built
-       yet: issue 10, step 5.
+       trapezoidal copy, which jumps to a zero. The tile's ``powerup`` and
+       ``pattern`` decks set ``method=gear``.
    * - R3.2
      - Found while sizing the noise. ngspice's ``trnoise`` draws anew in every run
        whatever ``.option seed`` says, so no noisy run repeats, against the rule of
@@ -198,3 +216,42 @@ issue whose part will carry its test.
      - Listed misses ``skew-8.sky130.ss_cold`` and ``skew-8.ihp-sg13g2.ss_cold``
        in ``tests/misses.txt``. The tile's noisy bench is not built yet: issue 11,
        step 6.
+   * - R5.1
+     - Found while building the tile. Magic saved the tile with the absolute path
+       of the project's own built cells, and the tile script loaded an earlier
+       tile when one was there. A fault copy then placed the unpatched bitcell:
+       every pull-up of the widened copy extracted at 0.42 um, its ones fraction
+       equalled the clean tile's and the fault went uncaught.
+     - high
+     - The tile script starts in the build's own cell folder and deletes any
+       earlier tile before it places the cells, so the tile names its cells
+       without a path.
+     - The ``pullup_widened`` fault in the CI signoff run, which a copy with a
+       stale tile would not catch. Its extracted copy carries 64 pull-ups of
+       0.45 um.
+   * - R5.2
+     - Found while building the tile. Rows stacked by translation put the local
+       interconnect of one row's top ground contact 0.16 um from the next row's
+       bottom one across the shared rail, under the 0.17 um of li.3.
+     - medium
+     - The ground contacts of the cell and the tap sit in one column, 0.2 um
+       from the centre line and 0.175 um inside the edge, so that their local
+       interconnect keeps 0.17 um (li.3) from the next row's.
+     - drc of ``puf_tile8`` in the CI signoff run, eight rows stacked by
+       translation.
+   * - R5.3
+     - Found while cutting the power-up time. At ss_cold the noiseless state of
+       about a third of the tile's cells depends on the integrator's time points.
+       Two decks whose ramps differ only after 8 us parted at 6.07 us and gave 11
+       to 29 of 64 cells the other state in each of the 20 samples, while tt and
+       ff_hot kept every state. On the extracted tile, sample 1, a largest step of
+       10, 5 and 2.5 ns and reltol of 1e-4 and 1e-5 gave pairs that differ in 8 to
+       18 cells, without converging.
+     - medium
+     - The noiseless ss_cold ones fraction is a numerical draw for those cells, as
+       the noise makes it a random one in silicon (R4.2). The row still holds the
+       tile's bias to the band. The fingerprint at ss_cold is to be judged by the
+       noisy bench of issue 11, step 6.
+     - ``tests/tile.test`` case tile-6.1, a listed miss: the schematic tile at
+       ss_cold with the step halved. The CI signoff run's ``powerup_unresolved``
+       and ``powerup_read`` rows hold at ss_cold whatever state a cell takes.

@@ -59,6 +59,15 @@ set y_wl_contact [expr {$strip_bottom - $poly_contact_to_ndiff - $half_contact}]
 # Stack the word line vias beside Q, clear of the bit line's metal 2.
 set x_wl_via 0.58
 
+# Set the ground contact of the top rail 0.2 um left of the strip's ground contact, and
+# so that of the bottom rail 0.2 um right. Rows stack by translation, so a row's top
+# contact faces the next row's bottom contact across the shared rail, 0.4 um aside.
+set x_ground_via -0.2
+
+# Keep the ground contact 0.175 um below the edge, so that its local interconnect keeps
+# 0.17 um (li.3) from the next row's across the rail.
+set y_ground_via_from_edge 0.175
+
 # Place the bit line via below the strip contact and the ground rail above it.
 set y_bl_via [expr {$y_strip - 0.07}]
 set bl_metal1_top [expr {$y_strip + $half_contact + 0.03}]

@@ -25,8 +25,13 @@ proc draw_rotated_pair {layer x0 y0 x1 y1} {
 proc port_label {name layer x0 y0 x1 y1 index {use signal} {direction inout}} {
     set dx [expr {$::cell_width / 2.0}]
     set dy [expr {$::cell_height / 2.0}]
-    box [format %.3fum [expr {$x0 + $dx}]] [format %.3fum [expr {$y0 + $dy}]] \
-        [format %.3fum [expr {$x1 + $dx}]] [format %.3fum [expr {$y1 + $dy}]]
+    port_at $name $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
+        $index $use $direction
+}
+
+# Label one port on a rectangle in um from the cell's lower-left corner.
+proc port_at {name layer x0 y0 x1 y1 index {use signal} {direction inout}} {
+    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
     label $name c $layer
     select area label
     port make $index

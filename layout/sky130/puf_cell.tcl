@@ -53,13 +53,16 @@ draw li [expr {-$half_contact}] [expr {-$half_contact - $li_enclosure}] $half_co
 draw mcon [expr {-$half_contact}] [expr {-$half_contact}] $half_contact $half_contact
 draw metal1 [expr {-$half_cell_x}] -0.15 $half_cell_x 0.15
 
-# Draw the ground contact up to the edge rail.
-set y_ground_via [expr {$half_cell_y - 0.165}]
+# Draw the ground contact up to the edge rail, beside the strip's contact.
+set y_ground_via [expr {$half_cell_y - $y_ground_via_from_edge}]
 draw_rotated_pair li [expr {-$half_contact}] [expr {$y_strip - $half_contact - $li_enclosure}] \
     $half_contact [expr {$y_ground_via + $half_contact}]
-draw_rotated_pair mcon [expr {-$half_contact}] [expr {$y_ground_via - $half_contact}] \
+draw_rotated_pair li [expr {$x_ground_via - $half_contact}] [expr {$y_ground_via - $half_contact}] \
     $half_contact [expr {$y_ground_via + $half_contact}]
-draw_rotated_pair metal1 -0.145 [expr {$y_ground_via - $half_contact - 0.03}] 0.145 $half_cell_y
+draw_rotated_pair mcon [expr {$x_ground_via - $half_contact}] [expr {$y_ground_via - $half_contact}] \
+    [expr {$x_ground_via + $half_contact}] [expr {$y_ground_via + $half_contact}]
+draw_rotated_pair metal1 [expr {$x_ground_via - 0.145}] [expr {$y_ground_via - $half_contact - 0.03}] \
+    [expr {$x_ground_via + 0.145}] $half_cell_y
 draw_rotated_pair metal1 [expr {-$half_cell_x}] [expr {$half_cell_y - $rail}] $half_cell_x $half_cell_y
 
 # Draw the bit line contact up to metal 2.

@@ -29,12 +29,16 @@ draw mcon [expr {-$half_contact}] [expr {-$half_contact}] $half_contact $half_co
 draw metal1 [expr {-$half_cell_x}] -0.15 $half_cell_x 0.15
 
 # Draw the substrate taps up to the edge rails.
-set y_ground_via [expr {$half_cell_y - 0.165}]
+set y_ground_via [expr {$half_cell_y - $y_ground_via_from_edge}]
 draw_rotated_pair psubdiff [expr {-$ptap_half_x}] [expr {$y_tap - $tap_half_y}] $ptap_half_x [expr {$y_tap + $tap_half_y}]
-draw_rotated_pair psubdiffcont [expr {-$half_contact}] [expr {$y_tap - $half_contact}] $half_contact [expr {$y_tap + $half_contact}]
-draw_rotated_pair li [expr {-$half_contact}] [expr {$y_tap - $half_contact - 0.08}] $half_contact [expr {$y_ground_via + $half_contact}]
-draw_rotated_pair mcon [expr {-$half_contact}] [expr {$y_ground_via - $half_contact}] $half_contact [expr {$y_ground_via + $half_contact}]
-draw_rotated_pair metal1 -0.145 [expr {$y_ground_via - $half_contact - 0.03}] 0.145 $half_cell_y
+# Keep the contacts in the column of the bitcell's, so that rows stack alike.
+set x0 [expr {$x_ground_via - $half_contact}]
+set x1 [expr {$x_ground_via + $half_contact}]
+draw_rotated_pair psubdiffcont $x0 [expr {$y_tap - $half_contact}] $x1 [expr {$y_tap + $half_contact}]
+draw_rotated_pair li $x0 [expr {$y_tap - $half_contact - 0.08}] $x1 [expr {$y_ground_via + $half_contact}]
+draw_rotated_pair mcon $x0 [expr {$y_ground_via - $half_contact}] $x1 [expr {$y_ground_via + $half_contact}]
+draw_rotated_pair metal1 [expr {$x_ground_via - 0.145}] [expr {$y_ground_via - $half_contact - 0.03}] \
+    [expr {$x_ground_via + 0.145}] $half_cell_y
 draw_rotated_pair metal1 [expr {-$half_cell_x}] [expr {$half_cell_y - $rail}] $half_cell_x $half_cell_y
 
 # Label the ports.

@@ -1,0 +1,103 @@
+# Power-up check of the clean tile
+
+# Runs the power-up bench benches/sky130/powerup.sp on the clean tile, adding a record of
+# every storage node read by name (xdut.x<row>_<column>_q and _qb), and prints:
+#   start_mv       the largest |V(Q)|, |V(QB)| at the ramp start, in mV (at most 0.1:
+#                  charge left from an earlier power-up would repeat its state, R2.1a)
+#   unresolved     the cells not resolved when the ramp stops, before VDD steps
+#   read_disagree  the cells whose bit line read differs from their storage nodes
+# A signoff command: it includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in
+# $SIGNOFF_DIR and exits non-zero on any failure.
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root moot tile.tcl]
+
+proc fail {reason} {
+    puts stderr "powerup_check: $reason"
+    exit 1
+}
+
+# Read the environment.
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+    if {![info exists ::env($name)]} {
+        fail "$name is not set"
+    }
+}
+set folder $::env(SIGNOFF_DIR)
+set vdd $::env(SIGNOFF_VDD)
+if {![string is double -strict $vdd] || $vdd <= 0} {
+    fail "SIGNOFF_VDD is not a positive number: '$vdd'"
+}
+
+# Write the deck: the bench's own lines, and the storage nodes written beside the reads.
+set channel [open [file join $root benches sky130 powerup.sp]]
+set bench [split [read $channel] \n]
+close $channel
+set nodes {}
+for {set r 0} {$r < $moot::tile::rows} {incr r} {
+    for {set c 0} {$c < $moot::tile::columns} {incr c} {
+        lappend nodes "v(xdut.x${r}_${c}_q)" "v(xdut.x${r}_${c}_qb)"
+    }
+}
+set lines [list "Tile power-up with the storage nodes read by name" \
+    ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\""]
+set written 0
+foreach line [lrange $bench 1 end] {
+    lappend lines $line
+    if {[string match "wrdata reads.txt *" $line]} {
+        lappend lines "wrdata nodes.txt [join $nodes]"
+        incr written
+    }
+}
+if {$written != 1} {
+    fail "benches/sky130/powerup.sp has $written lines that write reads.txt, not 1"
+}
+set channel [open [file join $folder check.sp] w]
+puts $channel [join $lines \n]
+close $channel
+set channel [open [file join $folder .spiceinit] w]
+puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+close $channel
+
+# Run ngspice.
+puts "powerup_check: ngspice on check.sp in $folder"
+if {[catch {exec sh -c {cd "$1" && ngspice -b check.sp > check.log 2>&1} sh $folder} message]} {
+    fail "ngspice failed: $message (see $folder/check.log)"
+}
+set channel [open [file join $folder check.log]]
+set log [read $channel]
+close $channel
+if {[regexp -line -nocase {^\s*error.*$} $log error_line]} {
+    fail "ngspice reported: [string trim $error_line]"
+}
+
+if {[catch {
+    # Read both records.
+    set reads [moot::tile::read_table [file join $folder reads.txt] [expr {2 + 2 * $moot::tile::columns + $moot::tile::rows}]]
+    set table [moot::tile::read_table [file join $folder nodes.txt] [expr {1 + 2 * $moot::tile::rows * $moot::tile::columns}]]
+    if {[llength $reads] != [llength $table]} {
+        error "reads.txt and nodes.txt hold [llength $reads] and [llength $table] time points"
+    }
+
+    # Find where the ramp stops: the last point of its hold.
+    lassign [moot::tile::hold $reads] hold stop
+
+    # Judge the start, the resolution at the stop and the read.
+    set start [moot::tile::largest [moot::tile::nodes_at $table 0]]
+    set unresolved [moot::tile::unresolved [moot::tile::nodes_at $table $stop] $hold]
+    set bits [moot::tile::bits [file join $folder reads.txt]]
+    set first_read [lindex [lindex $reads end] 0]
+    foreach line $reads {
+        if {[lindex $line 1] >= $vdd * 0.999} {
+            set first_read [lindex $line 0]
+            break
+        }
+    }
+    set states [moot::tile::states [moot::tile::nodes_at $table $first_read]]
+    set disagree [moot::tile::errors $bits $states]
+} message]} {
+    fail $message
+}
+puts [format "start_mv = %.6g" [expr {1000 * $start}]]
+puts "unresolved = $unresolved"
+puts "read_disagree = $disagree"

@@ -1,0 +1,227 @@
+# Tile reads
+
+# Reading the 8x8 tile's benches: the bits that the bit lines give as each word line
+# closes, the storage nodes read by name, and the figures made of them. The post
+# scripts and commands of the tile's benches use these, so this file stands alone and
+# raises plain errors.
+#
+# A reads file holds, a line for each time point: time, V(VDD), V(BL[0..7]),
+# V(BLB[0..7]) and V(WL[0..7]). A nodes file holds time, then V(Q) and V(QB) of each
+# cell, row by row and column by column within a row.
+
+namespace eval moot::tile {
+    variable rows 8
+    variable columns 8
+    # A bit line pair must differ by a tenth of the supply to count as read.
+    variable read_margin 0.1
+    # A cell counts as resolved when its storage nodes differ by 90 % of the supply.
+    variable resolved 0.9
+    variable start_limit 1e-4
+}
+
+# Read a whitespace table of numbers with a fixed number of columns: a list of rows.
+proc moot::tile::read_table {path columns} {
+    set name [file tail $path]
+    if {![file exists $path]} {
+        error "$name is missing in [file dirname $path]"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    set line_number 0
+    foreach line [split [string trim $text] \n] {
+        incr line_number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $columns} {
+            error "$name line $line_number has [llength $words] columns, not $columns"
+        }
+        foreach word $words {
+            if {![string is double -strict $word]} {
+                error "$name line $line_number holds '$word', not a number"
+            }
+        }
+        lappend rows $words
+    }
+    if {[llength $rows] == 0} {
+        error "$name is empty"
+    }
+    return $rows
+}
+
+# Read the bits of the tile from a reads file: a list of rows, each a list of bits,
+# 1 where V(BL) exceeds V(BLB) as the row's word line closes.
+proc moot::tile::bits {path} {
+    variable rows
+    variable columns
+    variable read_margin
+    set table [read_table $path [expr {2 + 2 * $columns + $rows}]]
+    set result {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set wl_column [expr {2 + 2 * $columns + $r}]
+        set closing ""
+        set index 0
+        foreach line $table {
+            if {[lindex $line $wl_column] > [lindex $line 1] / 2.0} {
+                set closing $index
+            }
+            incr index
+        }
+        if {$closing eq ""} {
+            error "word line WL\[$r\] never opens"
+        }
+        set line [lindex $table $closing]
+        set supply [lindex $line 1]
+        set bits {}
+        for {set c 0} {$c < $columns} {incr c} {
+            set difference [expr {[lindex $line [expr {2 + $c}]] - [lindex $line [expr {2 + $columns + $c}]]}]
+            if {abs($difference) < $read_margin * $supply} {
+                error [format "cell %d,%d reads %.1f mV between its bit lines, under %.0f %% of the supply" \
+                    $r $c [expr {1000 * $difference}] [expr {100 * $read_margin}]]
+            }
+            lappend bits [expr {$difference > 0 ? 1 : 0}]
+        }
+        lappend result $bits
+    }
+    return $result
+}
+
+# Fraction of ones among bits.
+proc moot::tile::ones_fraction {bits} {
+    set ones 0
+    set count 0
+    foreach row $bits {
+        foreach bit $row {
+            incr ones $bit
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "there are no bits"
+    }
+    expr {double($ones) / $count}
+}
+
+# Count the bits that differ from the expected ones, row by row.
+proc moot::tile::errors {bits expected} {
+    if {[llength $bits] != [llength $expected]} {
+        error "[llength $bits] rows read, [llength $expected] expected"
+    }
+    set count 0
+    foreach row $bits wanted $expected {
+        if {[llength $row] != [llength $wanted]} {
+            error "a row of [llength $row] bits read, [llength $wanted] expected"
+        }
+        foreach bit $row want $wanted {
+            incr count [expr {$bit != $want}]
+        }
+    }
+    return $count
+}
+
+# The checkerboard: bit r,c is 1 where r + c is even, or odd for the inverse.
+proc moot::tile::checkerboard {inverse} {
+    variable rows
+    variable columns
+    set result {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set bits {}
+        for {set c 0} {$c < $columns} {incr c} {
+            lappend bits [expr {(($r + $c) % 2 == 0) != $inverse}]
+        }
+        lappend result $bits
+    }
+    return $result
+}
+
+# The storage nodes of a nodes file at the first time point at or after a time: a list
+# of rows, each a list of {q qb}.
+proc moot::tile::nodes_at {table time} {
+    variable rows
+    variable columns
+    set line ""
+    foreach candidate $table {
+        if {[lindex $candidate 0] >= $time - 1e-15} {
+            set line $candidate
+            break
+        }
+    }
+    if {$line eq ""} {
+        error [format "the nodes file ends before %g s" $time]
+    }
+    set result {}
+    set index 1
+    for {set r 0} {$r < $rows} {incr r} {
+        set row {}
+        for {set c 0} {$c < $columns} {incr c} {
+            lappend row [lrange $line $index [expr {$index + 1}]]
+            incr index 2
+        }
+        lappend result $row
+    }
+    return $result
+}
+
+# The largest |V(Q)|, |V(QB)| over the tile, in V.
+proc moot::tile::largest {nodes} {
+    set largest 0.0
+    foreach row $nodes {
+        foreach pair $row {
+            foreach value $pair {
+                set largest [expr {max($largest, abs($value))}]
+            }
+        }
+    }
+    return $largest
+}
+
+# Count the cells whose storage nodes differ by less than 90 % of a supply.
+proc moot::tile::unresolved {nodes supply} {
+    variable resolved
+    set count 0
+    foreach row $nodes {
+        foreach pair $row {
+            lassign $pair q qb
+            incr count [expr {abs($q - $qb) < $resolved * $supply}]
+        }
+    }
+    return $count
+}
+
+# The state of each cell from its storage nodes: 1 where Q exceeds QB.
+proc moot::tile::states {nodes} {
+    lmap row $nodes {
+        lmap pair $row {
+            lassign $pair q qb
+            expr {$q > $qb ? 1 : 0}
+        }
+    }
+}
+
+# Find the hold of a reads table: the supply where VDD first stops rising, and the time
+# of the hold's last point before VDD rises again. The ramp rises by at least 1 uV a
+# point at a step of at most 10 ns, so two points within 1 nV of each other are the hold.
+proc moot::tile::hold {reads} {
+    set previous ""
+    set supply ""
+    set stop ""
+    foreach line $reads {
+        lassign $line time vdd
+        if {$supply eq ""} {
+            if {$previous ne "" && $vdd > 0.05 && abs($vdd - $previous) < 1e-9} {
+                set supply $vdd
+                set stop $time
+            }
+            set previous $vdd
+            continue
+        }
+        if {abs($vdd - $supply) > 1e-9} {
+            break
+        }
+        set stop $time
+    }
+    if {$supply eq ""} {
+        error "VDD never holds still above 50 mV"
+    }
+    list $supply $stop
+}

@@ -1,0 +1,318 @@
+# Tile bench tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root moot tile.tcl]
+
+# Write a reads file: VDD at 1.8 V, and for each row a word line pulse that closes at
+# its own time point, with the bit lines there set from bits (1: BL high, BLB at 1.2 V
+# below it). gap is V(BL) - V(BLB) of a one in V, and the other way for a zero.
+proc write_reads {name bits {gap 1.2}} {
+    set lines {}
+    set time 0
+    for {set r 0} {$r < 8} {incr r} {
+        foreach open {1 0} {
+            set line [list [format %g [expr {$time * 1e-8}]] 1.8]
+            set high {}
+            set low {}
+            foreach bit [lindex $bits $r] {
+                lappend high [expr {$bit ? 1.8 : 1.8 - $gap}]
+                lappend low [expr {$bit ? 1.8 - $gap : 1.8}]
+            }
+            lappend line {*}$high {*}$low
+            for {set w 0} {$w < 8} {incr w} {
+                lappend line [expr {$w == $r && $open ? 1.8 : 0}]
+            }
+            lappend lines [join $line]
+            incr time
+        }
+    }
+    makeFile [join $lines \n] $name
+}
+
+# Write a nodes file of one time point from a list of rows of {q qb}.
+proc write_nodes {name nodes} {
+    set line 0
+    foreach row $nodes {
+        foreach pair $row {
+            lappend line {*}$pair
+        }
+    }
+    makeFile [join $line] $name
+}
+
+# A row of eight equal pairs.
+proc same_row {pair} {
+    lrepeat 8 $pair
+}
+
+# Run a script and return its error message, or "no error".
+proc error_of {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+set pattern [moot::tile::checkerboard 0]
+
+# Reading the bits.
+
+test tile-1.1 {the checkerboard reads back, a one where BL is above BLB and a zero the other way} -body {
+    set path [write_reads checker.txt $pattern]
+    moot::tile::bits $path
+} -cleanup {
+    removeFile checker.txt
+} -result [moot::tile::checkerboard 0]
+
+test tile-1.2 {the ones fraction of a tile with 24 ones is 0.375} -body {
+    set bits [lrepeat 8 {1 1 1 0 0 0 0 0}]
+    set path [write_reads three.txt $bits]
+    moot::tile::ones_fraction [moot::tile::bits $path]
+} -cleanup {
+    removeFile three.txt
+} -result 0.375
+
+test tile-1.3 {a pair just under a tenth of the supply apart fails} -body {
+    set path [write_reads close.txt $pattern 0.179]
+    error_of {moot::tile::bits $path}
+} -cleanup {
+    removeFile close.txt
+} -result {cell 0,0 reads 179.0 mV between its bit lines, under 10 % of the supply}
+
+test tile-1.4 {a pair just over a tenth of the supply apart reads} -body {
+    set path [write_reads apart.txt $pattern 0.181]
+    expr {[moot::tile::bits $path] eq $pattern}
+} -cleanup {
+    removeFile apart.txt
+} -result 1
+
+test tile-1.5 {a missing reads file fails} -body {
+    error_of {moot::tile::bits [file join [temporaryDirectory] no_reads.txt]}
+} -match glob -result {no_reads.txt is missing in *}
+
+test tile-1.6 {a garbled line fails} -body {
+    set path [makeFile "0 1.8 [lrepeat 23 0] x" garbled.txt]
+    error_of {moot::tile::bits $path}
+} -cleanup {
+    removeFile garbled.txt
+} -result {garbled.txt line 1 holds 'x', not a number}
+
+test tile-1.7 {a line with a missing column fails} -body {
+    set path [makeFile "0 1.8 [lrepeat 23 0]" short.txt]
+    error_of {moot::tile::bits $path}
+} -cleanup {
+    removeFile short.txt
+} -result {short.txt line 1 has 25 columns, not 26}
+
+test tile-1.8 {a word line that never opens fails} -body {
+    set path [makeFile "0 1.8 [lrepeat 24 0]" closed.txt]
+    error_of {moot::tile::bits $path}
+} -cleanup {
+    removeFile closed.txt
+} -result {word line WL[0] never opens}
+
+# Errors against a pattern.
+
+test tile-2.1 {a read equal to the pattern has no error, one flipped bit has one} -body {
+    set flipped $pattern
+    lset flipped 3 5 [expr {1 - [lindex $pattern 3 5]}]
+    list [moot::tile::errors $pattern $pattern] [moot::tile::errors $flipped $pattern] \
+        [moot::tile::errors $pattern [moot::tile::checkerboard 1]]
+} -result {0 1 64}
+
+test tile-2.2 {a read of seven rows fails} -body {
+    error_of {moot::tile::errors [lrange $pattern 0 6] $pattern}
+} -result {7 rows read, 8 expected}
+
+# Storage nodes.
+# 0.11 mV on one node must read as the largest, over the 0.1 mV of the start row, on
+# either node of a cell; 0.09 mV must read under it.
+
+test tile-3.1 {the largest start voltage is found on Q or on QB, just past the limit} -body {
+    set nodes [lrepeat 8 [same_row {0 0}]]
+    set on_q $nodes
+    lset on_q 2 6 {0.00011 0}
+    set on_qb $nodes
+    lset on_qb 5 1 {0 -0.00011}
+    set under $nodes
+    lset under 0 0 {0.00009 0}
+    lmap case [list $on_q $on_qb $under] {format %.2f [expr {1000 * [moot::tile::largest $case]}]}
+} -result {0.11 0.11 0.09}
+
+test tile-3.2 {a cell at 89 % of the supply is unresolved, one at 91 % is not} -body {
+    set nodes [lrepeat 8 [same_row {1.0 0.0}]]
+    lset nodes 4 4 {0.89 0.0}
+    set resolved [lrepeat 8 [same_row {0.0 0.91}]]
+    list [moot::tile::unresolved $nodes 1.0] [moot::tile::unresolved $resolved 1.0]
+} -result {1 0}
+
+test tile-3.3 {the state of a cell follows Q against QB in either order} -body {
+    set nodes [lrepeat 8 [same_row {0.2 0.9}]]
+    lset nodes 0 0 {0.9 0.2}
+    lindex [moot::tile::states $nodes] 0
+} -result {1 0 0 0 0 0 0 0}
+
+test tile-3.4 {the nodes at a time take the first point at or after it} -body {
+    set table [list [concat 0 [lrepeat 128 0.0]] [concat 1e-6 [lrepeat 128 0.5]]]
+    list [lindex [moot::tile::nodes_at $table 0] 0 0] [lindex [moot::tile::nodes_at $table 5e-7] 0 0]
+} -result {{0.0 0.0} {0.5 0.5}}
+
+test tile-3.5 {nodes asked after the record ends fail} -body {
+    error_of {moot::tile::nodes_at [list [concat 0 [lrepeat 128 0.0]]] 1e-6}
+} -result {the nodes file ends before 1e-06 s}
+
+test tile-3.6 {the hold is where VDD stops rising, and it ends at its last flat point} -body {
+    set reads {{0 0} {1e-8 0} {2e-8 0.5} {3e-8 0.99} {4e-8 0.99} {5e-8 0.99} {6e-8 1.4} {7e-8 1.8}}
+    moot::tile::hold $reads
+} -result {0.99 5e-8}
+
+test tile-3.7 {a ramp that never holds still fails} -body {
+    error_of {moot::tile::hold {{0 0} {1e-8 0.2} {2e-8 0.4} {3e-8 0.6}}}
+} -result {VDD never holds still above 50 mV}
+
+# The post scripts.
+
+test tile-4.1 {the power-up post script prints the ones fraction} -body {
+    set folder [makeDirectory post_powerup]
+    file rename [write_reads reads.txt [lrepeat 8 {1 0 1 0 1 0 0 0}]] [file join $folder reads.txt]
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $root benches sky130 powerup_post.tcl]} output]
+    array unset ::env SIGNOFF_DIR
+    array set ::env $saved
+    list $status $output
+} -cleanup {
+    removeDirectory post_powerup
+} -result {0 {ones_fraction = 0.375000}}
+
+test tile-4.2 {the pattern post script counts errors over both patterns} -body {
+    set folder [makeDirectory post_pattern]
+    set wrong [moot::tile::checkerboard 1]
+    lset wrong 7 7 [expr {1 - [lindex $wrong 7 7]}]
+    file rename [write_reads reads_pattern.txt [moot::tile::checkerboard 0]] [file join $folder reads_pattern.txt]
+    file rename [write_reads reads_inverse.txt $wrong] [file join $folder reads_inverse.txt]
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $root benches sky130 pattern_post.tcl]} output]
+    array unset ::env SIGNOFF_DIR
+    array set ::env $saved
+    list $status $output
+} -cleanup {
+    removeDirectory post_pattern
+} -result {0 {errors = 1}}
+
+test tile-4.3 {the pattern post script fails on a missing file, printing no figure} -body {
+    set folder [makeDirectory post_missing]
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $root benches sky130 pattern_post.tcl]} output]
+    array unset ::env SIGNOFF_DIR
+    array set ::env $saved
+    list $status [string match "pattern_post: reads_pattern.txt is missing*" $output]
+} -cleanup {
+    removeDirectory post_missing
+} -result {1 1}
+
+# A second count.
+# powerup_check runs the power-up deck on the schematic tile with the kit's tt models at
+# 1.8 V and 27 C. The ones fraction of its bit line read must equal the fraction of
+# cells whose Q ends above QB, read by name in the same run.
+
+test tile-5.1 {the bit line ones fraction equals the count of the storage nodes read by name} -body {
+    set folder [makeDirectory check_run]
+    set header [makeFile ".lib \"[file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt\n.temp 27\n.param vdd=1.8\n" header.spice]
+    set netlist [file join $root build sky130 netlist puf_tile8.spice]
+    if {![file exists $netlist]} {
+        error "$netlist is missing: run make"
+    }
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env [list SIGNOFF_DIR $folder SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_VDD 1.8]
+    set status [catch {exec tclsh [file join $root benches sky130 powerup_check.tcl] 2>@1} output]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    if {$status} {
+        error "powerup_check failed: $output"
+    }
+    set bits [moot::tile::bits [file join $folder reads.txt]]
+    set table [moot::tile::read_table [file join $folder nodes.txt] 129]
+    set states [moot::tile::states [moot::tile::nodes_at $table [lindex $table end 0]]]
+    set by_lines [moot::tile::ones_fraction $bits]
+    set by_nodes [moot::tile::ones_fraction $states]
+    puts "tile: ones fraction $by_lines by the bit lines, $by_nodes by the storage nodes; $output"
+    list [expr {$by_lines == $by_nodes}] [regexp {read_disagree = 0} $output]
+} -cleanup {
+    removeFile header.spice
+    removeDirectory check_run
+} -result {1 1}
+
+# Convergence in the time step at ss_cold.
+# The power-up deck runs on the schematic tile at ss, -40 C and 1.62 V with mismatch
+# from seed 1, once as written and once with the largest step halved to 5 ns. A
+# decision set by the mismatch gives the same states in both. At ss_cold a third of
+# the cells change (doc/design_review.rst, R5.3), so this case is a listed miss.
+
+proc ::tile_state_run {folder step} {
+    global root
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set netlist [file join $root build sky130 netlist puf_tile8.spice]
+    if {![file exists $netlist]} {
+        error "$netlist is missing: run make"
+    }
+    set channel [open [file join $root benches sky130 powerup.sp]]
+    set bench [split [read $channel] \n]
+    close $channel
+    set nodes {}
+    for {set r 0} {$r < 8} {incr r} {
+        for {set c 0} {$c < 8} {incr c} {
+            lappend nodes "v(xdut.x${r}_${c}_q)" "v(xdut.x${r}_${c}_qb)"
+        }
+    }
+    set lines [list "Tile power-up at ss_cold, largest step $step" ".lib \"$library\" ss_mm" \
+        ".option seed=1" ".temp -40" ".param vdd=1.62" ".include \"$netlist\""]
+    set changed 0
+    foreach line [lrange $bench 1 end] {
+        if {[string match "tran 1n \$stop 0 10n" $line]} {
+            set line "tran 1n \$stop 0 $step"
+            incr changed
+        }
+        if {[string match "wrdata reads.txt *" $line]} {
+            set line "wrdata nodes.txt [join $nodes]"
+        }
+        lappend lines $line
+    }
+    if {$changed != 1} {
+        error "the power-up deck has $changed tran lines of the expected form, not 1"
+    }
+    file mkdir $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    close $channel
+    exec sh -c {cd "$1" && ngspice -b deck.sp > deck.log 2>&1} sh $folder
+    set table [moot::tile::read_table [file join $folder nodes.txt] 129]
+    moot::tile::states [moot::tile::nodes_at $table [lindex $table end 0]]
+}
+
+test tile-6.1 {the ss_cold states of the tile do not change when the step is halved} -body {
+    set folder [makeDirectory step_runs]
+    set coarse [::tile_state_run [file join $folder coarse] 10n]
+    set fine [::tile_state_run [file join $folder fine] 5n]
+    set changed 0
+    foreach row_coarse $coarse row_fine $fine {
+        foreach a $row_coarse b $row_fine {
+            incr changed [expr {$a != $b}]
+        }
+    }
+    puts "tile: at ss_cold $changed of 64 cells change state when the largest step goes from 10 ns to 5 ns"
+    set changed
+} -cleanup {
+    removeDirectory step_runs
+} -result 0
+
+cleanupTests

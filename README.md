@@ -2,7 +2,7 @@
 
 MOOT (Mismatch-Ordered Onset Tool) sizes power-up-fingerprint SRAM. It turns the analytical start-up model of the 6T cell from *Modeling SRAM Start-up Characteristics For Physical Unclonable Functions* (chapter 4) into device sizes, and proves them on a fingerprint bitcell, its 8x8 tile and a StrongARM bit line latch, on SKY130 and SG13G2, over -40 to 125 C.
 
-This release holds the first block, the SKY130 bitcell `puf_cell` and its tap `puf_tap` from schematic to a signed-off layout, and the first parts of the tool: `bin/moot` fits the square-law model to both kits and compares it with ngspice, measures the devices' mismatch, sizes the storage-node noise of the power-up benches, and predicts the start-up statistics. The SG13G2 bitcell has its schematic and first sizes. The sizing step, the tile, the latch and the SG13G2 layout follow in later steps, and `signoff/pending` lists each of them.
+This release holds the SKY130 bitcell `puf_cell`, its tap `puf_tap` and the fingerprint tile `puf_tile8` from schematic to a signed-off layout, and the first parts of the tool: `bin/moot` fits the square-law model to both kits and compares it with ngspice, measures the devices' mismatch, sizes the storage-node noise of the power-up benches, and predicts the start-up statistics. The SG13G2 bitcell has its schematic and first sizes. The noisy power-up benches, the sizing step, the latch and the SG13G2 layout follow in later steps, and `signoff/pending` lists each of them.
 
 ## The bitcell
 
@@ -26,7 +26,20 @@ The sizes come from the hand analysis in `doc/sizing.md` and live in `sizes/sky1
 
 The layout script `layout/sky130/puf_cell.tcl` draws one half of the cell and paints its copy turned 180 degrees about the cell centre. The two inverters are therefore identical by construction. A reflection about one axis would map one cross-coupling onto the other and short Q to QB. Both pull-ups share one p diffusion with the supply contact at the centre, and each n strip carries a pull-down and an access device. The cross-couplings pass on either side of the centre, and the word line runs through it.
 
-The cell is a row cell without taps, 2.56 by 2.73 um, eight sites of the project's 0.32 um site `puf_site`. Rows place `puf_tap` (three sites) at both ends, which ties the n well band to VDD and the substrate to VSS. Rows stack by translation, not by mirroring, because the gate ends sit close to the top and bottom edges.
+The cell is a row cell without taps, 2.56 by 2.73 um, eight sites of the project's 0.32 um site `puf_site`. Rows place `puf_tap` (three sites) at both ends, which ties the n well band to VDD and the substrate to VSS. Rows stack by translation, not by mirroring, because the gate ends sit close to the top and bottom edges. The ground contacts of the cell and the tap sit 0.175 um inside the top and bottom edges, so that the rows above and below keep their spacing to them.
+
+## The tile
+
+`puf_tile8` is the fingerprint tile that you place: eight rows, each of a `puf_tap`, eight `puf_cell` and a `puf_tap`, 70 sites wide, stacked by translation. Cell `x<row>_<column>` sits in that row and column, row 0 at the bottom and column 0 at the left. The layout script `layout/sky130/puf_tile8.tcl` places the signed-off cells and taps and never redraws them. It adds only the word line metal across the taps and the supply straps.
+
+| Port | Layer and place | Use |
+|---|---|---|
+| BL[0:7], BLB[0:7] | metal 2, top and bottom edges | bit lines of columns 0 to 7 |
+| WL[0:7] | metal 3, left and right edges | word lines of rows 0 to 7 |
+| VDD | metal 2 strap over the left taps | supply, joined to every row's centre rail |
+| VSS | metal 2 strap over the right taps | ground, joined to every row's edge rails |
+
+The tile is 22.40 by 21.84 um, 489.22 um2. It meets the kit's density rules as drawn, without fill, in signoff's drc with density on. Keep the word lines at VSS and both bit lines at VDD while VDD ramps, as the powerup bench does. Read a row by charging its bit lines to VDD, leaving them, and opening its word line: BL falls for a zero and BLB for a one.
 
 ## Build and test
 
@@ -39,6 +52,7 @@ You need Magic, netgen, ngspice, xschem, KLayout, tclsh with tcllib and the `sig
     make skew    # predict sigma_m, sigma_n, the cell classes and the FHD there, under build/skew/
     make compare # 400 noisy power-ups at 1 and 2 sigma_n against the prediction, outside CI
     make model   # compare the model with ngspice at every corner
+    make budget  # time one noiseless and one noisy tile power-up of each kit, outside CI
 
 `make test` runs `make kit noise skew` first.
 
@@ -52,7 +66,7 @@ The project needs the `signoff` command, which judges what the project builds. O
 
 The configuration includes the locked specification `signoff/puf_sky130.limits.toml`, and `signoff/pending` lists what is open and why. A run ends in SIGNOFF OPEN while rows stay on that list.
 
-Figures of the extracted bitcell from `signoff run signoff/puf_sky130.toml` (its table is `build/signoff/puf_sky130/spec/table.md`):
+Figures of the extracted bitcell and tile from `signoff run signoff/puf_sky130.toml` (its table is `build/signoff/puf_sky130/spec/table.md`):
 
 | Row | Limit | Worst | Margin | Where |
 |---|---|---|---|---|
@@ -64,24 +78,51 @@ Figures of the extracted bitcell from `signoff run signoff/puf_sky130.toml` (its
 | cell area | at most 8 um2 | 6.99 um2 | 1.01 um2 | cell outline |
 | Q against QB capacitance | at most 1 % | 0 % | 1 % | extracted netlist |
 | device size mismatch | at most 0 | 0 | | extracted netlist |
+| ones fraction of the tile | 0.45 to 0.55 | 0.514 | 0.036 | ss_cold, mean of 20 samples (tt 0.510, ff_hot 0.498) |
+| bits read wrong, checkerboard and inverse | at most 0 | 0 | | tt, ss_cold, ff_hot |
 | written state back after the switch-off sequence (own row) | at most 0 | 0 | | tt, ss_cold, ff_hot, 20 samples each |
-| shift of V(Q) - V(QB) at the next ramp by the written state (own row) | at most 100 uV | 5.07 uV | 95 uV | tt, sample 12 |
+| shift of V(Q) - V(QB) at the next ramp by the written state (own row) | at most 100 uV | 4.07 uV | 96 uV | ss_cold, sample 4 |
 | common charge left on Q and QB 1 us after the pulse (own row, printed only) | none | 91 mV below VSS | | largest of 60 samples |
+| largest storage node voltage of the tile at the ramp start (own row) | at most 0.1 mV | 1.1e-14 mV | 0.1 mV | ff_hot, sample 11 |
+| cells of the tile not resolved when the ramp stops (own row) | at most 0 | 0 | | tt, ss_cold, ff_hot, 20 samples each |
+| cells whose bit line read differs from their storage nodes (own row) | at most 0 | 0 | | tt, ss_cold, ff_hot, 20 samples each |
 
-The read SNM at the skewed corners is the tightest row. Outside the specification's points, 20 mismatch samples of the schematic at sf_hot, 1.98 V and 125 C gave 142 mV (`signoff sim signoff/puf_sky130.toml butterfly --corner sf_hot --schematic`).
+The read SNM at the skewed corners is the tightest row of the bitcell. Outside the specification's points, 20 mismatch samples of the schematic at sf_hot, 1.98 V and 125 C gave 142 mV (`signoff sim signoff/puf_sky130.toml butterfly --corner sf_hot --schematic`). The ones fraction is tightest at ss_cold, 2.6 times the sampling sigma of 0.014 that 1280 cells give inside the band's upper edge. About a third of the cells at ss_cold take a state that the integrator's time points decide, not their mismatch (`doc/design_review.rst`, R5.3), so that corner's figure moves by a few hundredths between decks that differ only after the decision.
 
-The rows marked "own row" are the project's, in `signoff/puf_sky130.toml`. They prove the switch-off sequence of `doc/poweroff.md`, which a user must follow so that a short power-off does not bring back written data instead of the fingerprint.
+The rows marked "own row" are the project's, in `signoff/puf_sky130.toml`. The switch-off rows prove the sequence of `doc/poweroff.md`, which a user must follow so that a short power-off does not bring back written data instead of the fingerprint. The tile rows come from the `powerup_check` bench and prove what the `powerup` bench behind the ones fraction relies on: a start from 0 V, every cell resolved before VDD steps, and a bit line read that agrees with the storage nodes.
 
-The same run passes drc, lvs of `puf_cell`, pex, lef, the lock and the four planted faults below. The tile's rows are not measured yet. lvs of `puf_tap` stays open on a `tool:` row, because signoff's lvs refuses a cell without devices. `tests/tap.test` stands in for it.
+The powerup bench holds VDD at 85 % of the corner supply below 0 C and at 55 % above, the fixed step points closest past resolution that `powerup_check` allows. The slowest cell resolves at 1.276 V against a hold of 1.377 V at ss_cold (sample 10), at 0.794 V against 0.990 V at tt (sample 8) and at 0.507 V against 1.089 V at ff_hot (sample 10), from the storage nodes that `powerup_check` records in the same run.
 
-`.ci/run` on a clean clone, on two cores with an empty HOME, took 11 min 36 s in all. The build, `make kit noise skew` and the tests took about 7 min 30 s of it, and `signoff run signoff/puf_sky130.toml` 240 s, of which the spec rows took 104 s and the planted faults 136 s.
+The same run passes drc, lvs of `puf_cell` and `puf_tile8`, pex, lef, the lock and the five planted faults below. lvs of `puf_tap` stays open on a `tool:` row, because signoff's lvs refuses a cell without devices. `tests/tap.test` stands in for it. The noisy FHD rows stay pending until step 6 builds their benches.
 
-| Fault | Patch | Must fail |
-|---|---|---|
-| spacing cut, n strip 50 nm too near the n well | `tests/faults/spacing_cut.patch` | drc |
-| Q shorted to BL | `tests/faults/storage_short.patch` | lvs of puf_cell |
-| extra metal 1 on Q only | `tests/faults/storage_metal.patch` | storage_c_symmetry |
-| switch-off sequence without its word line pulse | `tests/faults/poweroff_no_pulse.patch` | poweroff_restored |
+| Fault | Patch | Must fail | Caught by |
+|---|---|---|---|
+| the bitcell's n well grown 50 nm towards its n strips | `tests/faults/spacing_cut.patch` | drc | diff/tap.9 in `puf_cell` |
+| Q shorted to BL | `tests/faults/storage_short.patch` | lvs of puf_cell | ports BL and Q shorted |
+| extra metal 1 on Q only | `tests/faults/storage_metal.patch` | storage_c_symmetry | 17.5 % |
+| switch-off sequence without its word line pulse | `tests/faults/poweroff_no_pulse.patch` | poweroff_restored | 1 |
+| Q-side pull-up of the cell drawn 0.45 um wide instead of 0.42 um | `tests/faults/pullup_widened.patch` | ones_fraction | 0.585 at tt |
+
+The widened pull-up moves the ones fraction up, as it must, from 0.510 to 0.585 at tt, from 0.514 to 0.557 at ss_cold and from 0.498 to 0.523 at ff_hot, the means of 20 samples each from the fault run of the same signoff run. tt leaves the band by 0.035, 2.5 times the sampling sigma, and ss_cold by 0.007. At ff_hot the wider pull-up counts for less and the fraction stays inside.
+
+## Budget
+
+CI must end within 60 minutes on two cores, and the project holds it to 45. The table gives each item in minutes on two cores. Measured figures come from `.ci/run` on a clean clone, on two cores with an empty HOME, before the last change to the powerup bench's hold (CI_TOTAL in all). The estimates scale those figures by `make budget`, which times one power-up of the 8x8 tile of each kit on one ngspice thread, noiseless and noisy, on the schematic tiles and the extracted SKY130 tile with the kit's own model library.
+
+| Item | Runs | SKY130 | SG13G2 |
+|---|---|---|---|
+| build, model fit, mismatch, noise sizing, start-up predictions and tests, both kits | `make all test` | 10.8 measured | (in SKY130) |
+| bitcell rows and its four faults | 20 samples, 9 corners | 4.0 measured before the tile | 4.0 estimated |
+| tile rows: powerup, powerup_check and pattern, with drc, lvs and extraction | 60 + 60 + 3 runs | 7.5 measured, the spec group less the bitcell's | 4.7 estimated, 0.62 of SKY130 |
+| pullup_widened fault, a whole ones fraction row after a rebuild | 60 runs | 4.8 measured, the faults group less the bitcell's | 3.0 estimated |
+| powerup_noise, stopped at resolution | 2 samples, 3 corners, 1 + 4 power-ups | 2.2 estimated | 1.5 estimated |
+| ramp_trend, 1 us and 100 us ramps stopped at resolution | 2 samples at tt, 2 power-ups a ramp | 2.4 estimated | 1.7 estimated |
+| FHD short form of `make compare` | 1 instance, 6 power-ups | 1.1 estimated | 0.8 estimated |
+| StrongARM latch | 30 offset samples, 5 corners | 4.0, the plan's estimate | 4.0, the plan's estimate |
+
+One power-up of the extracted tile with its reads, re-run on one thread from signoff's run folder of the powerup bench, takes 5.2 s at tt, 7.8 s at ss_cold and 6.3 s at ff_hot (1047, 1340 and 1048 time points). The hold set by temperature and the shorter read took 3 % from the mean of the three, because the ramp's low-supply part that they cut is its cheapest. A noisy power-up of the extracted tile, with a source on both storage nodes of every cell at NT = 10 ns and stopped where the noiseless tile resolved, takes 11.3 s at tt, 20.9 s at ss_cold and 9.6 s at ff_hot with the kit's model library (`make budget`), and 7.0 s at tt with signoff's model files, which the estimates use through that factor of 0.62. SG13G2's schematic tile costs 0.62 of SKY130's noiseless and 0.70 of its noisy.
+
+The items add up to about 56 minutes, over the 45 that the project holds. This step's two cuts, the hold closest past resolution and the shortest read, leave the budget short by about 11 minutes. The faults group runs its rows one simulation at a time, so the widened pull-up leaves one of the two cores idle for most of its 5 minutes, and step 6 must find the rest in the noisy benches (the resolution stop, the noise step and the power-ups per sample) before their rows are added.
 
 ## The model
 
@@ -104,16 +145,19 @@ The figures come from `bin/moot model --kit sky130` and `bin/moot model --kit ih
 | leakage | operating point of a cell in each stored state, bit lines at VDD, word line at VSS | hold_pa |
 | symmetry | reads the extracted netlist and compares Q with QB and each device with its rotated partner | storage_c_mismatch_pct, size_mismatch_count |
 | poweroff | powers up, writes 0 and then 1, switches off with the word line pulse and wait of `doc/poweroff.md`, and powers up again | restored, memory_uv, residual_mv, changed |
+| powerup | powers the tile up from the operating point at VDD = 0, word lines at VSS and bit lines on VDD, at 10 us for the corner supply with steps of at most 10 ns, holds VDD at 80 % of the corner supply for 100 ns, steps it to the corner supply and reads each row through the bit lines. It touches only the tile's ports, so it also runs on a copy whose layout a fault has changed | ones_fraction |
+| powerup_check | the powerup deck on the clean tile, with every storage node also recorded by name (`xdut.x3_5_q` for row 3, column 5) | start_mv, unresolved, read_disagree |
+| pattern | two power-ups, each writing a checkerboard or its inverse through the bit lines and reading it back | errors |
 
 ## Files
 
 | Path | Holds |
 |---|---|
-| `bin/moot`, `moot/` | the command line and the Tcl package: kit fit, mismatch, model, butterfly geometry, comparison, power-ups, noise sizing and start-up statistics |
-| `xschem/sky130/`, `xschem/sg13g2/` | schematics of the bitcell and the tap, and of the SG13G2 bitcell |
+| `bin/moot`, `moot/` | the command line and the Tcl package: kit fit, mismatch, model, butterfly geometry, comparison, power-ups, noise sizing, start-up statistics and the tile's reads |
+| `xschem/sky130/`, `xschem/sg13g2/` | schematics of the bitcell, the tap and the tile, whose schematic `make_tile.tcl` writes, and of the SG13G2 bitcell |
 | `layout/sky130/` | Magic Tcl drawing scripts |
 | `sizes/sky130.tcl`, `sizes/sg13g2.tcl` | device sizes |
-| `benches/` | the butterfly deck and its post script, shared by the kits |
+| `benches/` | the butterfly deck and its post script, shared by the kits, and the tile's timing script `budget.tcl` |
 | `benches/sky130/` | the other SKY130 decks and the symmetry command |
 | `signoff/` | configuration, locked specification and pending list |
 | `lef/` | committed LEF of the cells and the row site |
