@@ -26,7 +26,8 @@ test.
        ``tests/noise.test`` holds an RC node to kT/C and, at tt, ss_cold and ff_hot
        of both kits, the trip-point transient rms to the ``.noise`` rms within
        20 %; the density at the corner supply is 290 to 22 000 times that at the
-       decision. The noisy benches are not built yet: issue 11, step 6.
+       decision. The tile's ``powerup_noise`` and ``ramp_trend`` benches use
+       those sources at each corner in the CI signoff run.
    * - 2
      - Charge left from one power-up repeats its state on the next, so the FHD
        reads 0 % and can never fail.
@@ -39,7 +40,8 @@ test.
        ``powerup_start`` row of ``powerup_check`` holds every storage node to
        0.1 mV at the ramp start, 20 samples at tt, ss_cold and ff_hot, in the CI
        signoff run; ``tests/tile.test`` plants a node at 0.11 mV. The noisy
-       benches are not built yet: issue 11, step 6.
+       benches fail on a start above 0.1 mV in any of their power-ups, each a
+       fresh ``tran`` after ``reset``.
    * - 3
      - A half reflected about one axis maps the Q cross-coupling onto the QB one
        and shorts Q to QB.
@@ -58,7 +60,8 @@ test.
      - The README's Budget section: one extracted tile power-up timed on one
        ngspice thread, the spec and faults groups of the CI signoff run, and the
        noisy benches of both kits estimated from ``benches/budget.tcl``
-       (``make budget``). The noisy benches are measured in issue 11, step 6.
+       (``make budget``), with the SKY130 noisy benches measured on the
+       extracted tile.
    * - 5
      - Statistical predictions compared where the comparison cannot fail (zero
        flips at 3.09 sigma_n, FHD of 2 instances).
@@ -114,7 +117,8 @@ test.
      - ``moot noise`` sets each corner's grid from its noiseless decision and
        resolve supplies, and its B sources interpolate ln S. ``tests/noise.test``
        checks the grid, the log interpolation against hand figures a decade and
-       four decades apart, and the B source in ngspice.
+       four decades apart, and the B source in ngspice. The tile's noisy benches
+       take each corner's own sources.
    * - 10
      - A held cell in a stored state shows 6 to 12 times less node rms than
        sqrt(kT/C) under correctly sized noise, so a factor-of-2 window on it fails
@@ -124,6 +128,9 @@ test.
        transient rms must lie within 20 % of what ``.noise`` integrates.
      - ``tests/noise.test``: the trip-point check at tt, ss_cold and ff_hot of both
        kits (ratios 0.92 to 1.00), and a source moved off the node, which fails.
+       The tile's noisy benches do not repeat the trip-point check in each run;
+       they fail when a storage node leaves the rails by 0.5 V, the walk of a
+       source off its node (``tests/tile.test`` case tile-7.6).
    * - 11
      - The widened pull-up is a layout fault, under which only the top cell's
        labels bind, so a bench that reads inner nodes crashes on it and catches
@@ -143,8 +150,8 @@ test.
        row, and simulated time cut until the measured budget closes.
      - The README's Budget section measures the noiseless items on the extracted
        tile and the CI run, counts the widened pull-up as a whole row, and
-       estimates the noisy benches of both kits. The noisy benches are measured in
-       issue 11, step 6.
+       estimates SG13G2's. The SKY130 noisy benches are measured on the
+       extracted tile. The budget does not close yet (README).
    * - R2.1
      - Second review. At -40 C a written cell whose supply is off for 10 ms keeps
        tens of millivolts on its storage nodes, so the next ramp returns the
@@ -170,7 +177,8 @@ test.
        through the decision.
      - ``benches/sky130/powerup.sp`` steps at most 10 ns and starts from the
        operating point at VDD = 0; ``powerup_start`` holds the start to 0.1 mV.
-       The noisy benches are not built yet: issue 11, step 6.
+       ``benches/sky130/powerup_noise.tcl`` steps at most 10 ns and fails on a
+       start above 0.1 mV.
    * - R3.1
      - Found while sizing the noise. With ngspice's default trapezoidal rule the
        SG13G2 cell at ss_cold, with a +5 mV offset, jumped from Q ahead to the
@@ -192,8 +200,8 @@ test.
        ``reset``, so a bench that repeats power-ups in one run gives each its own
        sources.
      - ``tests/noise.test`` runs the written sources with a fixed seed against kT/C
-       and the hand envelope. The noisy tile benches are not built yet: issue 11,
-       step 6.
+       and the hand envelope. The tile's noisy benches give each power-up its
+       own unit sources, picked by a parameter (``tests/tile.test`` case tile-7.1).
    * - R4.1
      - Found while predicting sigma_n. The noise that chooses the state is put on
        at 40 to 320 mV at tt and ss_cold, far below the decision supply where the
@@ -214,8 +222,9 @@ test.
      - The ss_cold FHD is to come from the tile's noisy bench by simulation, not
        from the prediction.
      - Listed misses ``skew-8.sky130.ss_cold`` and ``skew-8.ihp-sg13g2.ss_cold``
-       in ``tests/misses.txt``. The tile's noisy bench is not built yet: issue 11,
-       step 6.
+       in ``tests/misses.txt``. The tile's ``powerup_noise`` bench gives the
+       ss_cold FHD by simulation, 22.7 and 13.3 % in its two samples against the
+       15 % limit, a pending row.
    * - R5.1
      - Found while building the tile. Magic saved the tile with the absolute path
        of the project's own built cells, and the tile script loaded an earlier
@@ -250,8 +259,8 @@ test.
      - medium
      - The noiseless ss_cold ones fraction is a numerical draw for those cells, as
        the noise makes it a random one in silicon (R4.2). The row still holds the
-       tile's bias to the band. The fingerprint at ss_cold is to be judged by the
-       noisy bench of issue 11, step 6.
+       tile's bias to the band. The noisy bench judges the fingerprint at ss_cold,
+       where the FHD misses its limit (R4.2).
      - ``tests/tile.test`` case tile-6.1, a listed miss: the schematic tile at
        ss_cold with the step halved. The CI signoff run's ``powerup_unresolved``
        and ``powerup_read`` rows hold at ss_cold whatever state a cell takes.

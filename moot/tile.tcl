@@ -225,3 +225,86 @@ proc moot::tile::hold {reads} {
     }
     list $supply $stop
 }
+
+# Give the noise subcircuit of bin/moot noise one unit source a power-up on each node,
+# the parameter draw picking the one that its B source injects. Returns the lines of
+# the new subcircuit, failing on a text that is not that subcircuit.
+proc moot::tile::draw_sources {text draws} {
+    set lines {}
+    set units 0
+    set injections 0
+    foreach line [split $text \n] {
+        if {[regexp {^vunit_(q|qb) (\S+) VSS dc 0 (trrandom\(.*\))$} $line -> node unit source]} {
+            for {set k 1} {$k <= $draws} {incr k} {
+                lappend lines "vunit_${node}_$k ${unit}_$k VSS dc 0 $source"
+            }
+            incr units
+        } elseif {[regexp {^binject_(q|qb) VSS (\S+) i = v\((\S+), VSS\) \* (.*)$} $line -> node port unit scale]} {
+            set picks {}
+            for {set k 1} {$k <= $draws} {incr k} {
+                lappend picks "v(${unit}_$k, VSS) * (draw == $k)"
+            }
+            lappend lines "binject_$node VSS $port i = ([join $picks { + }]) * $scale"
+            incr injections
+        } elseif {[string match ".subckt puf_noise *" $line] || [string match ".ends*" $line]} {
+            lappend lines $line
+        } elseif {[string trim $line] ne "" && [string index $line 0] ne "*"} {
+            error "an unknown line in the noise subcircuit: $line"
+        }
+    }
+    if {$units != 2 || $injections != 2 || [llength $lines] != 2 * $draws + 4} {
+        error "the noise subcircuit holds $units unit sources and $injections B sources, not 2 and 2"
+    }
+    return $lines
+}
+
+# Judge one noisy power-up from a table of time, V(VDD) and V(Q), V(QB) of each cell:
+# every node inside the rails, 0.5 V of slack, and every cell resolved at the end.
+# Returns the largest start voltage, the states, and the supply and time at the end.
+proc moot::tile::noisy_run {table} {
+    if {[llength $table] < 2} {
+        error "the power-up holds [llength $table] time points"
+    }
+    foreach line $table {
+        set supply [lindex $line 1]
+        foreach value [lrange $line 2 end] {
+            if {$value < -0.5 || $value > $supply + 0.5} {
+                error [format "a storage node reaches %.3g V at a supply of %.3g V, so a noise source is not on its node" $value $supply]
+            }
+        }
+    }
+    set start [largest [nodes_at [list [concat 0 [lrange [lindex $table 0] 2 end]]] 0]]
+    set last [lindex $table end]
+    lassign $last time supply
+    set nodes [nodes_at [list [concat $time [lrange $last 2 end]]] $time]
+    set count [unresolved $nodes $supply]
+    if {$count > 0} {
+        error [format "%d cells are not resolved when the ramp ends at %.3g V" $count $supply]
+    }
+    list $start [states $nodes] $supply $time
+}
+
+# The fractional Hamming distance in %: the mean share of cells that differ from the
+# first power-up in each one after it.
+proc moot::tile::fhd_pct {states} {
+    variable rows
+    variable columns
+    if {[llength $states] < 2} {
+        error "an FHD needs two power-ups, not [llength $states]"
+    }
+    set total 0.0
+    foreach other [lrange $states 1 end] {
+        set total [expr {$total + 100.0 * [errors [lindex $states 0] $other] / ($rows * $columns)}]
+    }
+    expr {$total / ([llength $states] - 1)}
+}
+
+# Fail a start voltage above the limit: charge left from an earlier power-up would
+# repeat its state (R2.1a).
+proc moot::tile::check_start {start} {
+    variable start_limit
+    if {$start > $start_limit} {
+        error [format "a storage node starts at %.4g mV, above %.4g mV" [expr {1000 * $start}] [expr {1000 * $start_limit}]]
+    }
+    return $start
+}

@@ -249,6 +249,68 @@ test tile-5.1 {the bit line ones fraction equals the count of the storage nodes 
     removeDirectory check_run
 } -result {1 1}
 
+
+# The noisy power-ups.
+
+set noise_text "* Storage-node noise sources
+.subckt puf_noise Q QB VDD VSS
+* Unit white noise.
+vunit_q unit_q VSS dc 0 trrandom(2 1e-08 0 1 0)
+binject_q VSS Q i = v(unit_q, VSS) * 2
+vunit_qb unit_qb VSS dc 0 trrandom(2 1e-08 0 1 0)
+binject_qb VSS QB i = v(unit_qb, VSS) * 2
+.ends puf_noise"
+
+test tile-7.1 {each power-up gets its own unit sources, picked by the parameter draw} -body {
+    set lines [moot::tile::draw_sources $noise_text 2]
+    list [llength $lines] [lindex $lines 1] [lindex $lines 3]
+} -result {8 {vunit_q_1 unit_q_1 VSS dc 0 trrandom(2 1e-08 0 1 0)} {binject_q VSS Q i = (v(unit_q_1, VSS) * (draw == 1) + v(unit_q_2, VSS) * (draw == 2)) * 2}}
+
+test tile-7.2 {a noise subcircuit without its QB source fails} -body {
+    error_of {moot::tile::draw_sources [join [lrange [split $noise_text \n] 0 4] \n]\n.ends 3}
+} -result {the noise subcircuit holds 1 unit sources and 1 B sources, not 2 and 2}
+
+test tile-7.3 {a garbled line in the noise subcircuit fails} -body {
+    error_of {moot::tile::draw_sources "$noise_text\nrgarbled a b" 3}
+} -result {an unknown line in the noise subcircuit: rgarbled a b}
+
+# A noisy run of two time points: all nodes at start at the first, and at the end every
+# cell resolved with Q high, or as given.
+proc noisy_table {start end} {
+    list [concat 0 0.0 [lrepeat 128 $start]] [concat 1e-6 1.0 $end]
+}
+
+test tile-7.4 {a resolved run gives its states, its start and where it stopped} -body {
+    set end {}
+    for {set i 0} {$i < 64} {incr i} {
+        lappend end [expr {$i == 5 ? 0.0 : 0.95}] [expr {$i == 5 ? 0.95 : 0.0}]
+    }
+    lassign [moot::tile::noisy_run [noisy_table 1.1e-4 $end]] start states supply time
+    list $start [lindex $states 0] $supply $time
+} -result {0.00011 {1 1 1 1 1 0 1 1} 1.0 1e-6}
+
+test tile-7.5 {a cell at 89 % of the supply at the end fails} -body {
+    set end [concat 0.89 0.0 [concat {*}[lrepeat 63 {0.95 0.0}]]]
+    error_of {moot::tile::noisy_run [noisy_table 0 $end]}
+} -result {1 cells are not resolved when the ramp ends at 1 V}
+
+test tile-7.6 {a node outside the rails shows a source off its node, and fails} -body {
+    set end [concat 1.6 [lrepeat 127 0.95]]
+    error_of {moot::tile::noisy_run [noisy_table 0 $end]}
+} -result {a storage node reaches 1.6 V at a supply of 1 V, so a noise source is not on its node}
+
+test tile-7.7 {a start of 0.11 mV fails and one of 0.09 mV passes} -body {
+    list [error_of {moot::tile::check_start 1.1e-4}] [moot::tile::check_start 0.9e-4]
+} -result {{a storage node starts at 0.11 mV, above 0.1 mV} 0.9e-4}
+
+test tile-7.8 {the FHD is the mean distance from the first power-up, whichever comes later} -body {
+    set first [lrepeat 8 [lrepeat 8 1]]
+    set two [lreplace $first 0 0 {0 0 1 1 1 1 1 1}]
+    set four [lreplace $first 7 7 {0 0 0 0 1 1 1 1}]
+    list [moot::tile::fhd_pct [list $first $two $four]] [moot::tile::fhd_pct [list $first $four $two]] \
+        [error_of {moot::tile::fhd_pct [list $first]}]
+} -result {4.6875 4.6875 {an FHD needs two power-ups, not 1}}
+
 # Convergence in the time step at ss_cold.
 # The power-up deck runs on the schematic tile at ss, -40 C and 1.62 V with mismatch
 # from seed 1, once as written and once with the largest step halved to 5 ns. A

@@ -1,0 +1,147 @@
+# Noisy power-ups of the tile
+
+# Powers the tile up several times in one ngspice run, with a noise source on both
+# storage nodes of every cell, and prints the fractional Hamming distance between the
+# power-ups in %. The sources are those that bin/moot noise sized for the corner
+# (build/noise/sky130/CORNER/noise.spice), each given its own draws for every power-up.
+# Each power-up is a fresh tran after reset from the operating point at VDD = 0, steps
+# at most 10 ns, and stops once every cell has resolved to 90 % of the supply.
+#   tclsh benches/sky130/powerup_noise.tcl          5 power-ups at a 10 us ramp: fhd_pct,
+#                                                   the mean share of cells that differ
+#                                                   from the first in the four after it
+#   tclsh benches/sky130/powerup_noise.tcl trend    2 power-ups at a 1 us ramp and 2 at a
+#                                                   100 us ramp: fhd_1us_pct, fhd_100us_pct
+# It also prints start_mv, the largest |V(Q)|, |V(QB)| at any ramp start, and fails above
+# 0.1 mV (R2.1a). It fails when a cell never resolves, and when a source does not reach
+# its node, which shows as a node that walks outside the rails. A signoff command: it
+# includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and exits non-zero
+# on any failure.
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root moot tile.tcl]
+
+proc fail {reason} {
+    puts stderr "powerup_noise: $reason"
+    exit 1
+}
+
+# Read the environment and the mode.
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
+    if {![info exists ::env($name)]} {
+        fail "$name is not set"
+    }
+}
+set folder $::env(SIGNOFF_DIR)
+set vdd $::env(SIGNOFF_VDD)
+set corner $::env(SIGNOFF_CORNER)
+if {![string is double -strict $vdd] || $vdd <= 0} {
+    fail "SIGNOFF_VDD is not a positive number: '$vdd'"
+}
+set mode [lindex $argv 0]
+switch -- $mode {
+    "" {set ramps {10e-6 10e-6 10e-6 10e-6 10e-6}}
+    trend {set ramps {1e-6 1e-6 100e-6 100e-6}}
+    default {fail "unknown mode '$mode': give none or trend"}
+}
+
+# Give each power-up its own draws. The unit sources repeat after reset, so the
+# subcircuit carries one unit source a power-up on each node, and the global parameter
+# draw picks the one that the B source injects.
+set noise_path [file join $root build noise sky130 $corner noise.spice]
+if {![file readable $noise_path]} {
+    fail "$noise_path is missing: run make noise (the noise is sized at tt, ss_cold and ff_hot only)"
+}
+set channel [open $noise_path]
+set noise_text [read $channel]
+close $channel
+set draws [llength $ramps]
+if {[catch {moot::tile::draw_sources $noise_text $draws} sources]} {
+    fail "$noise_path: $sources"
+}
+
+# Write the deck.
+set nodes {}
+set cells {}
+for {set r 0} {$r < $moot::tile::rows} {incr r} {
+    for {set c 0} {$c < $moot::tile::columns} {incr c} {
+        lappend nodes "xdut.x${r}_${c}_q" "xdut.x${r}_${c}_qb"
+        lappend cells "(abs(v(xdut.x${r}_${c}_q) - v(xdut.x${r}_${c}_qb)) > 0.9 * v(VDD))"
+    }
+}
+set lines [list "Noisy tile power-ups at $corner" \
+    ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\"" \
+    ".param draw = 1" ".param ramp = [lindex $ramps 0]" ".csparam stop_time = {ramp}" \
+    {*}$sources \
+    "xdut [lrepeat 16 VDD] [lrepeat 8 VSS] VDD VSS puf_tile8" "vss VSS 0 0" \
+    "vsupply VDD 0 pwl(0 0 {ramp} {vdd})"]
+for {set r 0} {$r < $moot::tile::rows} {incr r} {
+    for {set c 0} {$c < $moot::tile::columns} {incr c} {
+        lappend lines "xnoise${r}_$c xdut.x${r}_${c}_q xdut.x${r}_${c}_qb VDD VSS puf_noise"
+    }
+}
+lappend lines "* Count the resolved cells, none below 50 mV of supply." \
+    "bresolved resolved 0 v = (v(VDD) > 0.05) * ([join $cells { + }])" \
+    "* Integrate with gear: the trapezoidal rule flipped a resolving cell in one step (R3.1)." \
+    ".option method=gear" ".control" "set wr_singlescale"
+set read [join [lmap node $nodes {string cat "v($node)"}]]
+set previous_ramp ""
+for {set k 1} {$k <= $draws} {incr k} {
+    set ramp [lindex $ramps [expr {$k - 1}]]
+    if {$k > 1} {
+        lappend lines "alterparam draw = $k"
+        if {$ramp != $previous_ramp} {
+            lappend lines "alterparam ramp = $ramp"
+        }
+        lappend lines "reset"
+    }
+    lappend lines "set stop = \"\$&stop_time\"" "stop when v(resolved) > [expr {$moot::tile::rows * $moot::tile::columns - 0.5}]" \
+        "tran 1n \$stop 0 10n" "wrdata powerup_$k.txt v(VDD) $read"
+    set previous_ramp $ramp
+}
+lappend lines ".endc" ".end"
+set channel [open [file join $folder noisy.sp] w]
+puts $channel [join $lines \n]
+close $channel
+set channel [open [file join $folder .spiceinit] w]
+puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+close $channel
+
+# Run ngspice.
+puts "powerup_noise: ngspice on noisy.sp in $folder, $draws power-ups at $corner"
+if {[catch {exec sh -c {cd "$1" && ngspice -b noisy.sp > noisy.log 2>&1} sh $folder} message]} {
+    fail "ngspice failed: $message (see $folder/noisy.log)"
+}
+set channel [open [file join $folder noisy.log]]
+set log [read $channel]
+close $channel
+if {[regexp -line -nocase {^\s*error.*$} $log error_line]} {
+    fail "ngspice reported: [string trim $error_line]"
+}
+
+# Judge each power-up: start, binding, resolution, and the state at its end.
+set start 0.0
+set states {}
+for {set k 1} {$k <= $draws} {incr k} {
+    if {[catch {
+        set table [moot::tile::read_table [file join $folder powerup_$k.txt] [expr {2 + [llength $nodes]}]]
+        moot::tile::noisy_run $table
+    } result]} {
+        fail "power-up $k: $result"
+    }
+    lassign $result first_start state supply time
+    set start [expr {max($start, $first_start)}]
+    lappend states $state
+    puts [format "powerup_noise: power-up %d stopped at %.4g V, %.4g us" $k $supply [expr {1e6 * $time}]]
+}
+if {[catch {moot::tile::check_start $start} message]} {
+    fail $message
+}
+
+# Print the distances.
+puts [format "start_mv = %.6g" [expr {1000 * $start}]]
+if {$mode eq ""} {
+    puts [format "fhd_pct = %.6g" [moot::tile::fhd_pct $states]]
+} else {
+    puts [format "fhd_1us_pct = %.6g" [moot::tile::fhd_pct [lrange $states 0 1]]]
+    puts [format "fhd_100us_pct = %.6g" [moot::tile::fhd_pct [lrange $states 2 3]]]
+}

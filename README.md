@@ -2,7 +2,7 @@
 
 MOOT (Mismatch-Ordered Onset Tool) sizes power-up-fingerprint SRAM. It turns the analytical start-up model of the 6T cell from *Modeling SRAM Start-up Characteristics For Physical Unclonable Functions* (chapter 4) into device sizes, and proves them on a fingerprint bitcell, its 8x8 tile and a StrongARM bit line latch, on SKY130 and SG13G2, over -40 to 125 C.
 
-This release holds the SKY130 bitcell `puf_cell`, its tap `puf_tap` and the fingerprint tile `puf_tile8` from schematic to a signed-off layout, and the first parts of the tool: `bin/moot` fits the square-law model to both kits and compares it with ngspice, measures the devices' mismatch, sizes the storage-node noise of the power-up benches, and predicts the start-up statistics. The SG13G2 bitcell has its schematic and first sizes. The noisy power-up benches, the sizing step, the latch and the SG13G2 layout follow in later steps, and `signoff/pending` lists each of them.
+This release holds the SKY130 bitcell `puf_cell`, its tap `puf_tap` and the fingerprint tile `puf_tile8` from schematic to a signed-off layout, and the first parts of the tool: `bin/moot` fits the square-law model to both kits and compares it with ngspice, measures the devices' mismatch, sizes the storage-node noise of the power-up benches, and predicts the start-up statistics. The SG13G2 bitcell has its schematic and first sizes. The tile's noisy power-up benches give the FHD between power-ups. The sizing step, the latch and the SG13G2 layout follow in later steps, and `signoff/pending` lists each of them.
 
 ## The bitcell
 
@@ -86,6 +86,10 @@ Figures of the extracted bitcell and tile from `signoff run signoff/puf_sky130.t
 | largest storage node voltage of the tile at the ramp start (own row) | at most 0.1 mV | 1.1e-14 mV | 0.1 mV | ff_hot, sample 11 |
 | cells of the tile not resolved when the ramp stops (own row) | at most 0 | 0 | | tt, ss_cold, ff_hot, 20 samples each |
 | cells whose bit line read differs from their storage nodes (own row) | at most 0 | 0 | | tt, ss_cold, ff_hot, 20 samples each |
+| FHD between noisy power-ups, tt | at most 10 % | 1.56 % | 8.4 % | sample 1, the other 0 % |
+| FHD between noisy power-ups, ss_cold and ff_hot | at most 15 % | 22.7 %, missed | | ss_cold, sample 1 (ff_hot 0.8 and 1.6 %) |
+| FHD at a 1 us ramp, tt (printed only) | none | 12.5 % | | sample 1, the other 7.8 % |
+| FHD at a 100 us ramp, tt (printed only) | none | 0 % | | both samples |
 
 The read SNM at the skewed corners is the tightest row of the bitcell. Outside the specification's points, 20 mismatch samples of the schematic at sf_hot, 1.98 V and 125 C gave 142 mV (`signoff sim signoff/puf_sky130.toml butterfly --corner sf_hot --schematic`). The ones fraction is tightest at ss_cold, 2.6 times the sampling sigma of 0.014 that 1280 cells give inside the band's upper edge. About a third of the cells at ss_cold take a state that the integrator's time points decide, not their mismatch (`doc/design_review.rst`, R5.3), so that corner's figure moves by a few hundredths between decks that differ only after the decision.
 
@@ -93,7 +97,7 @@ The rows marked "own row" are the project's, in `signoff/puf_sky130.toml`. The s
 
 The powerup bench holds VDD at 85 % of the corner supply below 0 C and at 55 % above, the fixed step points closest past resolution that `powerup_check` allows. The slowest cell resolves at 1.276 V against a hold of 1.377 V at ss_cold (sample 10), at 0.794 V against 0.990 V at tt (sample 8) and at 0.507 V against 1.089 V at ff_hot (sample 10), from the storage nodes that `powerup_check` records in the same run.
 
-The same run passes drc, lvs of `puf_cell` and `puf_tile8`, pex, lef, the lock and the five planted faults below. lvs of `puf_tap` stays open on a `tool:` row, because signoff's lvs refuses a cell without devices. `tests/tap.test` stands in for it. The noisy FHD rows stay pending until step 6 builds their benches.
+The same run passes drc, lvs of `puf_cell` and `puf_tile8`, pex, lef, the lock and the five planted faults below. lvs of `puf_tap` stays open on a `tool:` row, because signoff's lvs refuses a cell without devices. `tests/tap.test` stands in for it. The FHD at ss_cold misses its limit and stays on the pending list with its figures, since about a third of the cells there are not set by their mismatch (`doc/design_review.rst`, R4.2 and R5.3). The sizing step has to move that decision.
 
 | Fault | Patch | Must fail | Caught by |
 |---|---|---|---|
@@ -115,14 +119,14 @@ CI must end within 60 minutes on two cores, and the project holds it to 45. The 
 | bitcell rows and its four faults | 20 samples, 9 corners | 4.0 measured before the tile | 4.0 estimated |
 | tile rows: powerup, powerup_check and pattern, with drc, lvs and extraction | 60 + 60 + 3 runs | 7.5 measured, the spec group less the bitcell's | 4.7 estimated, 0.62 of SKY130 |
 | pullup_widened fault, a whole ones fraction row after a rebuild | 60 runs | 4.8 measured, the faults group less the bitcell's | 3.0 estimated |
-| powerup_noise, stopped at resolution | 2 samples, 3 corners, 1 + 4 power-ups | 2.2 estimated | 1.5 estimated |
-| ramp_trend, 1 us and 100 us ramps stopped at resolution | 2 samples at tt, 2 power-ups a ramp | 2.4 estimated | 1.7 estimated |
-| FHD short form of `make compare` | 1 instance, 6 power-ups | 1.1 estimated | 0.8 estimated |
+| powerup_noise, stopped at resolution | 2 samples, 3 corners, 1 + 4 power-ups | 2.8 measured | 2.0 estimated |
+| ramp_trend, 1 us and 100 us ramps stopped at resolution | 2 samples at tt, 2 power-ups a ramp | 2.3 measured | 1.6 estimated |
+| FHD short form of `make compare`, not built yet | 1 instance, 6 power-ups | 1.1 estimated | 0.8 estimated |
 | StrongARM latch | 30 offset samples, 5 corners | 4.0, the plan's estimate | 4.0, the plan's estimate |
 
-One power-up of the extracted tile with its reads, re-run on one thread from signoff's run folder of the powerup bench, takes 5.2 s at tt, 7.8 s at ss_cold and 6.3 s at ff_hot (1047, 1340 and 1048 time points). The hold set by temperature and the shorter read took 3 % from the mean of the three, because the ramp's low-supply part that they cut is its cheapest. A noisy power-up of the extracted tile, with a source on both storage nodes of every cell at NT = 10 ns and stopped where the noiseless tile resolved, takes 11.3 s at tt, 20.9 s at ss_cold and 9.6 s at ff_hot with the kit's model library (`make budget`), and 7.0 s at tt with signoff's model files, which the estimates use through that factor of 0.62. SG13G2's schematic tile costs 0.62 of SKY130's noiseless and 0.70 of its noisy.
+One power-up of the extracted tile with its reads, re-run on one thread from signoff's run folder of the powerup bench, takes 5.2 s at tt, 7.8 s at ss_cold and 6.3 s at ff_hot (1047, 1340 and 1048 time points). The hold set by temperature and the shorter read took 3 % from the mean of the three, because the part of the ramp that they cut is its cheapest. A sample of powerup_noise, five noisy power-ups on one thread, takes 49 s at tt, 96 s at ss_cold and 25 s at ff_hot, and a sample of ramp_trend 140 s, of which the two 100 us ramps, stopped at resolution near 30 us, take nearly all (the folders of `signoff sim signoff/puf_sky130.toml powerup_noise --corner CORNER` and `ramp_trend --corner tt`). SG13G2's schematic tile costs 0.62 of SKY130's noiseless and 0.70 of its noisy (`make budget`, one power-up of each kit at tt, ss_cold and ff_hot).
 
-The items add up to about 56 minutes, over the 45 that the project holds. This step's two cuts, the hold closest past resolution and the shortest read, leave the budget short by about 11 minutes. The faults group runs its rows one simulation at a time, so the widened pull-up leaves one of the two cores idle for most of its 5 minutes, and step 6 must find the rest in the noisy benches (the resolution stop, the noise step and the power-ups per sample) before their rows are added.
+The items add up to about 57 minutes, over the 45 that the project holds. This step's two cuts, the hold closest past resolution and the shortest read, leave the budget short by about 12 minutes. The faults group runs its rows one simulation at a time, so the widened pull-up leaves one of the two cores idle for most of its 5 minutes. The cuts still open are the noise step and the resolution stop of the noisy benches, signing off the two configurations side by side so that one fills the core that the other's faults leave idle, and the tests' own power-ups.
 
 ## The model
 
@@ -148,6 +152,8 @@ The figures come from `bin/moot model --kit sky130` and `bin/moot model --kit ih
 | powerup | powers the tile up from the operating point at VDD = 0, word lines at VSS and bit lines on VDD, at 10 us for the corner supply with steps of at most 10 ns, holds VDD at 80 % of the corner supply for 100 ns, steps it to the corner supply and reads each row through the bit lines. It touches only the tile's ports, so it also runs on a copy whose layout a fault has changed | ones_fraction |
 | powerup_check | the powerup deck on the clean tile, with every storage node also recorded by name (`xdut.x3_5_q` for row 3, column 5) | start_mv, unresolved, read_disagree |
 | pattern | two power-ups, each writing a checkerboard or its inverse through the bit lines and reading it back | errors |
+| powerup_noise | five power-ups of the tile in one run, with the noise sources that `bin/moot noise` sized for the corner on both storage nodes of every cell, each power-up with its own draws. Each starts from the operating point at VDD = 0, steps at most 10 ns and stops once every cell has resolved. It fails on a start above 0.1 mV, an unresolved cell, or a storage node outside the rails, which is what a source off its node gives | fhd_pct, the mean share of cells that differ from the first power-up, start_mv |
+| ramp_trend | the same with two power-ups at a 1 us ramp and two at a 100 us ramp | fhd_1us_pct, fhd_100us_pct, start_mv |
 
 ## Files
 
