@@ -111,14 +111,14 @@ The widened pull-up moves the ones fraction up, as it must, from 0.510 to 0.585 
 
 ## Budget
 
-CI must end within 60 minutes on two cores, and the project holds it to 45. The table gives each item in minutes on two cores. Measured figures come from `.ci/run` on a clean clone, on two cores with an empty HOME, before the last change to the powerup bench's hold (CI_TOTAL in all). The estimates scale those figures by `make budget`, which times one power-up of the 8x8 tile of each kit on one ngspice thread, noiseless and noisy, on the schematic tiles and the extracted SKY130 tile with the kit's own model library.
+CI must end within 60 minutes on two cores, and the project holds it to 45. The table gives each item in minutes on two cores. Measured figures come from `.ci/run` on a clean clone, on two cores with an empty HOME, which took 31 min 7 s in all: 10 min 8 s for the build and tests, and 1259 s for `signoff run signoff/puf_sky130.toml`, of which the spec group took 873 s and the faults group 385 s. The estimates scale those figures by `make budget`, which times one power-up of the 8x8 tile of each kit on one ngspice thread, noiseless and noisy, on the schematic tiles and the extracted SKY130 tile with the kit's own model library.
 
 | Item | Runs | SKY130 | SG13G2 |
 |---|---|---|---|
-| build, model fit, mismatch, noise sizing, start-up predictions and tests, both kits | `make all test` | 10.8 measured | (in SKY130) |
-| bitcell rows and its four faults | 20 samples, 9 corners | 4.0 measured before the tile | 4.0 estimated |
-| tile rows: powerup, powerup_check and pattern, with drc, lvs and extraction | 60 + 60 + 3 runs | 7.5 measured, the spec group less the bitcell's | 4.7 estimated, 0.62 of SKY130 |
-| pullup_widened fault, a whole ones fraction row after a rebuild | 60 runs | 4.8 measured, the faults group less the bitcell's | 3.0 estimated |
+| build, model fit, mismatch, noise sizing, start-up predictions and tests, both kits | `make all test` | 10.1 measured | (in SKY130) |
+| bitcell rows and its four faults | butterfly, leakage, symmetry and poweroff | 4.0 measured before the tile | 4.0 estimated |
+| tile rows: powerup, powerup_check and pattern, with drc, lvs and extraction | 60 + 60 + 3 runs | 7.7 measured, the spec group less the bitcell's and the noisy benches' | 4.8 estimated, 0.62 of SKY130 |
+| pullup_widened fault, a whole ones fraction row after a rebuild | 60 runs | 4.2 measured, the faults group less the bitcell's | 2.6 estimated |
 | powerup_noise, stopped at resolution | 2 samples, 3 corners, 1 + 4 power-ups | 2.8 measured | 2.0 estimated |
 | ramp_trend, 1 us and 100 us ramps stopped at resolution | 2 samples at tt, 2 power-ups a ramp | 2.3 measured | 1.6 estimated |
 | FHD short form of `make compare`, not built yet | 1 instance, 6 power-ups | 1.1 estimated | 0.8 estimated |
@@ -126,7 +126,7 @@ CI must end within 60 minutes on two cores, and the project holds it to 45. The 
 
 One power-up of the extracted tile with its reads, re-run on one thread from signoff's run folder of the powerup bench, takes 5.2 s at tt, 7.8 s at ss_cold and 6.3 s at ff_hot (1047, 1340 and 1048 time points). The hold set by temperature and the shorter read took 3 % from the mean of the three, because the part of the ramp that they cut is its cheapest. A sample of powerup_noise, five noisy power-ups on one thread, takes 49 s at tt, 96 s at ss_cold and 25 s at ff_hot, and a sample of ramp_trend 140 s, of which the two 100 us ramps, stopped at resolution near 30 us, take nearly all (the folders of `signoff sim signoff/puf_sky130.toml powerup_noise --corner CORNER` and `ramp_trend --corner tt`). SG13G2's schematic tile costs 0.62 of SKY130's noiseless and 0.70 of its noisy (`make budget`, one power-up of each kit at tt, ss_cold and ff_hot).
 
-The items add up to about 57 minutes, over the 45 that the project holds. This step's two cuts, the hold closest past resolution and the shortest read, leave the budget short by about 12 minutes. The faults group runs its rows one simulation at a time, so the widened pull-up leaves one of the two cores idle for most of its 5 minutes. The cuts still open are the noise step and the resolution stop of the noisy benches, signing off the two configurations side by side so that one fills the core that the other's faults leave idle, and the tests' own power-ups.
+The items add up to about 56 minutes, over the 45 that the project holds, while today's `.ci/run` takes 31. This step's two cuts, the hold closest past resolution and the shortest read, leave the plan short by about 11 minutes. The faults group runs its rows one simulation at a time, so the widened pull-up leaves one of the two cores idle for most of its 4 minutes. The cuts still open are the noise step and the resolution stop of the noisy benches, signing off the two configurations side by side so that one fills the core that the other's faults leave idle, and the tests' own power-ups.
 
 ## The model
 
@@ -164,7 +164,7 @@ The figures come from `bin/moot model --kit sky130` and `bin/moot model --kit ih
 | `layout/sky130/` | Magic Tcl drawing scripts |
 | `sizes/sky130.tcl`, `sizes/sg13g2.tcl` | device sizes |
 | `benches/` | the butterfly deck and its post script, shared by the kits, and the tile's timing script `budget.tcl` |
-| `benches/sky130/` | the other SKY130 decks and the symmetry command |
+| `benches/sky130/` | the other SKY130 decks and the symmetry, powerup_check and powerup_noise commands |
 | `signoff/` | configuration, locked specification and pending list |
 | `lef/` | committed LEF of the cells and the row site |
 | `tests/` | tcltest files, `cases/` written here, `faults/` patches |
