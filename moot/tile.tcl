@@ -308,3 +308,24 @@ proc moot::tile::check_start {start} {
     }
     return $start
 }
+
+# Write a deck and its .spiceinit of one thread into a folder, run ngspice there, and
+# fail when it exits non-zero or its log reports an error. name is the deck's name
+# without .sp; the log is name.log.
+proc moot::tile::run_deck {folder name lines} {
+    set channel [open [file join $folder $name.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    close $channel
+    if {[catch {exec sh -c {cd "$1" && ngspice -b "$2.sp" > "$2.log" 2>&1} sh $folder $name} message]} {
+        error "ngspice failed: $message (see $folder/$name.log)"
+    }
+    set channel [open [file join $folder $name.log]]
+    set log [read $channel]
+    close $channel
+    if {[regexp -line -nocase {^\s*error.*$} $log error_line]} {
+        error "ngspice reported: [string trim $error_line]"
+    }
+}

@@ -311,6 +311,13 @@ test tile-7.8 {the FHD is the mean distance from the first power-up, whichever c
         [error_of {moot::tile::fhd_pct [list $first]}]
 } -result {4.6875 4.6875 {an FHD needs two power-ups, not 1}}
 
+test tile-8.1 {a deck that ngspice cannot read fails its run} -body {
+    set folder [makeDirectory bad_deck]
+    string match "ngspice *" [error_of {moot::tile::run_deck $folder bad [list "Broken deck" "v1 a" ".end"]}]
+} -cleanup {
+    removeDirectory bad_deck
+} -result 1
+
 # Convergence in the time step at ss_cold.
 # The power-up deck runs on the schematic tile at ss, -40 C and 1.62 V with mismatch
 # from seed 1, once as written and once with the largest step halved to 5 ns. A
@@ -350,13 +357,7 @@ proc ::tile_state_run {folder step} {
         error "the power-up deck has $changed tran lines of the expected form, not 1"
     }
     file mkdir $folder
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel [join $lines \n]
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-    close $channel
-    exec sh -c {cd "$1" && ngspice -b deck.sp > deck.log 2>&1} sh $folder
+    moot::tile::run_deck $folder deck $lines
     set table [moot::tile::read_table [file join $folder nodes.txt] 129]
     moot::tile::states [moot::tile::nodes_at $table [lindex $table end 0]]
 }

@@ -52,23 +52,11 @@ foreach line [lrange $bench 1 end] {
 if {$written != 1} {
     fail "benches/sky130/powerup.sp has $written lines that write reads.txt, not 1"
 }
-set channel [open [file join $folder check.sp] w]
-puts $channel [join $lines \n]
-close $channel
-set channel [open [file join $folder .spiceinit] w]
-puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-close $channel
 
 # Run ngspice.
 puts "powerup_check: ngspice on check.sp in $folder"
-if {[catch {exec sh -c {cd "$1" && ngspice -b check.sp > check.log 2>&1} sh $folder} message]} {
-    fail "ngspice failed: $message (see $folder/check.log)"
-}
-set channel [open [file join $folder check.log]]
-set log [read $channel]
-close $channel
-if {[regexp -line -nocase {^\s*error.*$} $log error_line]} {
-    fail "ngspice reported: [string trim $error_line]"
+if {[catch {moot::tile::run_deck $folder check $lines} message]} {
+    fail $message
 }
 
 if {[catch {

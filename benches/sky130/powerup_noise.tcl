@@ -99,23 +99,11 @@ for {set k 1} {$k <= $draws} {incr k} {
     set previous_ramp $ramp
 }
 lappend lines ".endc" ".end"
-set channel [open [file join $folder noisy.sp] w]
-puts $channel [join $lines \n]
-close $channel
-set channel [open [file join $folder .spiceinit] w]
-puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-close $channel
 
 # Run ngspice.
 puts "powerup_noise: ngspice on noisy.sp in $folder, $draws power-ups at $corner"
-if {[catch {exec sh -c {cd "$1" && ngspice -b noisy.sp > noisy.log 2>&1} sh $folder} message]} {
-    fail "ngspice failed: $message (see $folder/noisy.log)"
-}
-set channel [open [file join $folder noisy.log]]
-set log [read $channel]
-close $channel
-if {[regexp -line -nocase {^\s*error.*$} $log error_line]} {
-    fail "ngspice reported: [string trim $error_line]"
+if {[catch {moot::tile::run_deck $folder noisy $lines} message]} {
+    fail $message
 }
 
 # Judge each power-up: start, binding, resolution, and the state at its end.
