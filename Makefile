@@ -90,7 +90,7 @@ budget: netlists noise
 test: all kit noise skew
 	tclsh tests/all.tcl
 
-signoff: all
+signoff: all noise
 	signoff run signoff/puf_sky130.toml
 
 clean:
