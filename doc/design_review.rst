@@ -37,7 +37,7 @@ test.
      - ``moot::powerup`` checks every ramp start against 0.1 mV.
        ``tests/powerup.test`` runs repeated power-ups of one cell, and a planted
        leftover of 0.11 mV on Q fails while 0.09 mV passes. On the tile, the
-       ``powerup_start`` row of ``powerup_check`` holds every storage node to
+       ``powerup_start`` row of ``powerup`` holds every storage node to
        0.1 mV at the ramp start, 20 samples at tt, ss_cold and ff_hot, in the CI
        signoff run; ``tests/tile.test`` plants a node at 0.11 mV. The noisy
        benches fail on a start above 0.1 mV in any of their power-ups, each a
@@ -74,8 +74,13 @@ test.
        1 sigma_n at tt with a window derived to reject a factor of 2.
        ``tests/skew.test`` also moves the ones fraction up with a wider Q-side
        pull-up, predicted and simulated. At ss_cold the comparison fails on both
-       kits and stays a listed miss. The FHD over 12 instances is not built yet:
-       issue 11, step 6.
+       kits and stays a listed miss. ``make compare`` also sets the FHD of 12
+       extracted tiles, all 15 pairs of 6 power-ups each, against the arccos
+       formula with ``bin/moot fhd`` (``doc/skew.md``): 1.108 times the model at
+       tt, 0.613 at ff_hot and 31 at ss_cold, where the model misses. CI pools the
+       four tiles of its signoff run at tt and ff_hot against a bound of 1.414,
+       which passes a doubled sigma_n 15 % of the time, as ``doc/skew.md``
+       derives; one tile alone cannot tell a factor of 2.
    * - 6
      - One Pelgrom line through the origin predicts 2.7 to 2.9 times the SKY130
        nfet mismatch at the latch sizes.
@@ -101,7 +106,7 @@ test.
      - medium
      - The power-up bench reads one cell by its inner name too and fails when the
        two reads disagree.
-     - ``powerup_check`` reads every cell by name in the same run as its bit line
+     - ``powerup`` reads every cell by name in the same run as its bit line
        read, and its ``powerup_read`` row, 20 samples at tt, ss_cold and ff_hot,
        fails on any disagreement. The ``pullup_widened`` fault moves the extracted
        tile's ones fraction up, to 0.585 at tt (README). ``tests/tile.test`` reads
@@ -138,10 +143,16 @@ test.
      - high
      - The ``powerup`` bench reads every row through the bit lines, and
        ``powerup_check`` runs the same ramp with inner reads on the clean tile.
-     - The CI signoff run: ``powerup`` touches only the tile's ports and the
-       ``pullup_widened`` fault, a layout fault, is caught by ``ones_fraction``
-       itself; ``powerup_check`` carries the start, resolution and read rows on the
-       clean tile.
+     - The CI signoff run: the ``pullup_widened`` fault, a layout fault, is caught
+       by ``ones_fraction`` itself. The case did not arise with the signoff in
+       use here: on the fault's patched copy the 128 storage nodes bound by
+       name, and every one of its 60 power-ups printed its start, resolution and
+       read figures (the fault's run folders of a whole signoff run of this
+       change). The two benches, which ran the same ramp twice, were therefore
+       merged into ``powerup``, which reads both the bit lines and the storage
+       nodes, to cut 60 tile power-ups from each signoff run. Should a later
+       signoff stop binding the names, the fault's power-ups fail and the faults
+       check fails, so the merge cannot hide it.
    * - 12
      - A 100 us trend ramp, the widened pull-up's re-run and the tile's extraction
        bring a kit to about 60 CPU-minutes, 65 minutes on two cores for both kits.
@@ -151,7 +162,11 @@ test.
      - The README's Budget section measures the noiseless items on the extracted
        tile and the CI run, counts the widened pull-up as a whole row, and
        estimates SG13G2's. The SKY130 noisy benches are measured on the
-       extracted tile. The budget does not close yet (README).
+       extracted tile: NT is at its 10 ns bound at every corner, and the
+       resolution stop lies within 0.1 us of the point where every cell passes
+       half the supply, so neither leaves time to cut. The merged ``powerup``
+       bench removed 60 power-ups. The budget for both kits with the latch does
+       not close yet (README).
    * - R2.1
      - Second review. At -40 C a written cell whose supply is off for 10 ms keeps
        tens of millivolts on its storage nodes, so the next ramp returns the
@@ -255,7 +270,10 @@ test.
        to 29 of 64 cells the other state in each of the 20 samples, while tt and
        ff_hot kept every state. On the extracted tile, sample 1, a largest step of
        10, 5 and 2.5 ns and reltol of 1e-4 and 1e-5 gave pairs that differ in 8 to
-       18 cells, without converging.
+       18 cells, without converging. ngspice's KLU solver in place of its default,
+       tried as a budget cut on two extracted ss_cold samples, changed 18 and 22
+       of 64 states, and none at tt and ff_hot; it was not adopted. Over the 12
+       noisy tiles of ``make compare`` the ss_cold FHD is 12.1 to 22.5 %.
      - medium
      - The noiseless ss_cold ones fraction is a numerical draw for those cells, as
        the noise makes it a random one in silicon (R4.2). The row still holds the

@@ -57,6 +57,17 @@ namespace eval moot::cli {
                 --output {FOLDER build/flips/{name}/{corner} "folder for the counts and the runs"}
             }
         }
+        fhd {
+            summary "set the tile's FHD over all pairs of noisy power-ups against the model's arccos formula"
+            options {
+                --kit {NAME "" "kit: sky130 or ihp-sg13g2"}
+                --runs {FOLDER "" "folder searched for the states.txt of powerup_noise runs (required)"}
+                --corners {LIST tt,ss_cold,ff_hot "corners to set against the model and pool, by commas"}
+                --skew {FOLDER build/skew/{name} "folders of moot skew by corner"}
+                --bound {RATIO "" "fail when the pooled bench FHD exceeds this multiple of the model's"}
+                --instances {N "" "fail unless each corner has this many runs"}
+            }
+        }
         model {
             summary "predict the bitcell's VTCs, critical points and margins and compare them with the ngspice butterfly"
             options {
@@ -189,6 +200,12 @@ proc moot::cli::main {arguments} {
             }
             flips {
                 moot::skew::flips $options $command_line
+            }
+            fhd {
+                if {[dict get $options runs] eq ""} {
+                    moot::input_error "--runs is required"
+                }
+                moot::fhd::run $options
             }
         }
         return 0

@@ -299,6 +299,24 @@ proc moot::tile::fhd_pct {states} {
     expr {$total / ([llength $states] - 1)}
 }
 
+# The fractional Hamming distance in % over all pairs of power-ups: the mean share of
+# cells that differ between two of them, the statistic of the model's arccos formula.
+proc moot::tile::fhd_pairs_pct {states} {
+    variable rows
+    variable columns
+    set count [llength $states]
+    if {$count < 2} {
+        error "an FHD needs two power-ups, not $count"
+    }
+    set total 0.0
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set total [expr {$total + 100.0 * [errors [lindex $states $i] [lindex $states $j]] / ($rows * $columns)}]
+        }
+    }
+    expr {$total / ($count * ($count - 1) / 2)}
+}
+
 # Fail a start voltage above the limit: charge left from an earlier power-up would
 # repeat its state (R2.1a).
 proc moot::tile::check_start {start} {

@@ -176,19 +176,6 @@ test tile-3.7 {a ramp that never holds still fails} -body {
 
 # The post scripts.
 
-test tile-4.1 {the power-up post script prints the ones fraction} -body {
-    set folder [makeDirectory post_powerup]
-    file rename [write_reads reads.txt [lrepeat 8 {1 0 1 0 1 0 0 0}]] [file join $folder reads.txt]
-    set saved [array get ::env SIGNOFF_DIR]
-    set ::env(SIGNOFF_DIR) $folder
-    set status [catch {exec tclsh [file join $root benches sky130 powerup_post.tcl]} output]
-    array unset ::env SIGNOFF_DIR
-    array set ::env $saved
-    list $status $output
-} -cleanup {
-    removeDirectory post_powerup
-} -result {0 {ones_fraction = 0.375000}}
-
 test tile-4.2 {the pattern post script counts errors over both patterns} -body {
     set folder [makeDirectory post_pattern]
     set wrong [moot::tile::checkerboard 1]
@@ -218,9 +205,9 @@ test tile-4.3 {the pattern post script fails on a missing file, printing no figu
 } -result {1 1}
 
 # A second count.
-# powerup_check runs the power-up deck on the schematic tile with the kit's tt models at
+# The powerup command runs its deck on the schematic tile with the kit's tt models at
 # 1.8 V and 27 C. The ones fraction of its bit line read must equal the fraction of
-# cells whose Q ends above QB, read by name in the same run.
+# cells whose Q ends above QB, read by name in the same run, and the one it prints.
 
 test tile-5.1 {the bit line ones fraction equals the count of the storage nodes read by name} -body {
     set folder [makeDirectory check_run]
@@ -231,11 +218,11 @@ test tile-5.1 {the bit line ones fraction equals the count of the storage nodes 
     }
     set saved [array get ::env SIGNOFF_*]
     array set ::env [list SIGNOFF_DIR $folder SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_VDD 1.8]
-    set status [catch {exec tclsh [file join $root benches sky130 powerup_check.tcl] 2>@1} output]
+    set status [catch {exec tclsh [file join $root benches sky130 powerup.tcl] 2>@1} output]
     array unset ::env SIGNOFF_*
     array set ::env $saved
     if {$status} {
-        error "powerup_check failed: $output"
+        error "powerup failed: $output"
     }
     set bits [moot::tile::bits [file join $folder reads.txt]]
     set table [moot::tile::read_table [file join $folder nodes.txt] 129]
@@ -243,11 +230,12 @@ test tile-5.1 {the bit line ones fraction equals the count of the storage nodes 
     set by_lines [moot::tile::ones_fraction $bits]
     set by_nodes [moot::tile::ones_fraction $states]
     puts "tile: ones fraction $by_lines by the bit lines, $by_nodes by the storage nodes; $output"
-    list [expr {$by_lines == $by_nodes}] [regexp {read_disagree = 0} $output]
+    regexp -line {^ones_fraction = (\S+)$} $output -> printed
+    list [expr {$by_lines == $by_nodes}] [regexp {read_disagree = 0} $output] [expr {$printed == $by_nodes}]
 } -cleanup {
     removeFile header.spice
     removeDirectory check_run
-} -result {1 1}
+} -result {1 1 1}
 
 
 # The noisy power-ups.
@@ -310,6 +298,29 @@ test tile-7.8 {the FHD is the mean distance from the first power-up, whichever c
     list [moot::tile::fhd_pct [list $first $two $four]] [moot::tile::fhd_pct [list $first $four $two]] \
         [error_of {moot::tile::fhd_pct [list $first]}]
 } -result {4.6875 4.6875 {an FHD needs two power-ups, not 1}}
+
+# Run the noisy bench with arguments alone; the environment is set but the bench must
+# refuse its arguments before it reads the noise or runs ngspice.
+proc noisy_arguments {args} {
+    global root
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env {SIGNOFF_DIR /nonexistent SIGNOFF_HEADER h SIGNOFF_NETLIST n SIGNOFF_VDD 1.8 SIGNOFF_CORNER tt}
+    set status [catch {exec tclsh [file join $root benches sky130 powerup_noise.tcl] {*}$args 2>@1} output]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    list $status [lindex [split $output \n] 0]
+}
+
+test tile-7.9 {four power-ups, a garbled count and an unknown argument fail} -body {
+    list [noisy_arguments --powerups 4] [noisy_arguments --powerups five] [noisy_arguments --ramps 5]
+} -result {{1 {powerup_noise: --powerups takes a whole number of at least 5, not '4'}} {1 {powerup_noise: --powerups takes a whole number of at least 5, not 'five'}} {1 {powerup_noise: unknown arguments '--ramps 5': give none, --powerups N or trend}}}
+
+test tile-7.10 {the FHD over all pairs counts each pair once, in either order} -body {
+    set first [lrepeat 8 [lrepeat 8 1]]
+    set two [lreplace $first 0 0 {0 0 1 1 1 1 1 1}]
+    set four [lreplace $first 7 7 {0 0 0 0 1 1 1 1}]
+    list [moot::tile::fhd_pairs_pct [list $first $two $four]] [moot::tile::fhd_pairs_pct [list $four $two $first]]
+} -result {6.25 6.25}
 
 test tile-8.1 {a deck that ngspice cannot read fails its run} -body {
     set folder [makeDirectory bad_deck]

@@ -2,11 +2,11 @@ Tile power-up, read through the bit lines
 * The tile powers up with its word lines at VSS and every bit line on VDD. VDD rises
 * from 0, from the operating point at VDD = 0, at the slope of 10 us for the corner
 * supply, with a step of at most 10 ns, and holds for 100 ns at a fixed fraction of the
-* corner supply past the clean tile's resolve supply (powerup_check proves it). VDD then
+* corner supply past the clean tile's resolve supply (the bench proves it). VDD then
 * steps to the corner supply, and the bench reads the rows one at a time: the bit
-* lines are charged to VDD and left, a word line opens for 6 ns, and the post script
-* takes V(BL) - V(BLB) as the word line closes. Only the tile's ports are touched, so
-* the bench also runs on a copy whose layout a fault has changed.
+* lines are charged to VDD and left, a word line opens for 6 ns, and
+* benches/sky130/powerup.tcl, which runs this deck, takes V(BL) - V(BLB) as the word
+* line closes and adds a record of every storage node by name.
 * The hold is 85 % of the supply below 0 C and 55 % above. At -40 C the last clean cell
 * resolved at 1.30 V of 1.62 V, at 27 C by 0.79 V of 1.8 V and at 125 C by 0.51 V of
 * 1.98 V, so one fraction for all would spend the cold corner's ramp on the warm ones.

@@ -6,11 +6,14 @@
 # (build/noise/sky130/CORNER/noise.spice), each given its own draws for every power-up.
 # Each power-up is a fresh tran after reset from the operating point at VDD = 0, steps
 # at most 10 ns, and stops once every cell has resolved to 90 % of the supply.
-#   tclsh benches/sky130/powerup_noise.tcl          5 power-ups at a 10 us ramp: fhd_pct,
-#                                                   the mean share of cells that differ
-#                                                   from the first in the four after it
-#   tclsh benches/sky130/powerup_noise.tcl trend    2 power-ups at a 1 us ramp and 2 at a
-#                                                   100 us ramp: fhd_1us_pct, fhd_100us_pct
+#   tclsh benches/sky130/powerup_noise.tcl [--powerups N]
+#       N power-ups at a 10 us ramp, 5 unless given and at least 5: fhd_pct, the mean
+#       share of cells that differ from the first in those after it, and fhd_pairs_pct,
+#       the mean over all pairs, which make compare sets against the model
+#   tclsh benches/sky130/powerup_noise.tcl trend
+#       2 power-ups at a 1 us ramp and 2 at a 100 us ramp: fhd_1us_pct, fhd_100us_pct
+# A run at the 10 us ramp writes states.txt for bin/moot fhd: a line naming the corner
+# and the sample, then 64 bits a power-up, row by row and column by column in a row.
 # It also prints start_mv, the largest |V(Q)|, |V(QB)| at any ramp start, and fails above
 # 0.1 mV (R2.1a). It fails when a cell never resolves, and when a source does not reach
 # its node, which shows as a node that walks outside the rails. A signoff command: it
@@ -37,11 +40,21 @@ set corner $::env(SIGNOFF_CORNER)
 if {![string is double -strict $vdd] || $vdd <= 0} {
     fail "SIGNOFF_VDD is not a positive number: '$vdd'"
 }
-set mode [lindex $argv 0]
-switch -- $mode {
-    "" {set ramps {10e-6 10e-6 10e-6 10e-6 10e-6}}
-    trend {set ramps {1e-6 1e-6 100e-6 100e-6}}
-    default {fail "unknown mode '$mode': give none or trend"}
+set mode ""
+set powerups 5
+if {$argv eq "trend"} {
+    set mode trend
+    set ramps {1e-6 1e-6 100e-6 100e-6}
+} elseif {[llength $argv] == 2 && [lindex $argv 0] eq "--powerups"} {
+    set powerups [lindex $argv 1]
+    if {![string is integer -strict $powerups] || $powerups < 5} {
+        fail "--powerups takes a whole number of at least 5, not '$powerups'"
+    }
+} elseif {[llength $argv] != 0} {
+    fail "unknown arguments '$argv': give none, --powerups N or trend"
+}
+if {$mode eq ""} {
+    set ramps [lrepeat $powerups 10e-6]
 }
 
 # Give each power-up its own draws. The unit sources repeat after reset, so the
@@ -125,10 +138,22 @@ if {[catch {moot::tile::check_start $start} message]} {
     fail $message
 }
 
+# Keep the states of the 10 us ramps for bin/moot fhd.
+if {$mode eq ""} {
+    set channel [open [file join $folder states.txt] w]
+    set sample [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : "none"}]
+    puts $channel "# corner $corner sample $sample"
+    foreach state $states {
+        puts $channel [join [concat {*}$state] ""]
+    }
+    close $channel
+}
+
 # Print the distances.
 puts [format "start_mv = %.6g" [expr {1000 * $start}]]
 if {$mode eq ""} {
     puts [format "fhd_pct = %.6g" [moot::tile::fhd_pct $states]]
+    puts [format "fhd_pairs_pct = %.6g" [moot::tile::fhd_pairs_pct $states]]
 } else {
     puts [format "fhd_1us_pct = %.6g" [moot::tile::fhd_pct [lrange $states 0 1]]]
     puts [format "fhd_100us_pct = %.6g" [moot::tile::fhd_pct [lrange $states 2 3]]]

@@ -1,19 +1,21 @@
-# Power-up check of the clean tile
+# Tile power-up
 
-# Runs the power-up bench benches/sky130/powerup.sp on the clean tile, adding a record of
-# every storage node read by name (xdut.x<row>_<column>_q and _qb), and prints:
+# Runs the power-up deck benches/sky130/powerup.sp on the tile, adding a record of every
+# storage node read by name (xdut.x<row>_<column>_q and _qb), and prints:
+#   ones_fraction  the fraction of ones that the bit lines read
 #   start_mv       the largest |V(Q)|, |V(QB)| at the ramp start, in mV (at most 0.1:
 #                  charge left from an earlier power-up would repeat its state, R2.1a)
 #   unresolved     the cells not resolved when the ramp stops, before VDD steps
 #   read_disagree  the cells whose bit line read differs from their storage nodes
-# A signoff command: it includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in
-# $SIGNOFF_DIR and exits non-zero on any failure.
+# The pullup_widened fault runs it on a copy whose cell a patch has widened, and the
+# storage nodes keep their names there. A signoff command: it includes $SIGNOFF_HEADER
+# and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and exits non-zero on any failure.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root moot tile.tcl]
 
 proc fail {reason} {
-    puts stderr "powerup_check: $reason"
+    puts stderr "powerup: $reason"
     exit 1
 }
 
@@ -54,8 +56,8 @@ if {$written != 1} {
 }
 
 # Run ngspice.
-puts "powerup_check: ngspice on check.sp in $folder"
-if {[catch {moot::tile::run_deck $folder check $lines} message]} {
+puts "powerup: ngspice on powerup.sp in $folder"
+if {[catch {moot::tile::run_deck $folder powerup $lines} message]} {
     fail $message
 }
 
@@ -86,6 +88,7 @@ if {[catch {
 } message]} {
     fail $message
 }
+puts [format "ones_fraction = %.6f" [moot::tile::ones_fraction $bits]]
 puts [format "start_mv = %.6g" [expr {1000 * $start}]]
 puts "unresolved = $unresolved"
 puts "read_disagree = $disagree"

@@ -50,7 +50,7 @@ You need Magic, netgen, ngspice, xschem, KLayout, tclsh with tcllib and the `sig
     make kit     # fit the model and measure the mismatch of both kits, under build/kit/
     make noise   # size the noise at tt, ss_cold and ff_hot of both kits, under build/noise/
     make skew    # predict sigma_m, sigma_n, the cell classes and the FHD there, under build/skew/
-    make compare # 400 noisy power-ups at 1 and 2 sigma_n against the prediction, outside CI
+    make compare # 400 noisy power-ups at 1 and 2 sigma_n, and the FHD of 12 tiles, against the prediction, outside CI
     make model   # compare the model with ngspice at every corner
     make budget  # time one noiseless and one noisy tile power-up of each kit, outside CI
 
@@ -93,9 +93,9 @@ Figures of the extracted bitcell and tile from `signoff run signoff/puf_sky130.t
 
 The read SNM at the skewed corners is the tightest row of the bitcell. Outside the specification's points, 20 mismatch samples of the schematic at sf_hot, 1.98 V and 125 C gave 142 mV (`signoff sim signoff/puf_sky130.toml butterfly --corner sf_hot --schematic`). The ones fraction is tightest at ss_cold, 2.6 times the sampling sigma of 0.014 that 1280 cells give inside the band's upper edge. About a third of the cells at ss_cold take a state that the integrator's time points decide, not their mismatch (`doc/design_review.rst`, R5.3), so that corner's figure moves by a few hundredths between decks that differ only after the decision.
 
-The rows marked "own row" are the project's, in `signoff/puf_sky130.toml`. The switch-off rows prove the sequence of `doc/poweroff.md`, which a user must follow so that a short power-off does not bring back written data instead of the fingerprint. The tile rows come from the `powerup_check` bench and prove what the `powerup` bench behind the ones fraction relies on: a start from 0 V, every cell resolved before VDD steps, and a bit line read that agrees with the storage nodes.
+The rows marked "own row" are the project's, in `signoff/puf_sky130.toml`. The switch-off rows prove the sequence of `doc/poweroff.md`, which a user must follow so that a short power-off does not bring back written data instead of the fingerprint. The tile rows come from the same `powerup` runs as the ones fraction and prove what it relies on: a start from 0 V, every cell resolved before VDD steps, and a bit line read that agrees with the storage nodes.
 
-The powerup bench holds VDD at 85 % of the corner supply below 0 C and at 55 % above, the fixed step points closest past resolution that `powerup_check` allows. The slowest cell resolves at 1.276 V against a hold of 1.377 V at ss_cold (sample 10), at 0.794 V against 0.990 V at tt (sample 8) and at 0.507 V against 1.089 V at ff_hot (sample 10), from the storage nodes that `powerup_check` records in the same run.
+The powerup bench holds VDD at 85 % of the corner supply below 0 C and at 55 % above, the fixed step points closest past resolution that its `powerup_unresolved` row allows. The slowest cell resolves at 1.276 V against a hold of 1.377 V at ss_cold (sample 10), at 0.794 V against 0.990 V at tt (sample 8) and at 0.507 V against 1.089 V at ff_hot (sample 10), from the storage nodes that the bench records in the same run.
 
 The same run passes drc, lvs of `puf_cell` and `puf_tile8`, pex, lef, the lock and the five planted faults below. lvs of `puf_tap` stays open on a `tool:` row, because signoff's lvs refuses a cell without devices. `tests/tap.test` stands in for it. The FHD at ss_cold misses its limit and stays on the pending list with its figures, since about a third of the cells there are not set by their mismatch (`doc/design_review.rst`, R4.2 and R5.3). The sizing step has to move that decision.
 
@@ -141,6 +141,8 @@ The figures come from `bin/moot model --kit sky130` and `bin/moot model --kit ih
 
 `bin/moot kit` also measures 200 mismatch pairs at each drawn size and a grid around it. The pull-down pair differs by 86.4 mV rms on SKY130 and 28.5 mV on SG13G2 (`make kit`). `bin/moot noise` finds each corner's decision window from a noiseless power-up and sizes the storage-node noise sources there from `.noise`, and `doc/noise.md` is its guide. `bin/moot skew` predicts sigma_m, sigma_n, the fully-skewed mismatch, the cell classes, the ones fraction and the FHD, and `bin/moot flips` checks sigma_n against noisy power-ups, within 11 % at tt and ff_hot of both kits but about 3 times off at ss_cold (`doc/skew.md`, from `make compare`).
 
+`bin/moot fhd` sets the tile's FHD over all pairs of noisy power-ups beside the model's arccos formula. Over 12 extracted tiles of 6 power-ups each, the bench gives 1.10 % against the model's 0.99 % at tt, 0.73 % against 1.19 % at ff_hot, and 17.7 % against 0.56 % at ss_cold, where the model misses (`doc/skew.md`, from `make compare`). After the signoff run, CI pools the four tiles that the run simulates at tt and ff_hot and fails when their FHD exceeds 1.414 times the model's, a bound that `doc/skew.md` derives.
+
 ## Benches
 
 | Bench | What it does | Figures |
@@ -149,10 +151,9 @@ The figures come from `bin/moot model --kit sky130` and `bin/moot model --kit ih
 | leakage | operating point of a cell in each stored state, bit lines at VDD, word line at VSS | hold_pa |
 | symmetry | reads the extracted netlist and compares Q with QB and each device with its rotated partner | storage_c_mismatch_pct, size_mismatch_count |
 | poweroff | powers up, writes 0 and then 1, switches off with the word line pulse and wait of `doc/poweroff.md`, and powers up again | restored, memory_uv, residual_mv, changed |
-| powerup | powers the tile up from the operating point at VDD = 0, word lines at VSS and bit lines on VDD, at 10 us for the corner supply with steps of at most 10 ns, holds VDD at 80 % of the corner supply for 100 ns, steps it to the corner supply and reads each row through the bit lines. It touches only the tile's ports, so it also runs on a copy whose layout a fault has changed | ones_fraction |
-| powerup_check | the powerup deck on the clean tile, with every storage node also recorded by name (`xdut.x3_5_q` for row 3, column 5) | start_mv, unresolved, read_disagree |
+| powerup | runs `benches/sky130/powerup.sp`, which powers the tile up from the operating point at VDD = 0, word lines at VSS and bit lines on VDD, at 10 us for the corner supply with steps of at most 10 ns, holds VDD past resolution for 100 ns, steps it to the corner supply and reads each row through the bit lines. Every storage node is also recorded by name (`xdut.x3_5_q` for row 3, column 5), on the clean tile and on the copy that the `pullup_widened` fault patches alike | ones_fraction, start_mv, unresolved, read_disagree |
 | pattern | two power-ups, each writing a checkerboard or its inverse through the bit lines and reading it back | errors |
-| powerup_noise | five power-ups of the tile in one run, with the noise sources that `bin/moot noise` sized for the corner on both storage nodes of every cell, each power-up with its own draws. Each starts from the operating point at VDD = 0, steps at most 10 ns and stops once every cell has resolved. It fails on a start above 0.1 mV, an unresolved cell, or a storage node outside the rails, which is what a source off its node gives | fhd_pct, the mean share of cells that differ from the first power-up, start_mv |
+| powerup_noise | five power-ups of the tile in one run (`noise_powerups` in the configuration), with the noise sources that `bin/moot noise` sized for the corner on both storage nodes of every cell, each power-up with its own draws. Each starts from the operating point at VDD = 0, steps at most 10 ns and stops once every cell has resolved. It fails on a start above 0.1 mV, an unresolved cell, or a storage node outside the rails, which is what a source off its node gives. It writes the states to `states.txt` for `bin/moot fhd` | fhd_pct, the mean share of cells that differ from the first power-up, fhd_pairs_pct, the mean over all pairs, start_mv |
 | ramp_trend | the same with two power-ups at a 1 us ramp and two at a 100 us ramp | fhd_1us_pct, fhd_100us_pct, start_mv |
 
 ## Files
@@ -164,7 +165,7 @@ The figures come from `bin/moot model --kit sky130` and `bin/moot model --kit ih
 | `layout/sky130/` | Magic Tcl drawing scripts |
 | `sizes/sky130.tcl`, `sizes/sg13g2.tcl` | device sizes |
 | `benches/` | the butterfly deck and its post script, shared by the kits, and the tile's timing script `budget.tcl` |
-| `benches/sky130/` | the other SKY130 decks and the symmetry, powerup_check and powerup_noise commands |
+| `benches/sky130/` | the other SKY130 decks and the symmetry, powerup and powerup_noise commands |
 | `signoff/` | configuration, locked specification and pending list |
 | `lef/` | committed LEF of the cells and the row site |
 | `tests/` | tcltest files, `cases/` written here, `faults/` patches |

@@ -9,7 +9,8 @@ Every offset here is a gate offset of the Q-side pull-down, the offset that the 
     bin/moot skew --kit sky130 --corner tt
     bin/moot flips --kit sky130 --corner tt --sigmas 1 --runs 100      # the short form, in CI
     make skew                                                          # tt, ss_cold and ff_hot of both kits
-    make compare                                                       # 400 power-ups at 1 and 2 sigma_n, outside CI
+    bin/moot fhd --kit sky130 --runs build/compare/sky130              # the tile's FHD against the model
+    make compare                                                       # 400 power-ups at 1 and 2 sigma_n and 12 tiles, outside CI
 
 `moot skew` needs `make kit` (the fit and the mismatch tables) and `make noise` (the envelope of the corner).
 
@@ -82,6 +83,39 @@ At tt and ff_hot of both kits the probit lies within 11 % of the prediction. At 
 ### The short form
 
 CI runs 100 power-ups at the predicted 1 sigma_n on each kit at tt and passes on 7 to 22 flips. The window's ends are the midpoints on the probit scale between the prediction and a factor of 2 either way: Phi(-1.5) = 6.7 % and Phi(-0.75) = 22.7 %. For a right sigma_n the count is binomial with a mean of 15.9 and a sigma of 3.7, inside the window 96 % of the time; a sigma_n twice too small (30.9 % expected) passes 3 % of the time and one twice too large (2.3 %) under 1 %. Its seeds are fixed, so a run repeats. The run of `make test` for this change counted 15 flips on each kit.
+
+## The tile's FHD against the model
+
+`make compare` also runs the tile's `powerup_noise` bench on 12 instances at each of tt, ss_cold and ff_hot, each instance a mismatch sample of the extracted SKY130 tile with 6 noisy power-ups:
+
+    signoff sim signoff/puf_sky130.toml powerup_noise --corner CORNER --samples 12 -D noise_powerups=6 --out build/compare/sky130/CORNER
+    bin/moot fhd --kit sky130 --runs build/compare/sky130 --instances 12
+
+Each run writes its states to `states.txt`. `bin/moot fhd` takes each instance's FHD over all 15 pairs of its power-ups, which is the statistic of the model's arccos(sigma_m^2 / (sigma_m^2 + sigma_n^2)) / pi, and sets the mean over the instances beside the model's figure at the same corner.
+
+| Corner | Bench FHD, mean of 12 (%) | Least and greatest instance (%) | Model (%) | Bench over model |
+|---|---|---|---|---|
+| tt | 1.102 | 0.00, 2.71 | 0.995 | 1.108 |
+| ss_cold | 17.700 | 12.08, 22.50 | 0.563 | 31.4 |
+| ff_hot | 0.729 | 0.00, 1.67 | 1.189 | 0.613 |
+
+These figures come from one run of the two commands above, on the tree of this change, three jobs at a time. At tt the bench lies 11 % above the model, as the probit of the single-cell flips does (1.097). At ff_hot it lies 39 % below. The model puts 3.3 % of its chance at or below that ratio, so the model is about 1.6 times high there. The flips put sigma_n within 5 % at ff_hot, so the gap is more likely in sigma_m or in the pull-up weight than in the noise. At ss_cold the model misses by a factor of 31, for the reason given above: there the state is not set by a linear sum of offset and noise charge, and the bench's 12 to 23 % is the figure to use.
+
+### The short form in CI
+
+One 64-cell tile cannot tell a factor of 2 in sigma_n. At tt the model gives an FHD of about 1 %, which in 64 cells and a few power-ups is two or three cells near balance, and which cells those are is itself a draw. So CI pools the four instances that its signoff run already simulates, two samples at tt and two at ff_hot, each of 5 power-ups, where the model holds, and judges the pooled ratio of bench to model:
+
+    bin/moot fhd --kit sky130 --runs build/signoff/puf_sky130 --corners tt,ff_hot --instances 2 --bound 1.414
+
+For small sigma_n / sigma_m the FHD is close to sqrt(2) sigma_n / (pi sigma_m), so a sigma_n twice as large doubles it. The bound is the midpoint of 1 and 2 on the log scale, sqrt(2) = 1.414, an upper bound because a noise source that does not bind or is sized too large raises the FHD. `bin/moot fhd` computes the chance of passing from the exact distribution of the pooled count under the model: each cell's count of differing pairs averaged over its offset, summed over 64 cells and over the instances. It prints the chances with every judged run.
+
+| Instances pooled | Passes at the sized sigma_n | Passes at twice it | Passes at half |
+|---|---|---|---|
+| tt and ff_hot, 2 each, 5 power-ups (CI) | 82.8 % | 15.1 % | 99.4 % |
+| one tt instance, 6 power-ups | 72.5 % | 35.3 % | 91.3 % |
+| 12 instances at tt and 12 at ff_hot, 6 power-ups (`make compare`) | 99.1 % | 0.4 % | 100 % |
+
+The short form costs no simulation of its own. It rejects a doubled sigma_n five times in six, and fails a right one about one time in six, but its seeds are fixed, so a run repeats. It leaves a halved sigma_n to the flips short form above. On the signoff run of this change it gave 0.930 (tt 0.785, ff_hot 1.051).
 
 ### Direction
 
