@@ -4,20 +4,25 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set: point it at the process kits)
 endif
 SKY130_MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SG13G2_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SKY130_XSCHEMRC := xschem/sky130/xschemrc
 SG13G2_XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGIC := magic -dnull -noconsole -rcfile $(SKY130_MAGICRC)
 XSCHEM := xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
+XSCHEM_LVS := xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_netlist 1'
 
 SKY130_CELLS := puf_cell puf_tap puf_tile8
-SG13G2_CELLS := puf_cell
+SG13G2_CELLS := puf_cell puf_tap
 NETLISTS := $(SKY130_CELLS:%=build/sky130/netlist/%.spice) $(SG13G2_CELLS:%=build/sg13g2/netlist/%.spice)
-LAYOUTS := $(SKY130_CELLS:%=build/sky130/gds/%.gds)
-GEOMETRY := layout/sky130/draw.tcl layout/sky130/bitcell_geometry.tcl sizes/sky130.tcl
+LAYOUTS := $(SKY130_CELLS:%=build/sky130/gds/%.gds) $(SG13G2_CELLS:%=build/sg13g2/gds/%.gds)
+GEOMETRY := layout/common/draw.tcl layout/sky130/bitcell_geometry.tcl sizes/sky130.tcl
+SG13G2_GEOMETRY := layout/common/draw.tcl layout/sg13g2/bitcell_geometry.tcl sizes/sg13g2.tcl
+MAGICRC_sky130 := $(SKY130_MAGICRC)
+MAGICRC_sg13g2 := $(SG13G2_MAGICRC)
 
-.PHONY: all netlists layouts test signoff lef kit noise skew compare model budget clean
+.PHONY: all netlists layouts klayout-lvs test signoff lef kit noise skew compare model budget clean
 
-all: netlists layouts
+all: netlists layouts klayout-lvs
 
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
@@ -45,9 +50,54 @@ build/sky130/gds/puf_tile8.gds: build/sky130/gds/puf_cell.gds build/sky130/gds/p
 build/sky130/lef/%.lef: build/sky130/gds/%.gds
 	@test -s $@
 
+build/sg13g2/gds/%.gds: layout/sg13g2/%.tcl $(SG13G2_GEOMETRY)
+	@mkdir -p build/sg13g2
+	BUILD=$(CURDIR)/build/sg13g2 magic -dnull -noconsole -rcfile $(SG13G2_MAGICRC) $< > build/sg13g2/$*.layout.log 2>&1 || { cat build/sg13g2/$*.layout.log; exit 1; }
+	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
+
+build/sg13g2/lef/%.lef: build/sg13g2/gds/%.gds
+	@test -s $@
+
+# Place the signed-off SG13G2 cell between two taps, the unit of the kit's KLayout LVS.
+build/sg13g2/gds/puf_row.gds: build/sg13g2/gds/puf_cell.gds build/sg13g2/gds/puf_tap.gds
+
+# Netlist the SG13G2 bitcell with its devices as M lines, the form the KLayout deck
+# reads. The row holds the bitcell's six devices and the taps none, so its netlist is
+# the bitcell's under the row's name.
+build/sg13g2/cdl/puf_row.cdl: xschem/sg13g2/puf_cell.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM_LVS) --rcfile $(SG13G2_XSCHEMRC) -o $(@D) -N puf_cell.cdl $<
+	sed 's/^\.subckt puf_cell /.subckt puf_row /' $(@D)/puf_cell.cdl > $@
+	@grep -q '^\.subckt puf_row ' $@ || { echo "netlist of puf_row has no subcircuit"; rm -f $@; exit 1; }
+
+# Run the kit's KLayout LVS deck on the row and fail unless it reports a match. The
+# deck exits 0 on a mismatch too, so the rule reads the verdict that it prints.
+SG13G2_KLAYOUT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+PYTHON_EXE ?= python3
+
+klayout-lvs: build/sg13g2/klayout_lvs/puf_row.log
+
+build/sg13g2/klayout_lvs/puf_row.log: build/sg13g2/gds/puf_row.gds build/sg13g2/cdl/puf_row.cdl
+	rm -rf build/sg13g2/klayout_lvs && mkdir -p build/sg13g2/klayout_lvs
+	$(PYTHON_EXE) $(SG13G2_KLAYOUT_LVS) --layout=build/sg13g2/gds/puf_row.gds --netlist=build/sg13g2/cdl/puf_row.cdl \
+		--topcell=puf_row --run_dir=$(CURDIR)/build/sg13g2/klayout_lvs/run > $@.part 2>&1 \
+		|| { tail -20 $@.part; echo "KLayout LVS of puf_row did not finish"; exit 1; }
+	@grep -q 'Comparison mode: PASS (netlists match)' $@.part \
+		|| { grep -E 'Outcome|ERROR' $@.part; echo "KLayout LVS of puf_row: the netlists do not match"; exit 1; }
+	@grep 'Outcome' $@.part
+	mv $@.part $@
+
+# Draw the tap of each kit with the shared script, from that kit's geometry.
+build/%/gds/puf_tap.gds: layout/common/puf_tap.tcl layout/common/draw.tcl layout/%/bitcell_geometry.tcl sizes/%.tcl
+	@mkdir -p build/$*
+	KIT=$* BUILD=$(CURDIR)/build/$* magic -dnull -noconsole -rcfile $(MAGICRC_$*) $< > build/$*/puf_tap.layout.log 2>&1 || { cat build/$*/puf_tap.layout.log; exit 1; }
+	@test -s $@ || { echo "no GDS written for puf_tap"; exit 1; }
+
 # Copy the built LEF views to the committed ones, after a layout change.
-lef: $(SKY130_CELLS:%=build/sky130/lef/%.lef)
-	cp $^ build/sky130/lef/puf_site.lef lef/
+lef: $(SKY130_CELLS:%=build/sky130/lef/%.lef) $(SG13G2_CELLS:%=build/sg13g2/lef/%.lef)
+	cp $(SKY130_CELLS:%=build/sky130/lef/%.lef) build/sky130/lef/puf_site.lef lef/
+	mkdir -p lef/sg13g2
+	cp $(SG13G2_CELLS:%=build/sg13g2/lef/%.lef) build/sg13g2/lef/puf_site.lef lef/sg13g2/
 
 # Fit the square law and measure the mismatch of each kit, size the noise at tt and the
 # extreme corners, and compare the model with ngspice at every corner.
@@ -101,6 +151,7 @@ test: all kit noise skew
 
 signoff: all noise
 	signoff run signoff/puf_sky130.toml
+	signoff run signoff/puf_sg13g2.toml
 
 clean:
 	rm -rf build

@@ -47,10 +47,16 @@ test.
        and shorts Q to QB.
      - high
      - The layout script draws one half and its copy turned 180 degrees about the
-       cell centre (``draw_rotated_pair`` in ``layout/sky130/draw.tcl``).
+       cell centre (``draw_rotated_pair`` in ``layout/common/draw.tcl``).
      - The CI signoff run: lvs of ``puf_cell`` and the ``device_symmetry`` and
        ``storage_c_symmetry`` rows (symmetry bench), with the ``storage_short``
-       and ``storage_metal`` faults.
+       and ``storage_metal`` faults. On SG13G2 the cell script
+       ``layout/sg13g2/puf_cell.tcl`` uses the same ``draw_rotated_pair``, and the
+       CI run of ``signoff/puf_sg13g2.toml`` holds lvs of ``puf_cell``,
+       ``device_symmetry`` (0) and ``storage_c_symmetry`` (0 %), with that kit's
+       ``storage_short`` (BL and Q shorted) and ``storage_metal`` (4.01 %)
+       faults caught. ``make klayout-lvs`` also matches the SG13G2 cell between
+       two taps with the kit's own KLayout LVS deck.
    * - 4
      - The plan's CI budget summed to 61 CPU-minutes a kit, over the 60-minute
        limit before any build.
@@ -98,8 +104,9 @@ test.
      - medium
      - The lock's ``hold_snm_skewed`` and ``read_snm_skewed`` rows, 20 samples
        at sf_hot and fs_hot at 1.62 V.
-     - The CI signoff run: butterfly bench on the extracted SKY130 cell. SG13G2 is
-       not built yet: issue 12, step 7.
+     - The CI signoff runs: butterfly bench on the extracted cell of each kit.
+       SG13G2's skewed rows take 20 samples at sf_hot and fs_hot at 1.08 V, and
+       the worst read SNM, 129 mV against 80 mV, lies at fs_hot (README).
    * - 8
      - A bench that reads Q from the wrong bit line reports 0.49 for 0.51 and
        0.27 for 0.73, and still passes.
@@ -180,7 +187,12 @@ test.
      - The ``poweroff`` bench in the CI signoff run, rows ``poweroff_restored``
        and ``poweroff_memory`` at tt, ss_cold and ff_hot over 20 samples, 1 us
        after the pulse. ``tests/poweroff.test`` plants a missing pulse, which
-       must break a row.
+       must break a row. On SG13G2 the same sequence and checks, in the shared
+       body ``benches/poweroff.spice``, run in the CI run of
+       ``signoff/puf_sg13g2.toml``: nothing restored, and a shift of at most
+       3.3 uV at ss_cold. The ``poweroff_no_pulse`` fault patches the shared body
+       and is caught on both kits; without the pulse 40 of 60 SG13G2 samples
+       came back written.
    * - R2.1a
      - Found while answering R2.1. At ss_cold a leftover of 1.4 mV on one node
        outweighs a gate offset of 20 mV, so the plan's 1 mV start check lets a
@@ -282,3 +294,24 @@ test.
      - ``tests/tile.test`` case tile-6.1, a listed miss: the schematic tile at
        ss_cold with the step halved. The CI signoff run's ``powerup_unresolved``
        and ``powerup_read`` rows hold at ss_cold whatever state a cell takes.
+   * - R6.1
+     - Found while signing off the SG13G2 cell. signoff measures the cell area
+       as the bounding box of the cell's GDS. The SG13G2 strips cross the side
+       edges by 0.07 um and the gate ends the top and bottom edges by 0.05 um,
+       where rows stacked by translation let them, so a 4.80 um2 outline gives
+       5.35 um2 against the 5 um2 limit.
+     - medium
+     - No fix within this topology: the count in ``doc/floorplan_sg13g2.md``
+       (Area) finds every floor plan of it over 5 um2. Another topology is the
+       third attempt.
+     - ``cell_area`` of the CI run of ``signoff/puf_sg13g2.toml``, missed and on
+       ``signoff/pending`` with its figure and the two attempts.
+   * - R6.2
+     - Found while wiring in the kit's KLayout LVS. The SG13G2 deck reports a
+       mismatch on the bare cell, whose bodies float without a tap, and it exits
+       0 on a mismatch, so its exit status alone would pass any layout.
+     - medium
+     - ``make klayout-lvs`` runs the deck on ``puf_row``, the cell between two
+       taps, and reads the deck's printed verdict.
+     - ``make`` in CI. A row netlist with one width changed to 0.35 um made the
+       target fail with "the netlists do not match", tried once by hand.

@@ -6,13 +6,15 @@ source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 # Run benches/sky130/poweroff.sp and planted copies of it on the schematic cell at ss_cold,
 # seed 1, outside signoff. Each planted copy is the deck with a patch from
-# tests/cases/poweroff applied. The limits and the corner come from the sign-off files,
+# tests/cases/poweroff applied to the body that it includes, benches/poweroff.spice. The limits and the corner come from the sign-off files,
 # except the 1 mV leftover of doc/poweroff.md, since the sign-off row of residual_mv only
 # prints it.
 namespace eval ::poweroff_test {
     variable tests [file dirname [file normalize [info script]]]
     variable root [file dirname $tests]
     variable deck [file join $root benches sky130 poweroff.sp]
+    variable body [file join $root benches poweroff.spice]
+    variable include {.include "benches/poweroff.spice"}
     variable cases [file join $tests cases poweroff]
     variable netlist [file join $root build sky130 netlist puf_cell.spice]
     variable configuration [file join $root signoff puf_sky130.toml]
@@ -65,14 +67,21 @@ proc ::poweroff_test::limit {figure} {
     return [dict get $block max]
 }
 
-# Copy the deck into a scratch folder and apply a patch to the copy.
+# Copy the deck's body into a scratch folder, apply a patch to the copy, and put it in
+# place of the kit deck's include line.
 proc ::poweroff_test::planted_deck {folder patch_name} {
     variable deck
+    variable body
+    variable include
     variable cases
-    set copy [file join $folder poweroff.sp]
-    file copy -force $deck $copy
+    set text [read_file $deck]
+    if {[string first $include $text] < 0} {
+        error "$deck does not include benches/poweroff.spice"
+    }
+    set copy [file join $folder poweroff.spice]
+    file copy -force $body $copy
     if {$patch_name eq ""} {
-        return [read_file $copy]
+        return [string map [list $include [read_file $copy]] $text]
     }
     if {[auto_execok patch] eq ""} {
         error "no patch program on PATH"
@@ -84,7 +93,7 @@ proc ::poweroff_test::planted_deck {folder patch_name} {
     if {[catch {exec patch --fuzz=0 --no-backup-if-mismatch $copy $patch_file 2>@1} message]} {
         error "$patch_name does not apply to the deck: $message"
     }
-    return [read_file $copy]
+    return [string map [list $include [read_file $copy]] $text]
 }
 
 # Put the kit section, seed, temperature, supply and schematic cell before the deck body.

@@ -6,7 +6,7 @@ namespace import ::tcltest::*
 # Keep this file's state in its own namespace, since all.tcl runs every file in one interpreter.
 namespace eval ::symmetry_test {
     variable tests [file dirname [file normalize [info script]]]
-    variable bench [file join $tests .. benches sky130 symmetry.tcl]
+    variable bench [file join $tests .. benches symmetry.tcl]
     variable cases [file join $tests cases symmetry]
 }
 

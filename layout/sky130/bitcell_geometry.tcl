@@ -79,3 +79,41 @@ set site_width 0.32
 set half_cell_x [expr {ceil(($strip_right + $edge_diff) / ($site_width / 2.0) - 1e-6) * $site_width / 2.0}]
 set half_cell_y [expr {max($rail_bottom + $rail, $strip_top + $edge_diff)}]
 
+# Name the tap's layers by role, for the shared tap script.
+set role(well) nwell
+set role(ntap) nsubdiff
+set role(ntap_contact) nsubdiffcont
+set role(ptap) psubdiff
+set role(ptap_contact) psubdiffcont
+
+# Size the tap three sites wide. Keep its n tap low, with its long enclosure along the
+# row, so that its implant clears the bitcells' n strips beside it (nsdm.1).
+set tap_half_x [expr {1.5 * $site_width}]
+set tap_ntap [list [expr {-($half_contact + 0.12)}] [expr {-($half_contact + 0.04)}] \
+    [expr {$half_contact + 0.12}] [expr {$half_contact + 0.04}]]
+
+# Put the substrate taps in line with the strips, their contacts in the column of the
+# bitcell's ground contacts, so that rows stack alike.
+set tap_y $y_strip
+set tap_x_contact $x_ground_via
+set tap_ptap [list [expr {-($tap_half_x - $edge_diff)}] [expr {$tap_y - ($half_contact + 0.12)}] \
+    [expr {$tap_half_x - $edge_diff}] [expr {$tap_y + ($half_contact + 0.12)}]]
+
+# List the tap's wiring as layer and rectangle, first the supply tap's at the centre,
+# then one substrate tap's, which the script also paints turned about the centre.
+set tap_y_ground_via [expr {$half_cell_y - $y_ground_via_from_edge}]
+set tap_x0 [expr {$tap_x_contact - $half_contact}]
+set tap_x1 [expr {$tap_x_contact + $half_contact}]
+set tap_supply_wiring [list \
+    li [expr {-$half_contact}] [expr {-$half_contact - 0.08}] $half_contact [expr {$half_contact + 0.08}] \
+    mcon [expr {-$half_contact}] [expr {-$half_contact}] $half_contact $half_contact \
+    metal1 [expr {-$tap_half_x}] -0.15 $tap_half_x 0.15]
+set tap_ground_wiring [list \
+    li $tap_x0 [expr {$tap_y - $half_contact - 0.08}] $tap_x1 [expr {$tap_y_ground_via + $half_contact}] \
+    mcon $tap_x0 [expr {$tap_y_ground_via - $half_contact}] $tap_x1 [expr {$tap_y_ground_via + $half_contact}] \
+    metal1 [expr {$x_ground_via - 0.145}] [expr {$tap_y_ground_via - $half_contact - 0.03}] \
+        [expr {$x_ground_via + 0.145}] $half_cell_y \
+    metal1 [expr {-$tap_half_x}] [expr {$half_cell_y - $rail}] $tap_half_x $half_cell_y]
+set tap_ports [list \
+    VDD metal1 [expr {-$tap_half_x}] -0.15 $tap_half_x 0.15 1 power \
+    VSS metal1 [expr {-$tap_half_x}] [expr {$half_cell_y - $rail}] $tap_half_x $half_cell_y 2 ground]

@@ -1,7 +1,7 @@
 # Fingerprint bitcell, SKY130
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here draw.tcl]
+source [file join $here .. common draw.tcl]
 set build [expr {[info exists env(BUILD)] ? $env(BUILD) : [file join $here .. .. build sky130]}]
 source [file join $here bitcell_geometry.tcl]
 cell_size [expr {2 * $half_cell_x}] [expr {2 * $half_cell_y}]

@@ -8,7 +8,7 @@
 # metal 2 strap over each tap column, VDD on the left and VSS on the right.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here draw.tcl]
+source [file join $here .. common draw.tcl]
 set build [expr {[info exists env(BUILD)] ? $env(BUILD) : [file join $here .. .. build sky130]}]
 source [file join $here bitcell_geometry.tcl]
 

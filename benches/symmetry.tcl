@@ -1,6 +1,6 @@
 # Bitcell symmetry bench
 
-# Usage: tclsh benches/sky130/symmetry.tcl ?NETLIST?
+# Usage: tclsh benches/symmetry.tcl ?NETLIST?
 # Without an argument it reads $SIGNOFF_NETLIST. It prints storage_c_mismatch_pct and
 # size_mismatch_count, or exits with 1 and a one-line reason.
 

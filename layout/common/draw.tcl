@@ -1,4 +1,4 @@
-# Drawing helpers for SKY130 cells
+# Drawing helpers for the bitcell and tap layouts
 
 # Keep the cell size and centre for the helpers below.
 proc cell_size {width height} {
@@ -53,4 +53,23 @@ proc write_views {cell build} {
     save $cell
     gds write [file join .. gds $cell.gds]
     lef write [file join .. lef $cell.lef]
+}
+
+# Paint a square of the given size centred on a point, with its rotated copy.
+proc square_pair {layer x y size} {
+    set half [expr {$size / 2.0}]
+    draw_rotated_pair $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Write the LEF of the row site into the build tree.
+proc write_site {name width height build} {
+    set site [open [file join $build lef $name.lef] w]
+    puts $site "VERSION 5.7 ;"
+    puts $site "SITE $name"
+    puts $site "  CLASS CORE ;"
+    puts $site "  SYMMETRY Y ;"
+    puts $site "  SIZE [format %.3f $width] BY [format %.3f $height] ;"
+    puts $site "END $name"
+    puts $site "END LIBRARY"
+    close $site
 }

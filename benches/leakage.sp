@@ -1,4 +1,4 @@
-Bitcell hold leakage, SKY130
+Bitcell hold leakage
 
 * Hold both stored states with the word line off and both bit lines at the supply.
 * Each state is a separate cell, so one operating point gives both.

@@ -2,7 +2,7 @@
 
 MOOT (Mismatch-Ordered Onset Tool) sizes power-up-fingerprint SRAM. It turns the analytical start-up model of the 6T cell from *Modeling SRAM Start-up Characteristics For Physical Unclonable Functions* (chapter 4) into device sizes, and proves them on a fingerprint bitcell, its 8x8 tile and a StrongARM bit line latch, on SKY130 and SG13G2, over -40 to 125 C.
 
-This release holds the SKY130 bitcell `puf_cell`, its tap `puf_tap` and the fingerprint tile `puf_tile8` from schematic to a signed-off layout, and the first parts of the tool: `bin/moot` fits the square-law model to both kits and compares it with ngspice, measures the devices' mismatch, sizes the storage-node noise of the power-up benches, and predicts the start-up statistics. The SG13G2 bitcell has its schematic and first sizes. The tile's noisy power-up benches give the FHD between power-ups. The sizing step, the latch and the SG13G2 layout follow in later steps, and `signoff/pending` lists each of them.
+This release holds the SKY130 bitcell `puf_cell`, its tap `puf_tap` and the fingerprint tile `puf_tile8` from schematic to a signed-off layout, the SG13G2 bitcell and tap from schematic to layout, and the first parts of the tool: `bin/moot` fits the square-law model to both kits and compares it with ngspice, measures the devices' mismatch, sizes the storage-node noise of the power-up benches, and predicts the start-up statistics. The tile's noisy power-up benches give the FHD between power-ups. The sizing step, the latch and the SG13G2 tile follow in later steps, and `signoff/pending` lists each of them.
 
 ## The bitcell
 
@@ -41,11 +41,60 @@ The cell is a row cell without taps, 2.56 by 2.73 um, eight sites of the project
 
 The tile is 22.40 by 21.84 um, 489.22 um2. It meets the kit's density rules as drawn, without fill, in signoff's drc with density on. Keep the word lines at VSS and both bit lines at VDD while VDD ramps, as the powerup bench does. Read a row by charging its bit lines to VDD, leaving them, and opening its word line: BL falls for a zero and BLB for a one.
 
+## The SG13G2 bitcell
+
+The SG13G2 `puf_cell` keeps the SKY130 cell's topology and construction, with `sg13_lv_pmos` and `sg13_lv_nmos` devices of 0.30 by 0.13 um from `sizes/sg13g2.tcl`. Its script `layout/sg13g2/puf_cell.tcl` draws one half and paints its copy turned 180 degrees about the centre with the helpers of `layout/common/draw.tcl`, which both kits share. SG13G2 has no local interconnect, so Q and QB are wired on Metal1 and the other lines sit higher.
+
+| Port | Layer | Use |
+|---|---|---|
+| BL, BLB | Metal3 | bit lines, running down the column |
+| WL | Metal2 | word line, a band through the cell centre |
+| Q, QB | Metal1 | storage nodes |
+| VDD | Metal4 | supply rail through the cell centre |
+| VSS | Metal4 | ground rails along the top and bottom edges |
+
+The outline is 2.00 by 2.40 um, four sites of the kit's 0.50 um `puf_site`. `doc/floorplan_sg13g2.md` counts it from the kit's rules. Rows place `puf_tap` at both ends, 1.50 um wide and drawn by `layout/common/puf_tap.tcl`, the tap script of both kits, from the tap part of each kit's `bitcell_geometry.tcl`.
+
+Figures of the extracted SG13G2 bitcell from `signoff run signoff/puf_sg13g2.toml`, on a copy of the tree of this change, on two cores:
+
+| Row | Limit | Worst | Margin | Where |
+|---|---|---|---|---|
+| hold SNM | at least 150 mV | 402 mV | 252 mV | tt, 125 C, 1.08 V, mismatch sample 6 |
+| read SNM | at least 80 mV | 157 mV | 77 mV | tt, 125 C, 1.08 V, mismatch sample 7 |
+| hold SNM, skewed corners | at least 150 mV | 390 mV | 240 mV | fs_hot, 1.08 V, sample 6 |
+| read SNM, skewed corners | at least 80 mV | 129 mV | 49 mV | fs_hot, 1.08 V, sample 7 |
+| hold leakage | at most 100 pA | 34.3 pA | 66 pA | tt, 27 C |
+| cell area | at most 5 um2 | 5.35 um2, missed | | bounding box of `puf_cell` |
+| Q against QB capacitance | at most 1 % | 0 % | 1 % | extracted netlist |
+| device size mismatch | at most 0 | 0 | | extracted netlist |
+| written state back after the switch-off sequence (own row) | at most 0 | 0 | | tt, ss_cold, ff_hot, 20 samples each |
+| shift of V(Q) - V(QB) at the next ramp by the written state (own row) | at most 100 uV | 3.3 uV | 97 uV | ss_cold, sample 9 |
+
+The cell area misses. signoff measures the bounding box, and the n strips cross the side edges by 0.07 um and the gate ends the top and bottom edges by 0.05 um, so the box is 2.14 by 2.50 um against the 2.00 by 2.40 um outline. The section on area of `doc/floorplan_sg13g2.md` counts every way of placing the word line contact and of meeting the next row's gate ends, and finds no floor plan of this topology within 5 um2, the nearest 0.04 um too wide. The row stays on `signoff/pending` with its figure and these two attempts, and a third needs another topology. The tile rows wait for the SG13G2 tile of a later step.
+
+| Fault | Patch | Must fail | Caught by |
+|---|---|---|---|
+| the n well grown 50 nm towards the n strips | `tests/faults/sg13g2_spacing_cut.patch` | drc | NW.d in `puf_cell` |
+| Q shorted to BL by Metal1 | `tests/faults/sg13g2_storage_short.patch` | lvs of puf_cell | ports BL and Q shorted |
+| extra Metal1 on Q only | `tests/faults/sg13g2_storage_metal.patch` | storage_c_symmetry | 4.01 % |
+| switch-off sequence without its word line pulse | `tests/faults/poweroff_no_pulse.patch`, shared with SKY130 | poweroff_restored | 1 |
+
+### Which LVS runs where
+
+| Tool | Run by | Cells | Result |
+|---|---|---|---|
+| signoff's lvs, Magic extraction and netgen | `signoff run` of each configuration | `puf_cell` of both kits and the SKY130 `puf_tile8` | match |
+| signoff's lvs | the same runs | `puf_tap` of both kits | refused, "the schematic holds no device", a `tool:` row on `signoff/pending` |
+| the kit's KLayout LVS deck (`libs.tech/klayout/tech/lvs/run_lvs.py`) | `make klayout-lvs`, part of `make` and so of CI | `puf_row`, the SG13G2 `puf_cell` between two `puf_tap` | match |
+
+The KLayout deck checks the row, not the bare cell, because the bare cell has no tap and its bodies would float. The row's schematic is the bitcell's, since the taps hold no devices, so the match also proves that the taps tie every body to VDD or VSS, which stands in for the refused lvs of the SG13G2 tap. On SKY130 `tests/tap.test` stands in for it. `make klayout-lvs` reads only the deck's printed verdict, because the deck exits 0 on a mismatch as well.
+
 ## Build and test
 
 You need Magic, netgen, ngspice, xschem, KLayout, tclsh with tcllib and the `signoff` command on your PATH, and `PDK_ROOT` pointing at the process kits (`$PDK_ROOT/sky130A` and `$PDK_ROOT/ihp-sg13g2`).
 
-    make         # netlists from xschem, GDS, LEF and Magic views from the layout scripts, under build/KIT/
+    make         # netlists from xschem, GDS, LEF and Magic views from the layout scripts, under build/KIT/,
+                 # and the kit's KLayout LVS of the SG13G2 row (make klayout-lvs)
     make test    # the tests in tests/, run by tests/all.tcl
     make kit     # fit the model and measure the mismatch of both kits, under build/kit/
     make noise   # size the noise at tt, ss_cold and ff_hot of both kits, under build/noise/
@@ -63,8 +112,9 @@ You need Magic, netgen, ngspice, xschem, KLayout, tclsh with tcllib and the `sig
 The project needs the `signoff` command, which judges what the project builds. Only a run whose last line is SIGNOFF PASS is signed off. Run
 
     signoff run signoff/puf_sky130.toml
+    signoff run signoff/puf_sg13g2.toml
 
-The configuration includes the locked specification `signoff/puf_sky130.limits.toml`, and `signoff/pending` lists what is open and why. A run ends in SIGNOFF OPEN while rows stay on that list.
+Each configuration includes its kit's locked specification, `signoff/puf_sky130.limits.toml` or `signoff/puf_sg13g2.limits.toml`, and `signoff/pending` lists what is open and why. A run ends in SIGNOFF OPEN while rows stay on that list. The SG13G2 figures are in the section on its bitcell above.
 
 Figures of the extracted bitcell and tile from `signoff run signoff/puf_sky130.toml` (its table is `build/signoff/puf_sky130/spec/table.md`):
 
@@ -111,22 +161,19 @@ The widened pull-up moves the ones fraction up, as it must, from 0.510 to 0.585 
 
 ## Budget
 
-CI must end within 60 minutes on two cores, and the project holds it to 45. The table gives each item in minutes on two cores. Measured figures come from `.ci/run` on a clean clone, on two cores with an empty HOME, which took 31 min 7 s in all: 10 min 8 s for the build and tests, and 1259 s for `signoff run signoff/puf_sky130.toml`, of which the spec group took 873 s and the faults group 385 s. The estimates scale those figures by `make budget`, which times one power-up of the 8x8 tile of each kit on one ngspice thread, noiseless and noisy, on the schematic tiles and the extracted SKY130 tile with the kit's own model library.
+CI must end within 60 minutes on two cores, and the project holds it to 45. `.ci/run` on a clean clone of the commit that merged the power-up check into the powerup bench, on two cores with an empty HOME, took 27 min 52 s: 10 min 37 s for the build and tests, and 1033 s for `signoff run signoff/puf_sky130.toml`, whose spec group took 644 s and its faults group 387 s. The plan also holds each configuration under 20 minutes, which SKY130 now meets with 2.8 minutes to spare. `signoff run signoff/puf_sg13g2.toml` took 8 min 31 s on two cores of a copy of the tree of this change (spec 200 s, faults 310 s), and the CI of this change records both runs' wall times in its log.
 
 | Item | Runs | SKY130 | SG13G2 |
 |---|---|---|---|
-| build, model fit, mismatch, noise sizing, start-up predictions and tests, both kits | `make all test` | 10.1 measured | (in SKY130) |
-| bitcell rows and its four faults | butterfly, leakage, symmetry and poweroff | 4.0 measured before the tile | 4.0 estimated |
-| tile rows: powerup, powerup_check and pattern, with drc, lvs and extraction | 60 + 60 + 3 runs | 7.7 measured, the spec group less the bitcell's and the noisy benches' | 4.8 estimated, 0.62 of SKY130 |
-| pullup_widened fault, a whole ones fraction row after a rebuild | 60 runs | 4.2 measured, the faults group less the bitcell's | 2.6 estimated |
-| powerup_noise, stopped at resolution | 2 samples, 3 corners, 1 + 4 power-ups | 2.8 measured | 2.0 estimated |
-| ramp_trend, 1 us and 100 us ramps stopped at resolution | 2 samples at tt, 2 power-ups a ramp | 2.3 measured | 1.6 estimated |
-| FHD short form of `make compare`, not built yet | 1 instance, 6 power-ups | 1.1 estimated | 0.8 estimated |
+| build, model fit, mismatch, noise sizing, start-up predictions and tests, both kits | `make all test` | 10.6 measured | (in SKY130) |
+| bitcell rows and their faults | butterfly, leakage, symmetry and poweroff | 4.0 measured before the tile | 8.5 measured |
+| tile rows and the widened pull-up, with drc, lvs and extraction | powerup with its inner reads, pattern, powerup_noise, ramp_trend | 13.2 measured, the run less the bitcell's 4.0 | 8.6 estimated, 0.65 of SKY130 |
+| FHD short form of `make compare` | no simulation of its own, the four noisy tiles of the signoff run | under 0.1 measured | not built |
 | StrongARM latch | 30 offset samples, 5 corners | 4.0, the plan's estimate | 4.0, the plan's estimate |
 
-One power-up of the extracted tile with its reads, re-run on one thread from signoff's run folder of the powerup bench, takes 5.2 s at tt, 7.8 s at ss_cold and 6.3 s at ff_hot (1047, 1340 and 1048 time points). The hold set by temperature and the shorter read took 3 % from the mean of the three, because the part of the ramp that they cut is its cheapest. A sample of powerup_noise, five noisy power-ups on one thread, takes 49 s at tt, 96 s at ss_cold and 25 s at ff_hot, and a sample of ramp_trend 140 s, of which the two 100 us ramps, stopped at resolution near 30 us, take nearly all (the folders of `signoff sim signoff/puf_sky130.toml powerup_noise --corner CORNER` and `ramp_trend --corner tt`). SG13G2's schematic tile costs 0.62 of SKY130's noiseless and 0.70 of its noisy (`make budget`, one power-up of each kit at tt, ss_cold and ff_hot).
+The items add up to about 53 minutes for both kits with their tiles and latches, over the 45 that the project holds, while today's `.ci/run` takes about 37 with SG13G2's bitcell. Merging `powerup_check` into `powerup`, which ran the same ramp twice, cut 60 tile power-ups and took the SKY130 run from 1287 s in the CI before it to 1033 s. The noisy benches have no simulated time left to cut: NT sits at its 10 ns bound at every corner, and every cell passes half the supply within 0.1 us of the resolution stop (`doc/design_review.rst`, finding 12). The SG13G2 bitcell run costs twice SKY130's bitcell part. Its `poweroff_no_pulse` fault alone re-runs a whole row of 60 switch-off runs one at a time, and the time of each PSP run against its SKY130 counterpart was not measured. The cuts still open are signing off the two configurations side by side, so that one fills the core that the other's faults leave idle, and the tests' own power-ups.
 
-The items add up to about 56 minutes, over the 45 that the project holds, while today's `.ci/run` takes 31. This step's two cuts, the hold closest past resolution and the shortest read, leave the plan short by about 11 minutes. The faults group runs its rows one simulation at a time, so the widened pull-up leaves one of the two cores idle for most of its 4 minutes. The cuts still open are the noise step and the resolution stop of the noisy benches, signing off the two configurations side by side so that one fills the core that the other's faults leave idle, and the tests' own power-ups.
+One power-up of the extracted tile with its reads takes 5.2 s at tt, 7.8 s at ss_cold and 6.3 s at ff_hot on one thread, and a sample of powerup_noise, five noisy power-ups, 49 s at tt, 96 s at ss_cold and 25 s at ff_hot, and a sample of ramp_trend 140 s (the folders of `signoff sim signoff/puf_sky130.toml powerup_noise --corner CORNER` and `ramp_trend --corner tt`, from the CI run before this change). SG13G2's schematic tile costs 0.62 of SKY130's noiseless and 0.70 of its noisy (`make budget`, one power-up of each kit at tt, ss_cold and ff_hot).
 
 ## The model
 
@@ -161,12 +208,13 @@ The figures come from `bin/moot model --kit sky130` and `bin/moot model --kit ih
 | Path | Holds |
 |---|---|
 | `bin/moot`, `moot/` | the command line and the Tcl package: kit fit, mismatch, model, butterfly geometry, comparison, power-ups, noise sizing, start-up statistics and the tile's reads |
-| `xschem/sky130/`, `xschem/sg13g2/` | schematics of the bitcell, the tap and the tile, whose schematic `make_tile.tcl` writes, and of the SG13G2 bitcell |
-| `layout/sky130/` | Magic Tcl drawing scripts |
+| `xschem/sky130/`, `xschem/sg13g2/` | schematics of the bitcell and the tap of each kit, and of the SKY130 tile, whose schematic `make_tile.tcl` writes |
+| `layout/common/` | drawing helpers and the tap script that both kits share |
+| `layout/sky130/`, `layout/sg13g2/` | each kit's geometry and its bitcell and placement scripts |
 | `sizes/sky130.tcl`, `sizes/sg13g2.tcl` | device sizes |
-| `benches/` | the butterfly deck and its post script, shared by the kits, and the tile's timing script `budget.tcl` |
-| `benches/sky130/` | the other SKY130 decks and the symmetry, powerup and powerup_noise commands |
+| `benches/` | what the kits share: the butterfly and leakage decks, the butterfly post script, the symmetry command, the body of the switch-off deck `poweroff.spice`, and the tile's timing script `budget.tcl` |
+| `benches/sky130/`, `benches/sg13g2/` | each kit's switch-off deck, which names its mismatch switch and includes the shared body, and the SKY130 tile's decks and commands |
 | `signoff/` | configuration, locked specification and pending list |
-| `lef/` | committed LEF of the cells and the row site |
+| `lef/`, `lef/sg13g2/` | committed LEF of the cells and the row site of each kit |
 | `tests/` | tcltest files, `cases/` written here, `faults/` patches |
 | `doc/` | sizing analysis, model, noise and start-up guides, switch-off sequence and design review table |
