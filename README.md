@@ -55,7 +55,7 @@ The SG13G2 `puf_cell` keeps the SKY130 cell's topology and construction, with `s
 
 The outline is 2.00 by 2.40 um, four sites of the kit's 0.50 um `puf_site`. `doc/floorplan_sg13g2.md` counts it from the kit's rules. Rows place `puf_tap` at both ends, 1.50 um wide and drawn by `layout/common/puf_tap.tcl`, the tap script of both kits, from the tap part of each kit's `bitcell_geometry.tcl`.
 
-Figures of the extracted SG13G2 bitcell from `signoff run signoff/puf_sg13g2.toml`, on a copy of the tree of this change, on two cores:
+Figures of the extracted SG13G2 bitcell from `signoff run signoff/puf_sg13g2.toml`, in the CI run of the commit that brought it:
 
 | Row | Limit | Worst | Margin | Where |
 |---|---|---|---|---|
@@ -161,19 +161,19 @@ The widened pull-up moves the ones fraction up, as it must, from 0.510 to 0.585 
 
 ## Budget
 
-CI must end within 60 minutes on two cores, and the project holds it to 45. `.ci/run` on a clean clone of the commit that merged the power-up check into the powerup bench, on two cores with an empty HOME, took 27 min 52 s: 10 min 37 s for the build and tests, and 1033 s for `signoff run signoff/puf_sky130.toml`, whose spec group took 644 s and its faults group 387 s. The plan also holds each configuration under 20 minutes, which SKY130 now meets with 2.8 minutes to spare. `signoff run signoff/puf_sg13g2.toml` took 8 min 31 s on two cores of a copy of the tree of this change (spec 200 s, faults 310 s), and the CI of this change records both runs' wall times in its log.
+CI must end within 60 minutes on two cores, and the project holds it to 45. `.ci/run` on a clean clone of the commit that brought the SG13G2 bitcell, on two cores with an empty HOME, took 32 min 47 s. Of that, the build and tests took 9 min 7 s, `signoff run signoff/puf_sky130.toml` 938 s (spec 581 s, faults 356 s) and `signoff run signoff/puf_sg13g2.toml` 482 s (spec 174 s, faults 306 s). The plan also holds each configuration under 20 minutes, which SKY130 meets by 4.4 minutes and SG13G2 by 12. `.ci/run` prints each run's wall time. The CI run before the SG13G2 bitcell, of the commit that merged the power-up check into the powerup bench, took 27 min 52 s with a SKY130 run of 1033 s, so the two SKY130 runs of the same work differ by 95 s, which is how much the host moves the figures.
 
 | Item | Runs | SKY130 | SG13G2 |
 |---|---|---|---|
-| build, model fit, mismatch, noise sizing, start-up predictions and tests, both kits | `make all test` | 10.6 measured | (in SKY130) |
-| bitcell rows and their faults | butterfly, leakage, symmetry and poweroff | 4.0 measured before the tile | 8.5 measured |
-| tile rows and the widened pull-up, with drc, lvs and extraction | powerup with its inner reads, pattern, powerup_noise, ramp_trend | 13.2 measured, the run less the bitcell's 4.0 | 8.6 estimated, 0.65 of SKY130 |
+| build, model fit, mismatch, noise sizing, start-up predictions, KLayout LVS and tests, both kits | `make all test` | 9.1 measured | (in SKY130) |
+| bitcell rows and their faults | butterfly, leakage, symmetry and poweroff | 4.0 measured before the tile | 8.0 measured |
+| tile rows and the widened pull-up, with drc, lvs and extraction | powerup with its inner reads, pattern, powerup_noise, ramp_trend | 11.6 measured, the run less the bitcell's 4.0 | 7.5 estimated, 0.65 of SKY130 |
 | FHD short form of `make compare` | no simulation of its own, the four noisy tiles of the signoff run | under 0.1 measured | not built |
 | StrongARM latch | 30 offset samples, 5 corners | 4.0, the plan's estimate | 4.0, the plan's estimate |
 
-The items add up to about 53 minutes for both kits with their tiles and latches, over the 45 that the project holds, while today's `.ci/run` takes about 37 with SG13G2's bitcell. Merging `powerup_check` into `powerup`, which ran the same ramp twice, cut 60 tile power-ups and took the SKY130 run from 1287 s in the CI before it to 1033 s. The noisy benches have no simulated time left to cut: NT sits at its 10 ns bound at every corner, and every cell passes half the supply within 0.1 us of the resolution stop (`doc/design_review.rst`, finding 12). The SG13G2 bitcell run costs twice SKY130's bitcell part. Its `poweroff_no_pulse` fault alone re-runs a whole row of 60 switch-off runs one at a time, and the time of each PSP run against its SKY130 counterpart was not measured. The cuts still open are signing off the two configurations side by side, so that one fills the core that the other's faults leave idle, and the tests' own power-ups.
+The items add up to about 48 minutes for both kits with their tiles and latches, over the 45 that the project holds, while today's `.ci/run` takes 33. Merging `powerup_check` into `powerup`, which ran the same ramp twice, cut 60 tile power-ups and took the SKY130 run from 1287 s in the CI before it to 1033 s. The noisy benches have no simulated time left to cut: NT sits at its 10 ns bound at every corner, and every cell passes half the supply within 0.1 us of the resolution stop (`doc/design_review.rst`, finding 12). The SG13G2 bitcell run costs twice SKY130's bitcell part. Its `poweroff_no_pulse` fault alone re-runs a whole row of 60 switch-off runs one at a time, and the time of each PSP run against its SKY130 counterpart was not measured. The cuts still open are signing off the two configurations side by side, so that one fills the core that the other's faults leave idle, and the tests' own power-ups.
 
-One power-up of the extracted tile with its reads takes 5.2 s at tt, 7.8 s at ss_cold and 6.3 s at ff_hot on one thread, and a sample of powerup_noise, five noisy power-ups, 49 s at tt, 96 s at ss_cold and 25 s at ff_hot, and a sample of ramp_trend 140 s (the folders of `signoff sim signoff/puf_sky130.toml powerup_noise --corner CORNER` and `ramp_trend --corner tt`, from the CI run before this change). SG13G2's schematic tile costs 0.62 of SKY130's noiseless and 0.70 of its noisy (`make budget`, one power-up of each kit at tt, ss_cold and ff_hot).
+One power-up of the extracted tile with its reads takes 5.2 s at tt, 7.8 s at ss_cold and 6.3 s at ff_hot on one thread, and a sample of powerup_noise, five noisy power-ups, 49 s at tt, 96 s at ss_cold and 25 s at ff_hot, and a sample of ramp_trend 140 s (the folders of `signoff sim signoff/puf_sky130.toml powerup_noise --corner CORNER` and `ramp_trend --corner tt`, run before the merge of the power-up check). SG13G2's schematic tile costs 0.62 of SKY130's noiseless and 0.70 of its noisy (`make budget`, one power-up of each kit at tt, ss_cold and ff_hot).
 
 ## The model
 
