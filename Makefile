@@ -15,8 +15,8 @@ SKY130_CELLS := puf_cell puf_tap puf_tile8
 SG13G2_CELLS := puf_cell puf_tap
 NETLISTS := $(SKY130_CELLS:%=build/sky130/netlist/%.spice) $(SG13G2_CELLS:%=build/sg13g2/netlist/%.spice)
 LAYOUTS := $(SKY130_CELLS:%=build/sky130/gds/%.gds) $(SG13G2_CELLS:%=build/sg13g2/gds/%.gds)
-GEOMETRY := layout/common/draw.tcl layout/sky130/bitcell_geometry.tcl sizes/sky130.tcl
-SG13G2_GEOMETRY := layout/common/draw.tcl layout/sg13g2/bitcell_geometry.tcl sizes/sg13g2.tcl
+GEOMETRY := layout/common/draw.tcl layout/common/sizes.tcl layout/sky130/bitcell_geometry.tcl sizes/sky130.tcl
+SG13G2_GEOMETRY := layout/common/draw.tcl layout/common/sizes.tcl layout/sg13g2/bitcell_geometry.tcl sizes/sg13g2.tcl
 MAGICRC_sky130 := $(SKY130_MAGICRC)
 MAGICRC_sg13g2 := $(SG13G2_MAGICRC)
 
@@ -88,7 +88,7 @@ build/sg13g2/klayout_lvs/puf_row.log: build/sg13g2/gds/puf_row.gds build/sg13g2/
 	mv $@.part $@
 
 # Draw the tap of each kit with the shared script, from that kit's geometry.
-build/%/gds/puf_tap.gds: layout/common/puf_tap.tcl layout/common/draw.tcl layout/%/bitcell_geometry.tcl sizes/%.tcl
+build/%/gds/puf_tap.gds: layout/common/puf_tap.tcl layout/common/draw.tcl layout/common/sizes.tcl layout/%/bitcell_geometry.tcl sizes/%.tcl
 	@mkdir -p build/$*
 	KIT=$* BUILD=$(CURDIR)/build/$* magic -dnull -noconsole -rcfile $(MAGICRC_$*) $< > build/$*/puf_tap.layout.log 2>&1 || { cat build/$*/puf_tap.layout.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for puf_tap"; exit 1; }
@@ -112,15 +112,17 @@ noise: netlists
 		for corner in $(NOISE_CORNERS); do bin/moot noise --kit $$kit --corner $$corner || exit 1; done; \
 	done
 
-# Predict the start-up statistics where the noise is sized. The full comparison with
-# noisy power-ups runs outside CI: 400 single cells at 1 and 2 sigma_n, and 12 extracted
-# tiles of 6 power-ups at each corner. signoff sim exits non-zero on the FHD row that
-# ss_cold misses, so moot fhd judges the runs instead: every one of the 12 must be there.
-COMPARE_JOBS ?= 2
+# Predict the start-up statistics where the noise is sized.
 skew: netlists kit noise
 	for kit in sky130 ihp-sg13g2; do \
 		for corner in $(NOISE_CORNERS); do bin/moot skew --kit $$kit --corner $$corner || exit 1; done; \
 	done
+
+# Compare the predictions with noisy power-ups, outside CI: 400 single cells at 1 and
+# 2 sigma_n, and 12 extracted tiles of 6 power-ups at each corner. signoff sim exits
+# non-zero on the FHD row that ss_cold misses, so moot fhd judges the runs instead:
+# every one of the 12 must be there.
+COMPARE_JOBS ?= 2
 
 compare: skew
 	for kit in sky130 ihp-sg13g2; do \

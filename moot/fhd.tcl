@@ -18,7 +18,7 @@ namespace eval moot::fhd {
 }
 
 # Read the states of a run folder's states.txt: a dict of corner, sample and states, each
-# state a list of bits.
+# state a list of the tile's rows of bits, as moot::tile reads them.
 proc moot::fhd::read_states {path} {
     variable cells
     set lines [split [string trim [moot::read_text $path "states file"]] \n]
@@ -31,33 +31,17 @@ proc moot::fhd::read_states {path} {
         if {![regexp "^\[01\]{$cells}$" $line]} {
             moot::input_error "$path has a line that is not $cells bits: '$line'"
         }
-        lappend states [split $line ""]
+        set bits [split $line ""]
+        set rows {}
+        for {set r 0} {$r < $moot::tile::rows} {incr r} {
+            lappend rows [lrange $bits [expr {$r * $moot::tile::columns}] [expr {($r + 1) * $moot::tile::columns - 1}]]
+        }
+        lappend states $rows
     }
     if {[llength $states] < 2} {
         moot::input_error "$path holds [llength $states] power-ups, not two or more"
     }
     dict create corner $corner sample $sample states $states
-}
-
-# Count the cells that differ, summed over all pairs of power-ups.
-proc moot::fhd::differing_pairs {states} {
-    set count 0
-    set total [llength $states]
-    for {set i 0} {$i < $total} {incr i} {
-        for {set j [expr {$i + 1}]} {$j < $total} {incr j} {
-            foreach a [lindex $states $i] b [lindex $states $j] {
-                incr count [expr {$a != $b}]
-            }
-        }
-    }
-    return $count
-}
-
-# The FHD in % of one instance over all pairs of its power-ups.
-proc moot::fhd::pairs_pct {states} {
-    variable cells
-    set total [llength $states]
-    expr {100.0 * [differing_pairs $states] / ($cells * $total * ($total - 1) / 2)}
 }
 
 # The chance of each count of differing pairs of one cell with K power-ups, at a noise
@@ -211,7 +195,7 @@ proc moot::fhd::run {options} {
             } elseif {$count != $powerups} {
                 moot::input_error "runs of $powerups and $count power-ups cannot be pooled"
             }
-            lappend figures [pairs_pct [dict get $run states]]
+            lappend figures [moot::tile::fhd_pairs_pct [dict get $run states]]
             lappend ratios $ratio
         }
         set mean [expr {[tcl::mathop::+ {*}$figures] / [llength $figures]}]

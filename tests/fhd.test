@@ -9,7 +9,6 @@ set moot [file join $root bin moot]
 set cases [file join $root tests cases fhd]
 lappend auto_path [file join $root moot]
 package require moot
-source [file join $root moot tile.tcl]
 
 # Run bin/moot fhd on the written cases; returns its exit status and last line.
 proc fhd {args} {
@@ -42,22 +41,14 @@ proc error_of {script} {
 test fhd-1.1 {the FHD over all pairs of the first case is the hand count} -body {
     set run [moot::fhd::read_states [file join $cases runs tt_one states.txt]]
     set states [dict get $run states]
-    set rows [lmap state $states {
-        set tile {}
-        for {set r 0} {$r < 8} {incr r} {
-            lappend tile [lrange $state [expr {8 * $r}] [expr {8 * $r + 7}]]
-        }
-        set tile
-    }]
-    list [dict get $run corner] [moot::fhd::differing_pairs $states] [format %.4f [moot::fhd::pairs_pct $states]] \
-        [format %.4f [moot::tile::fhd_pairs_pct $rows]]
-} -result {tt 10 5.2083 5.2083}
+    list [dict get $run corner] [llength $states] [lindex $states 1 0] [format %.4f [moot::tile::fhd_pairs_pct $states]]
+} -result {tt 3 {0 0 1 1 1 1 1 1} 5.2083}
 
 test fhd-1.2 {the FHD over pairs does not depend on the order of the power-ups} -body {
     set states [dict get [moot::fhd::read_states [file join $cases runs tt_one states.txt]] states]
-    list [moot::fhd::differing_pairs $states] [moot::fhd::differing_pairs [lreverse $states]] \
+    list [format %.4f [moot::tile::fhd_pairs_pct [lreverse $states]]] \
         [error_of {moot::tile::fhd_pairs_pct [lrange $states 0 0]}]
-} -result {10 10 {an FHD needs two power-ups, not 1}}
+} -result {5.2083 {an FHD needs two power-ups, not 1}}
 
 test fhd-1.3 {the mean of the exact distribution is the model's arccos formula} -body {
     lmap ratio {0.02 0.3} {

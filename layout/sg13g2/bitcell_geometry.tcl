@@ -4,17 +4,8 @@
 # The bitcell and the tap both read this, so that their rails and well meet.
 
 # Read the device sizes.
-source [file join [file dirname [file normalize [info script]]] .. .. sizes sg13g2.tcl]
-set width_all $puf(width)
-set length_pulldown $puf(length_pulldown)
-set length_pullup $puf(length_pullup)
-set length_access $puf(length_access)
-if {$puf(width_pullup) != $width_all || $puf(width_pulldown) != $width_all || $puf(width_access) != $width_all} {
-    error "this layout draws one diffusion width for all six devices"
-}
-if {$length_pullup != $length_pulldown} {
-    error "this layout joins the pull-up and pull-down gates of an inverter"
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] common sizes.tcl]
+read_bitcell_sizes sg13g2
 
 # Set the rule values used below, in um, as the kit's DRC deck names them.
 set contact 0.16               ;# Cnt.a
