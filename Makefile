@@ -20,7 +20,7 @@ SG13G2_GEOMETRY := layout/common/draw.tcl layout/common/sizes.tcl layout/sg13g2/
 MAGICRC_sky130 := $(SKY130_MAGICRC)
 MAGICRC_sg13g2 := $(SG13G2_MAGICRC)
 
-.PHONY: all netlists layouts klayout-lvs test signoff lef kit noise skew compare model budget clean
+.PHONY: all netlists layouts klayout-lvs test signoff lef kit noise skew compare model budget regen clean
 
 all: netlists layouts klayout-lvs
 
@@ -136,6 +136,16 @@ compare: skew
 			|| echo "signoff sim reports a row missed or a run failed at $$corner"; \
 	done
 	bin/moot fhd --kit sky130 --runs build/compare/sky130 --instances 12
+
+# Measure the cell's regeneration time constant during a power-up and the bench step
+# beside it, at tt, ss_cold and ff_hot of both kits and at the trend's 1 us and 100 us
+# ramps, outside CI.
+regen: netlists
+	for kit in sky130 ihp-sg13g2; do \
+		for corner in $(NOISE_CORNERS); do bin/moot regen --kit $$kit --corner $$corner || exit 1; done; \
+	done
+	bin/moot regen --kit sky130 --corner tt --ramp 1e-6 --output build/regen/sky130/tt_1us
+	bin/moot regen --kit sky130 --corner tt --ramp 100e-6 --output build/regen/sky130/tt_100us
 
 model: netlists kit skew
 	bin/moot model --kit sky130

@@ -1,7 +1,7 @@
 # Power-up cost of the 8x8 tile
 
 # Times one power-up of the schematic 8x8 tile of each kit on one ngspice thread, with
-# mismatch from a fixed seed, at tt, ss_cold and ff_hot:
+# mismatch from a fixed seed and the step control of moot::step, at tt, ss_cold and ff_hot:
 #   noiseless  the ramp of the powerup bench to 80 % of the corner supply, every storage
 #              node written, as powerup_check runs it
 #   noisy      a noise source from bin/moot noise on both storage nodes of every cell,
@@ -81,10 +81,16 @@ proc deck {kit corner netlist stop noise} {
             lappend nodes "v(xdut.x${r}_${c}_q)" "v(xdut.x${r}_${c}_qb)"
         }
     }
+    set monitored {}
+    for {set r 0} {$r < 8} {incr r} {
+        for {set c 0} {$c < 8} {incr c} {
+            lappend monitored [list ${r}_$c xdut.x${r}_${c}_q xdut.x${r}_${c}_qb]
+        }
+    }
     set lines [list "Tile power-up cost, [dict get $kit name] [dict get $corner name]"]
     lappend lines {*}[moot::kits::model_lines $kit [dict get $corner process] 1] \
         ".include \"$netlist\"" ".option seed=1" ".temp [dict get $corner temp]" \
-        ".option method=gear" \
+        [moot::step::option_line] {*}[moot::step::monitor_lines $monitored] \
         "xdut [join $ports] VDD VSS puf_tile8" "vss VSS 0 0" \
         "vsupply VDD 0 pwl(0 0 [format %g [expr {10e-6 * $stop / $vdd}]] [format %g $stop])"
     if {$noise ne ""} {
@@ -96,7 +102,7 @@ proc deck {kit corner netlist stop noise} {
         }
     }
     lappend lines ".control" "set wr_singlescale" \
-        "tran 1n [format %g [expr {10e-6 * $stop / $vdd}]] 0 10n" \
+        [moot::step::tran_line 1n [format %g [expr {10e-6 * $stop / $vdd}]]] \
         "wrdata nodes.txt v(VDD) [join $nodes]" ".endc" ".end"
     return "[join $lines \n]\n"
 }

@@ -202,10 +202,11 @@ test.
      - high
      - The tile's power-up benches start below 0.1 mV and step at most 10 ns
        through the decision.
-     - ``benches/sky130/powerup.sp`` steps at most 10 ns and starts from the
-       operating point at VDD = 0; ``powerup_start`` holds the start to 0.1 mV.
-       ``benches/sky130/powerup_noise.tcl`` steps at most 10 ns and fails on a
-       start above 0.1 mV.
+     - ``benches/sky130/powerup.sp`` steps at most 10 ns, and across each snap
+       by the monitors of R8.1, and starts from the operating point at VDD = 0;
+       ``powerup_start`` holds the start to 0.1 mV.
+       ``benches/sky130/powerup_noise.tcl`` steps alike and fails on a start
+       above 0.1 mV.
    * - R3.1
      - Found while sizing the noise. With ngspice's default trapezoidal rule the
        SG13G2 cell at ss_cold, with a +5 mV offset, jumped from Q ahead to the
@@ -214,9 +215,10 @@ test.
      - high
      - The power-up decks integrate with gear. The tile's benches, which signoff
        runs, must set the same option.
-     - ``tests/powerup.test`` keeps the gear run, which resolves to a one, and the
-       trapezoidal copy, which jumps to a zero. The tile's ``powerup`` and
-       ``pattern`` decks set ``method=gear``.
+     - ``tests/powerup.test`` keeps the gear run, which resolves to a one. The
+       jump was a step too long for the snap (finding 13), so the trapezoidal
+       copy gave way to the planted cases of R8.1. Every power-up deck and the
+       tile's ``pattern`` deck set ``method=gear``.
    * - R3.2
      - Found while sizing the noise. ngspice's ``trnoise`` draws anew in every run
        whatever ``.option seed`` says, so no noisy run repeats, against the rule of
@@ -287,13 +289,12 @@ test.
        of 64 states, and none at tt and ff_hot; it was not adopted. Over the 12
        noisy tiles of ``make compare`` the ss_cold FHD is 12.1 to 22.5 %.
      - medium
-     - The noiseless ss_cold ones fraction is a numerical draw for those cells, as
-       the noise makes it a random one in silicon (R4.2). The row still holds the
-       tile's bias to the band. The noisy bench judges the fingerprint at ss_cold,
-       where the FHD misses its limit (R4.2).
-     - ``tests/tile.test`` case tile-6.1, a listed miss: the schematic tile at
-       ss_cold with the step halved. The CI signoff run's ``powerup_unresolved``
-       and ``powerup_read`` rows hold at ss_cold whatever state a cell takes.
+     - Step 8 found the cause, a largest step longer than the snap (R8.1), and
+       steps every power-up deck across each snap by the monitors of
+       ``doc/step.md``. The states are now converged: halving the steps changes
+       none of the 64 cells at ss_cold, tt or ff_hot.
+     - ``tests/tile.test`` case tile-6.1 at tt, ss_cold and ff_hot, no longer a
+       listed miss, and the ``powerup_step`` row of the CI signoff run (R8.1).
    * - R6.1
      - Found while signing off the SG13G2 cell. signoff measures the cell area
        as the bounding box of the cell's GDS. The SG13G2 strips cross the side
@@ -315,3 +316,28 @@ test.
        taps, and reads the deck's printed verdict.
      - ``make`` in CI. A row netlist with one width changed to 0.35 um made the
        target fail with "the netlists do not match", tried once by hand.
+   * - R8.1
+     - Design review, finding 13, measured in step 8. The cell regenerates with
+       a time constant of 0.62 ns at ss_cold and at the 1 us ramp on SKY130 and
+       0.716 ns at ss_cold on SG13G2, against 8.7 to 270 ns at the other corners
+       and ramps (``doc/step.md``, from ``make regen``). A largest step of 10 ns
+       jumped cells across their snap into the other state: with the old
+       setting, planted 1 mV cells at ss_cold ended against their offset on both
+       kits, and 10 of 64 cells of the ss_cold tile changed state when the step
+       was halved (R5.3).
+     - high
+     - Every power-up deck puts a monitor on each cell, a B source that copies
+       V(Q) - V(QB) onto a 1 nF capacitor, and runs with trtol = 0.125, so that
+       ngspice's truncation estimate holds the steps short as each snap begins.
+       Each run measures its largest step growth, the change of any cell's
+       difference in one step on a log scale from 50 mV to 90 % of the supply,
+       against half the local e-folding time.
+     - ``tests/tile.test`` case tile-6.1 at tt, ss_cold and ff_hot: the
+       schematic tile of seed 1 keeps every state when the steps are halved.
+       ``tests/powerup.test`` cases powerup-3.3 on both kits: planted 1 mV on
+       the pull-down and the pull-up, of both signs, end in their own sense, and
+       cases powerup-3.5 show that the old setting gets at least one wrong. The
+       own rows ``powerup_step``, ``noise_step`` and ``trend_step`` of the CI
+       signoff run hold the step growth of every tile power-up to 0.5. ``moot
+       noise`` and ``moot flips`` fail above 0.5, and ``tests/step.test`` holds
+       the growth to a hand case and plants a reversal.

@@ -27,6 +27,19 @@ namespace eval moot::cli {
                 --output {FOLDER build/noise/{name}/{corner} "folder for the envelope, the sources and the runs"}
             }
         }
+        regen {
+            summary "measure the cell's regeneration time constant during a power-up and set the bench step beside it"
+            options {
+                --kit {NAME "" "kit: sky130 or ihp-sg13g2"}
+                --corner {NAME "" "corner of the kit's locked limits (required)"}
+                --sizes {FILE sizes/{kit}.tcl "device sizes of the cell"}
+                --netlist {FILE build/{kit}/netlist/puf_cell.spice "schematic netlist of the cell"}
+                --ramp {S 10e-6 "ramp time for the corner supply"}
+                --offset {V 0.001 "planted gate offset on the Q-side pull-down"}
+                --jobs {N 2 "ngspice runs at once, one thread each"}
+                --output {FOLDER build/regen/{name}/{corner} "folder for the runs and regen.tcl"}
+            }
+        }
         skew {
             summary "predict sigma_m, sigma_n, the fully-skewed mismatch, the cell classes, the ones fraction and the FHD at a corner"
             options {
@@ -194,6 +207,9 @@ proc moot::cli::main {arguments} {
             }
             noise {
                 moot::noise::run $options $command_line
+            }
+            regen {
+                moot::regen::run $options $command_line
             }
             skew {
                 moot::skew::run $options $command_line

@@ -44,7 +44,7 @@ proc moot::is_number {value} {
     expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
 }
 
-foreach file {toml kits sizes params spice stats model butterfly fit pelgrom powerup noise skew tile fhd compare cli} {
+foreach file {toml kits sizes params spice stats model butterfly fit pelgrom step powerup regen noise skew tile fhd compare cli} {
     source [file join [file dirname [file normalize [info script]]] $file.tcl]
 }
 

@@ -230,6 +230,7 @@ proc moot::noise::run {options command_line} {
     moot::spice::run_all $kit [list [list $run powerup [moot::powerup::deck $kit $process $temp $vdd $netlist offset $offset]]] 1
     set rows [moot::powerup::read_run [file join $run powerup_1.txt]]
     moot::powerup::check_start "the noiseless power-up" $rows
+    moot::powerup::check_steps "the noiseless power-up" $rows
     set window [moot::powerup::window $rows $temp]
     foreach key {decision resolve} {
         if {[dict get $window $key] eq ""} {

@@ -2,13 +2,12 @@
 
 # A power-up ramps VDD from 0 at a fixed slope, the ramp time for the full corner
 # supply, with WL at VSS and both bit lines on VDD. Each power-up is a fresh tran after
-# reset, from the operating point at VDD = 0, with a step of at most 10 ns. A planted
-# offset is a DC source in series with the gate of the Q-side pull-down, in a copy of
-# the cell that the bench alone uses: a positive offset lowers that gate and favours a
-# one (Q high).
+# reset, from the operating point at VDD = 0, with the step control of moot::step. A
+# planted offset is a DC source in series with the gate of the Q-side pull-down, in a
+# copy of the cell that the bench alone uses: a positive offset lowers that gate and
+# favours a one (Q high).
 
 namespace eval moot::powerup {
-    variable step 10e-9
     variable start_limit 1e-4
     variable boltzmann_over_charge 8.617333262e-5
 }
@@ -62,10 +61,11 @@ proc moot::powerup::offset_cell {kit netlist_path} {
 }
 
 # Write a deck of repeated single-cell power-ups. Each power-up k writes powerup_k.txt
-# with time, V(VDD), V(Q) and V(QB). noise holds extra lines, such as noise sources.
+# with time, V(VDD), V(Q) and V(QB). noise holds extra lines, such as noise sources,
+# scale the step scale of moot::step, 0.5 for the halving proof, and largest, when
+# given, a fixed largest step in place of moot::step's, as moot regen's fine run takes.
 proc moot::powerup::deck {kit process temp vdd netlist args} {
-    variable step
-    set options [dict merge {ramp 10e-6 offset 0.0 repeats 1 noise {} stop {}} $args]
+    set options [dict merge {ramp 10e-6 offset 0.0 offset_pullup 0.0 repeats 1 noise {} stop {} scale 1 largest {}} $args]
     dict with options {}
     if {$stop eq ""} {
         set stop $vdd
@@ -74,15 +74,19 @@ proc moot::powerup::deck {kit process temp vdd netlist args} {
     set lines [list "Single-cell power-up, [dict get $kit name], $process, $temp C, $vdd V, offset $offset V"]
     lappend lines {*}[moot::kits::model_lines $kit $process] ".include \"$netlist\"" \
         [offset_cell $kit $netlist] ".temp $temp" \
-        "* Integrate with gear: the default trapezoidal rule flipped a resolving SG13G2 cell" \
-        "* at ss_cold to the other state in one step." \
-        ".option method=gear" \
+        "* Step across the snap by the cell's monitor (moot::step)." \
+        [moot::step::option_line $scale] \
         "* Ramp the supply at its slope for the full supply in [format %g $ramp] s." \
         "vsupply VDD 0 pwl(0 0 [format %g $ramp] $vdd)" \
-        "xdut VDD VDD 0 Q QB VDD 0 puf_cell_offset offset=$offset" \
+        "xdut VDD VDD 0 Q QB VDD 0 puf_cell_offset offset=$offset offset_pullup=$offset_pullup" \
+        {*}[moot::step::monitor_lines {{dut Q QB}}] \
         {*}$noise ".control" "set wr_singlescale"
+    set tran [moot::step::tran_line [format %g [dict get [moot::step::settings $scale] largest]] [format %g $end] $scale]
+    if {$largest ne ""} {
+        set tran "tran [format %g $largest] [format %g $end] 0 [format %g $largest]"
+    }
     for {set k 1} {$k <= $repeats} {incr k} {
-        lappend lines "reset" "tran [format %g $step] [format %g $end] 0 [format %g $step]" \
+        lappend lines "reset" $tran \
             "wrdata powerup_$k.txt v(VDD) v(Q) v(QB)"
     }
     lappend lines ".endc" ".end"
@@ -109,6 +113,16 @@ proc moot::powerup::check_start {name rows} {
             $name [expr {1000 * $largest}] [expr {1000 * $start_limit}]]
     }
     return $largest
+}
+
+# Check the steps of one power-up against moot::step: no step may grow the cell's
+# difference by more than half its local e-folding time. Returns the largest growth.
+proc moot::powerup::check_steps {name rows} {
+    if {[catch {moot::step::check [moot::step::growth $rows] $name} growth]} {
+        moot::run_error $growth
+    }
+    moot::progress powerup [format "%s: largest step growth %.3f" $name $growth]
+    return $growth
 }
 
 # Thermal voltage at a temperature in C.

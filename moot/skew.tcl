@@ -25,6 +25,8 @@ namespace eval moot::skew {
     variable growth 100.0
     variable linear_limit 0.01
     variable linearity 0.05
+    # Ramp time of the noisy power-ups of moot flips for the corner supply.
+    variable flips_ramp 10e-6
 }
 
 # Supplies of the charge injections: every 10 mV from 10 mV to the stop supply.
@@ -39,7 +41,10 @@ proc moot::skew::injection_supplies {stop} {
 
 # Write the response deck: cells left alone, with an offset of the probe and of twice
 # it, with a pull-up offset, the cell as drawn, and one cell a supply with a charge put
-# on Q over 10 ns as the ramp passes it. Each writes V(Q) - V(QB).
+# on Q over 10 ns as the ramp passes it. Each writes V(Q) - V(QB). The deck is read at T,
+# where the offset cell's difference has grown to 10 mV, before any cell snaps, so it
+# keeps a plain largest step of 10 ns: with the monitors of moot::step the charge
+# pulses drove the step below ngspice's least on SG13G2 at tt.
 proc moot::skew::deck {kit process temp vdd netlist symmetric supplies stop ramp} {
     variable probe
     variable charge
@@ -231,34 +236,45 @@ proc moot::skew::probit_fit {counts} {
 # Write a deck of count noisy power-ups, one cell each with its own noise sources and
 # a planted offset, and measure V(Q) - V(QB) of each at the end of the ramp.
 proc moot::skew::flips_deck {kit process temp vdd netlist sources offset count stop seed args} {
-    set options [dict merge {ramp 10e-6 offset_pullup 0.0} $args]
+    variable flips_ramp
+    set options [dict merge [list ramp $flips_ramp offset_pullup 0.0] $args]
     set end [expr {[dict get $options ramp] * $stop / $vdd}]
     set lines [list "Noisy power-ups, [dict get $kit name], $process, $temp C, offset $offset V, $count cells"]
     lappend lines {*}[moot::kits::model_lines $kit $process] ".include \"$netlist\"" ".include \"$sources\"" \
-        [moot::powerup::offset_cell $kit $netlist] ".temp $temp" ".option method=gear seed=$seed" \
+        [moot::powerup::offset_cell $kit $netlist] ".temp $temp" [moot::step::option_line 1 seed=$seed] \
         "vsupply VDD 0 pwl(0 0 [format %g [dict get $options ramp]] $vdd)"
     for {set i 0} {$i < $count} {incr i} {
         lappend lines "x$i VDD VDD 0 q$i qb$i VDD 0 puf_cell_offset offset=$offset offset_pullup=[dict get $options offset_pullup]" \
-            "xnoise$i q$i qb$i VDD 0 puf_noise"
+            "xnoise$i q$i qb$i VDD 0 puf_noise" {*}[moot::step::monitor_lines [list [list $i q$i qb$i]]]
     }
-    lappend lines ".control" "tran 1e-08 [format %g $end] 0 1e-08"
+    lappend lines ".control" "set wr_singlescale" [moot::step::tran_line 1e-08 [format %g $end]]
+    set nodes {}
     for {set i 0} {$i < $count} {incr i} {
-        lappend lines "meas tran q$i find v(q$i) at=[format %g $end]" "meas tran qb$i find v(qb$i) at=[format %g $end]"
+        lappend nodes "v(q$i)" "v(qb$i)"
     }
+    lappend lines "wrdata nodes.txt v(VDD) [join $nodes]"
     lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
 }
 
-# Count the ones of a finished flips run: {ones count}. Every cell must have resolved
-# to at least a quarter of the stop supply.
-proc moot::skew::count_ones {folder count stop} {
-    set log [moot::read_text [file join $folder flips.log] "ngspice log"]
+# Count the ones of a finished flips run from the last point of its record of every
+# storage node: {ones count}. The run must reach its stop time, every cell must have
+# resolved to at least a quarter of the stop supply, and no step may have grown a cell's
+# difference by more than moot::step allows.
+proc moot::skew::count_ones {folder count stop end} {
+    set table [moot::spice::read_table [file join $folder nodes.txt] [expr {2 + 2 * $count}]]
+    set last [lindex $table end]
+    # The deck writes its stop time to six digits.
+    if {[lindex $last 0] < $end * (1 - 1e-5)} {
+        moot::run_error [format "%s stops at %g s, short of %g s" $folder [lindex $last 0] $end]
+    }
+    if {[catch {moot::step::check [moot::step::growth $table] $folder} message]} {
+        moot::run_error $message
+    }
     set ones 0
     for {set i 0} {$i < $count} {incr i} {
-        if {![regexp -line "^q$i\\s*=\\s*(\\S+)" $log -> q] || ![moot::is_number $q]
-            || ![regexp -line "^qb$i\\s*=\\s*(\\S+)" $log -> qb] || ![moot::is_number $qb]} {
-            moot::run_error "$folder/flips.log holds no final V(Q) and V(QB) of cell $i"
-        }
+        set q [lindex $last [expr {2 + 2 * $i}]]
+        set qb [lindex $last [expr {3 + 2 * $i}]]
         set value [expr {$q - $qb}]
         if {abs($value) < $stop / 4} {
             moot::run_error [format "cell %d of %s ends %.1f mV apart, unresolved" $i $folder [expr {1000 * $value}]]
@@ -437,6 +453,7 @@ proc moot::skew::short_window {runs} {
 
 # Run moot flips: noisy single-cell power-ups at planted offsets of sigma_n multiples.
 proc moot::skew::flips {options command_line} {
+    variable flips_ramp
     set kit [dict get $options kit]
     set corner [moot::kits::corner $kit [dict get $options corner]]
     dict with corner {}
@@ -498,7 +515,7 @@ proc moot::skew::flips {options command_line} {
         set ones 0
         foreach entry [dict get $parts $multiple] {
             lassign $entry job count
-            incr ones [lindex [count_ones $job $count $stop] 0]
+            incr ones [lindex [count_ones $job $count $stop [expr {$flips_ramp * $stop / $vdd}]] 0]
         }
         set offset [expr {$multiple * $sigma_n}]
         if {$multiple > 0} {

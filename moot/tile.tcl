@@ -3,7 +3,7 @@
 # Reading the 8x8 tile's benches: the bits that the bit lines give as each word line
 # closes, the storage nodes read by name, and the figures made of them. The post
 # scripts and commands of the tile's benches use these, so this file stands alone and
-# raises plain errors.
+# raises plain errors. Its deck writer also needs moot/step.tcl, which stands alone too.
 #
 # A reads file holds, a line for each time point: time, V(VDD), V(BL[0..7]),
 # V(BLB[0..7]) and V(WL[0..7]). A nodes file holds time, then V(Q) and V(QB) of each
@@ -331,19 +331,82 @@ proc moot::tile::check_start {start} {
 # fail when it exits non-zero or its log reports an error. name is the deck's name
 # without .sp; the log is name.log.
 proc moot::tile::run_deck {folder name lines} {
-    set channel [open [file join $folder $name.sp] w]
-    puts $channel [join $lines \n]
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-    close $channel
-    if {[catch {exec sh -c {cd "$1" && ngspice -b "$2.sp" > "$2.log" 2>&1} sh $folder $name} message]} {
-        error "ngspice failed: $message (see $folder/$name.log)"
+    run_decks [list [list $folder $name $lines]]
+}
+
+# Run several such decks at once, each in its own folder with one ngspice thread, and
+# fail when any of them fails. jobs is a list of {folder name lines}.
+proc moot::tile::run_decks {jobs} {
+    set channels {}
+    foreach job $jobs {
+        lassign $job folder name lines
+        file mkdir $folder
+        set channel [open [file join $folder $name.sp] w]
+        puts $channel [join $lines \n]
+        close $channel
+        set channel [open [file join $folder .spiceinit] w]
+        puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+        close $channel
+        lappend channels [open [list | sh -c {cd "$1" && ngspice -b "$2.sp" > "$2.log" 2>&1} sh $folder $name] r]
     }
-    set channel [open [file join $folder $name.log]]
-    set log [read $channel]
-    close $channel
-    if {[regexp -line -nocase {^\s*error.*$} $log error_line]} {
-        error "ngspice reported: [string trim $error_line]"
+    set problems {}
+    foreach channel $channels job $jobs {
+        lassign $job folder name
+        if {[catch {close $channel} message]} {
+            lappend problems "ngspice failed: $message (see $folder/$name.log)"
+            continue
+        }
+        set channel [open [file join $folder $name.log]]
+        set log [read $channel]
+        close $channel
+        if {[regexp -line -nocase {^\s*error.*$} $log error_line]} {
+            lappend problems "ngspice reported: [string trim $error_line] (see $folder/$name.log)"
+        }
     }
+    if {[llength $problems] > 0} {
+        error [join $problems "; "]
+    }
+}
+
+# Write the power-up deck of the tile from the lines of benches/sky130/powerup.sp: the
+# monitors of moot::step on every cell, gated by the deck's monitor_gate, its option
+# and tran lines at a step scale, and a record of every storage node by name beside the
+# reads. Returns the deck's lines after its title, failing on a bench that does not
+# hold each replaced line once.
+proc moot::tile::powerup_deck {bench {scale 1}} {
+    variable rows
+    variable columns
+    set nodes {}
+    set cells {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            lappend nodes "v(xdut.x${r}_${c}_q)" "v(xdut.x${r}_${c}_qb)"
+            lappend cells [list ${r}_$c xdut.x${r}_${c}_q xdut.x${r}_${c}_qb]
+        }
+    }
+    set found {xdut 0 option 0 tran 0 reads 0}
+    set lines {}
+    foreach line $bench {
+        if {[string match "xdut *" $line]} {
+            lappend lines $line {*}[moot::step::monitor_lines $cells monitor_gate]
+            dict incr found xdut
+        } elseif {$line eq ".option method=gear"} {
+            lappend lines [moot::step::option_line $scale]
+            dict incr found option
+        } elseif {$line eq "tran 1n \$stop 0 10n"} {
+            lappend lines [moot::step::tran_line 1n \$stop $scale]
+            dict incr found tran
+        } elseif {[string match "wrdata reads.txt *" $line]} {
+            lappend lines $line "wrdata nodes.txt [join $nodes]"
+            dict incr found reads
+        } else {
+            lappend lines $line
+        }
+    }
+    dict for {name count} $found {
+        if {$count != 1} {
+            error "the power-up bench has $count $name lines, not 1"
+        }
+    }
+    return $lines
 }

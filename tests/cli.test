@@ -55,6 +55,16 @@ test cli-1.2 {moot model rejects the kit nokit} -body {
     expect_input_error [moot model --kit nokit] {moot model: unknown kit 'nokit': the kits are sky130 and ihp-sg13g2}
 } -result ok
 
+test cli-1.4 {moot regen rejects the kit nokit} -body {
+    expect_input_error [moot regen --kit nokit --corner ss_cold] {moot regen: unknown kit 'nokit': the kits are sky130 and ihp-sg13g2}
+} -result ok
+
+test cli-1.5 {moot regen needs a corner, a number of seconds and an offset other than 0} -body {
+    list [expect_input_error [moot regen --kit sky130] {moot regen: --corner is required}] \
+        [expect_input_error [moot regen --kit sky130 --corner ss_cold --ramp fast] {moot regen: --ramp 'fast' is not a number}] \
+        [expect_input_error [moot regen --kit sky130 --corner ss_cold --offset 0] {moot regen: --ramp must be positive and --offset other than 0}]
+} -result {ok ok ok}
+
 test cli-1.3 {a missing --kit fails} -body {
     expect_input_error [moot model --corner tt] {moot model: --kit is required*}
 } -result ok
@@ -74,12 +84,12 @@ test cli-2.3 {an option given twice fails} -body {
 } -result ok
 
 test cli-2.4 {an unknown command fails} -body {
-    expect_input_error [moot fit --kit sky130] {moot: unknown command 'fit': the commands are kit, noise, skew, flips, fhd, model}
+    expect_input_error [moot fit --kit sky130] {moot: unknown command 'fit': the commands are kit, noise, regen, skew, flips, fhd, model}
 } -result ok
 
 test cli-2.5 {each command prints its options with --help and exits 0} -body {
     set misses {}
-    foreach command {kit noise skew flips fhd model} {
+    foreach command {kit noise regen skew flips fhd model} {
         lassign [moot $command --help] status errors output
         if {$status != 0 || ![string match "usage: moot $command --kit KIT*--kit *" $output]} {
             lappend misses "$command: status $status, output '$output'"
@@ -97,13 +107,17 @@ test cli-2.6 {a corner the kit lacks fails} -body {
         {moot model: kit sky130 has no corner 'nocorner': its corners are tt, ss_cold, ff_hot, sf_hot, fs_hot}
 } -result ok
 
+# Pin the signoff report to a valid case, so that a report left in build/ by an earlier
+# signoff run, such as a partial one without spec rows, does not change these cases.
+set pinned_report [file join $cases report_hold.json]
+
 test cli-2.7 {a temperature the parameter file has no fit at fails} -body {
-    expect_input_error [moot model --kit sky130 --params $params --corner tt --temp 50] \
+    expect_input_error [moot model --kit sky130 --params $params --report $pinned_report --corner tt --temp 50] \
         {moot model: parameter file * has no fit of pulldown at tt and 50 C (it has 27 C)}
 } -result ok
 
 test cli-2.8 {a corner without a fit in the parameter file fails} -body {
-    expect_input_error [moot model --kit sky130 --params $params --corner ff_hot] \
+    expect_input_error [moot model --kit sky130 --params $params --report $pinned_report --corner ff_hot] \
         {moot model: parameter file * has no fit at process ff}
 } -result ok
 

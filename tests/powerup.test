@@ -108,11 +108,7 @@ test powerup-3.1 {the offset's sign sets the power-up state on both kits} -body 
 } -result {1 0 1 0}
 
 # Integration.
-# At ss_cold the SG13G2 cell with a +5 mV offset resolves to a one. With ngspice's
-# default trapezoidal rule the deck of the first offset cell, which had no pull-up
-# source, jumped to a zero in one step while resolving, which is why the power-up decks
-# integrate with gear. The trapezoidal case takes that cell back in a copy of the deck:
-# with the pull-up source in place, at 0 V, the same run happened to resolve right.
+# At ss_cold the SG13G2 cell with a +5 mV offset resolves to a one.
 
 test powerup-3.2 {the SG13G2 cell at ss_cold resolves with its offset} -body {
     set corner [moot::kits::corner $kit ss_cold]
@@ -122,16 +118,63 @@ test powerup-3.2 {the SG13G2 cell at ss_cold resolves with its offset} -body {
     return $state
 } -result 1
 
-test powerup-3.3 {without gear the same deck jumps to the other state} -body {
-    set corner [moot::kits::corner $kit ss_cold]
-    set deck [moot::powerup::deck $kit ss -40 [dict get $corner vdd] $netlist offset 0.005]
-    set deck [string map {".option method=gear\n" "" " QB_pullup_gate " " QB "} $deck]
-    set deck [regsub -line {^voffset_pullup .*$} $deck "* no pull-up source"]
-    set folder [run_deck ss_cold_trapezoidal $deck]
-    set state [dict get [moot::powerup::window [moot::powerup::read_run [file join $folder powerup_1.txt]] -40] state]
-    file delete -force $folder
-    return $state
-} -result 0
+# The step across the snap.
+# At ss_cold a cell snaps with a regeneration time constant of about 0.6 ns, and a step
+# longer than that reverses it (design review, finding 13). The deck writer must resolve
+# a planted 1 mV offset on the pull-down and on the pull-up, each of both signs, in its
+# own sense on both kits. The old setting, a copy of the same decks without the monitor
+# and with ngspice's default trtol, must get at least one of them wrong, which shows that
+# the case can fail.
+
+proc ::planted_states {name old} {
+    global root
+    set entry [moot::kits::get $name]
+    set cell [file join $root build [dict get $entry folder] netlist puf_cell.spice]
+    set corner [moot::kits::corner $entry ss_cold]
+    set jobs {}
+    foreach {offset pullup} {0.001 0 -0.001 0 0 0.001 0 -0.001} {
+        set deck [moot::powerup::deck $entry [dict get $corner process] [dict get $corner temp] \
+            [dict get $corner vdd] $cell offset $offset offset_pullup $pullup]
+        if {$old} {
+            set deck [regsub -all -line {^[bc]monitor_.*\n} $deck ""]
+            set deck [regsub -line {^\.option method=gear .*$} $deck ".option method=gear"]
+        }
+        lappend jobs [list [file join [temporaryDirectory] planted_${name}_${old}_${offset}_$pullup] powerup $deck]
+    }
+    moot::spice::run_all $entry $jobs 2
+    set states {}
+    foreach job $jobs {
+        set rows [moot::powerup::read_run [file join [lindex $job 0] powerup_1.txt]]
+        lappend states [dict get [moot::powerup::window $rows [dict get $corner temp]] state]
+        file delete -force [lindex $job 0]
+    }
+    return $states
+}
+
+foreach name {sky130 ihp-sg13g2} {
+    test powerup-3.3.$name "planted 1 mV offsets at ss_cold resolve in their own sense on $name" -body {
+        set states [::planted_states $name 0]
+        puts "powerup: $name at ss_cold, pull-down +1, -1 mV and pull-up +1, -1 mV end in states $states"
+        return $states
+    } -result {1 0 1 0}
+
+    test powerup-3.5.$name "the old setting gets a planted 1 mV offset at ss_cold wrong on $name" -body {
+        set states [::planted_states $name 1]
+        set wrong [moot::tile::errors [list $states] {{1 0 1 0}}]
+        puts "powerup: without the monitor, $name ends in states $states, $wrong of 4 against their offsets"
+        expr {$wrong > 0}
+    } -result 1
+}
+
+test powerup-3.6 {the deck monitors its cell and sets trtol} -body {
+    set deck [split [moot::powerup::deck $kit tt 27 1.2 $netlist] \n]
+    list [lsearch -inline -glob $deck "bmonitor_*"] [lsearch -inline -glob $deck ".option *"] [lsearch -inline -glob $deck "tran *"]
+} -result {{bmonitor_dut monitor_dut 0 v = v(Q) - v(QB)} {.option method=gear trtol=0.125 chgtol=1e-12 klu} {tran 1e-08 1e-05 0 1e-08}}
+
+test powerup-3.7 {halving the steps halves the largest step and takes an eighth of trtol} -body {
+    set deck [split [moot::powerup::deck $kit tt 27 1.2 $netlist scale 0.5] \n]
+    list [lsearch -inline -glob $deck ".option *"] [lsearch -inline -glob $deck "tran *"]
+} -result {{.option method=gear trtol=0.015625 chgtol=1e-12 klu} {tran 5e-09 1e-05 0 5e-09}}
 
 test powerup-3.4 {a netlist without the Q-side pull-down fails} -setup {
     set broken [makeFile [string map {"XMpulldown_q Q QB" "XMpulldown_q Q QX"} [read_file $netlist]] no_pulldown.spice]
@@ -140,6 +183,55 @@ test powerup-3.4 {a netlist without the Q-side pull-down fails} -setup {
 } -cleanup {
     removeFile no_pulldown.spice
 } -match glob -result {{MOOT INPUT} {*puf_cell has 0 pulldowns from Q gated by QB, not 1}}
+
+test powerup-3.8 {a power-up whose step reverses the cell fails its step check} -body {
+    set rows {{0 0 0 0} {1e-8 0.5 0.3 0.2} {2e-8 0.5 0.2 0.3}}
+    lindex [error_of {moot::powerup::check_steps "power-up" $rows}] 0
+} -result {MOOT RUN}
+
+# The regeneration time constant by hand.
+# A difference of 1 mV that grows as exp(t / 20 ns), sampled every 1 ns, has an
+# e-folding time of 20 ns; where it grows as exp(t / 5 ns) instead, 5 ns is picked,
+# whichever comes first.
+
+proc growing {segments} {
+    set rows {}
+    set time 0.0
+    set difference 1e-3
+    foreach {tau count} $segments {
+        for {set k 0} {$k < $count} {incr k} {
+            lappend rows [list $time 1.0 [expr {0.5 + $difference / 2}] [expr {0.5 - $difference / 2}]]
+            set time [expr {$time + 1e-9}]
+            set difference [expr {$difference * exp(1e-9 / $tau)}]
+        }
+    }
+    return $rows
+}
+
+test powerup-5.1 {an exponential of 20 ns gives an e-folding time of 20 ns} -body {
+    format %.4f [expr {1e9 * [dict get [moot::regen::efold [growing {20e-9 40}] 10 1e-3 0.9] tau]}]
+} -result 20.0000
+
+test powerup-5.2 {the faster of two growths is picked in either order} -body {
+    list [format %.3f [expr {1e9 * [dict get [moot::regen::efold [growing {20e-9 30 5e-9 15}] 10 1e-3 0.9] tau]}]] \
+        [format %.3f [expr {1e9 * [dict get [moot::regen::efold [growing {5e-9 15 20e-9 30}] 10 1e-3 0.9] tau]}]]
+} -result {5.000 5.000}
+
+test powerup-5.3 {the ceiling leaves out the growth above it} -body {
+    set rows [growing {20e-9 30 5e-9 40}]
+    format %.3f [expr {1e9 * [dict get [moot::regen::efold $rows 10 1e-3 0.004 1] tau]}]
+} -result 20.000
+
+test powerup-5.4 {a difference that never grows, a garbled row and a span of 0 fail} -body {
+    list [error_of {moot::regen::efold {{0 1 0.5 0.5} {1e-9 1 0.5 0.5} {2e-9 1 0.5 0.5}} 1 1e-3 0.9}] \
+        [lindex [error_of {moot::regen::efold {{0 1 0.5 0.49} {1e-9 1 x 0.48}} 1 1e-3 0.9}] 0] \
+        [lindex [error_of {moot::regen::efold [growing {20e-9 40}] 0 1e-3 0.9}] 0]
+} -result {{{MOOT RUN} {the cell's difference never grows between 0.001 V and its ceiling}} {MOOT RUN} {MOOT INPUT}}
+
+test powerup-5.5 {the largest step in the snap band by hand} -body {
+    set rows {{0 1 0.5 0.45} {2e-9 1 0.55 0.4} {3e-9 1 0.7 0.3} {7e-9 1 0.96 0.04} {20e-9 1 1 0}}
+    format %.3g [moot::regen::largest_step $rows 0.1]
+} -result 4e-09
 
 # The window by hand.
 # At 27 C, 4 UT is 103.5 mV. The rows cross it between 0.4 and 0.5 V of supply, and

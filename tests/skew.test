@@ -261,4 +261,44 @@ foreach kit {sky130 ihp-sg13g2} folder {sky130 sg13g2} wide {0.50 0.36} {
     } -result {1 1 1}
 }
 
+# Counting a flips run.
+# A run of two cells that stops at 2 us, on a supply of 1 V: one ends a one, one a zero,
+# from differences of 40 mV, under the floor of the step check. A record short of its
+# stop time, a cell that has not resolved, a step that reverses a cell from 100 mV and a
+# garbled record must fail.
+
+proc flips_record {name rows} {
+    set folder [makeDirectory flips_record_$name]
+    write_file [file join $folder nodes.txt] "[join [lmap row $rows {join $row}] \n]\n"
+    return $folder
+}
+
+set flips_rows {{0 0 0 0 0 0} {1e-6 0.5 0.27 0.23 0.23 0.27} {2e-6 1.0 1.0 0.0 0.0 1.0}}
+
+test skew-9.1 {a finished run counts its ones from the last point} -body {
+    moot::skew::count_ones [flips_record good $flips_rows] 2 1.0 2e-6
+} -cleanup {
+    removeDirectory flips_record_good
+} -result {1 2}
+
+test skew-9.2 {a run short of its stop time fails} -body {
+    error_of {moot::skew::count_ones [flips_record short [lrange $flips_rows 0 1]] 2 1.0 2e-6}
+} -cleanup {
+    removeDirectory flips_record_short
+} -match glob -result {{MOOT RUN} {*stops at 1e-06 s, short of 2e-06 s}}
+
+test skew-9.3 {an unresolved cell, a reversing step and a garbled record fail} -body {
+    set unresolved [lreplace $flips_rows end end {2e-6 1.0 1.0 0.0 0.45 0.55}]
+    set reversed [lreplace $flips_rows 1 1 {1e-6 0.5 0.3 0.2 0.23 0.27}]
+    set reversed [lreplace $reversed end end {2e-6 1.0 0.0 1.0 0.0 1.0}]
+    set garbled [lreplace $flips_rows 1 1 {1e-6 0.5 0.27 x 0.23 0.27}]
+    list [lindex [error_of {moot::skew::count_ones [flips_record unresolved $unresolved] 2 1.0 2e-6}] 1] \
+        [string match "*a growth of * above 0.50*" [lindex [error_of {moot::skew::count_ones [flips_record reversed $reversed] 2 1.0 2e-6}] 1]] \
+        [lindex [error_of {moot::skew::count_ones [flips_record garbled $garbled] 2 1.0 2e-6}] 0]
+} -cleanup {
+    foreach name {unresolved reversed garbled} {
+        removeDirectory flips_record_$name
+    }
+} -match glob -result {{cell 1 of * ends -100.0 mV apart, unresolved} 1 {MOOT RUN}}
+
 cleanupTests

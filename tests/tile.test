@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root moot step.tcl]
 source [file join $root moot tile.tcl]
 
 # Write a reads file: VDD at 1.8 V, and for each row a word line pulse that closes at
@@ -329,64 +330,75 @@ test tile-8.1 {a deck that ngspice cannot read fails its run} -body {
     removeDirectory bad_deck
 } -result 1
 
-# Convergence in the time step at ss_cold.
-# The power-up deck runs on the schematic tile at ss, -40 C and 1.62 V with mismatch
-# from seed 1, once as written and once with the largest step halved to 5 ns. A
-# decision set by the mismatch gives the same states in both. At ss_cold a third of
-# the cells change (doc/design_review.rst, R5.3), so this case is a listed miss.
+# Convergence in the time step.
+# The bench's deck writer runs the schematic tile of one fixed mismatch draw (seed 1)
+# at tt, ss_cold and ff_hot, once at its own settings and once at settings that halve
+# its steps: half the largest step and an eighth of trtol, which halves the step that
+# the monitors allow (moot::step). A state counts only where it is converged, so every
+# cell must take the same state in both runs (design review, finding 13).
 
-proc ::tile_state_run {folder step} {
+proc ::tile_halving_jobs {folder corner} {
     global root
+    set corners {tt {tt 27 1.8} ss_cold {ss -40 1.62} ff_hot {ff 125 1.98}}
+    lassign [dict get $corners $corner] process temp vdd
     set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set netlist [file join $root build sky130 netlist puf_tile8.spice]
     if {![file exists $netlist]} {
         error "$netlist is missing: run make"
     }
-    set channel [open [file join $root benches sky130 powerup.sp]]
-    set bench [split [read $channel] \n]
-    close $channel
-    set nodes {}
-    for {set r 0} {$r < 8} {incr r} {
-        for {set c 0} {$c < 8} {incr c} {
-            lappend nodes "v(xdut.x${r}_${c}_q)" "v(xdut.x${r}_${c}_qb)"
-        }
+    set bench [lrange [split [read_file [file join $root benches sky130 powerup.sp]] \n] 1 end]
+    set jobs {}
+    foreach scale {1 0.5} {
+        set lines [list "Tile power-up at $corner, step scale $scale" ".lib \"$library\" ${process}_mm" \
+            ".option seed=1" ".temp $temp" ".param vdd=$vdd" ".include \"$netlist\"" \
+            {*}[moot::tile::powerup_deck $bench $scale]]
+        lappend jobs [list [file join $folder ${corner}_$scale] powerup $lines]
     }
-    set lines [list "Tile power-up at ss_cold, largest step $step" ".lib \"$library\" ss_mm" \
-        ".option seed=1" ".temp -40" ".param vdd=1.62" ".include \"$netlist\""]
-    set changed 0
-    foreach line [lrange $bench 1 end] {
-        if {[string match "tran 1n \$stop 0 10n" $line]} {
-            set line "tran 1n \$stop 0 $step"
-            incr changed
-        }
-        if {[string match "wrdata reads.txt *" $line]} {
-            set line "wrdata nodes.txt [join $nodes]"
-        }
-        lappend lines $line
-    }
-    if {$changed != 1} {
-        error "the power-up deck has $changed tran lines of the expected form, not 1"
-    }
-    file mkdir $folder
-    moot::tile::run_deck $folder deck $lines
-    set table [moot::tile::read_table [file join $folder nodes.txt] 129]
-    moot::tile::states [moot::tile::nodes_at $table [lindex $table end 0]]
+    return $jobs
 }
 
-test tile-6.1 {the ss_cold states of the tile do not change when the step is halved} -body {
-    set folder [makeDirectory step_runs]
-    set coarse [::tile_state_run [file join $folder coarse] 10n]
-    set fine [::tile_state_run [file join $folder fine] 5n]
-    set changed 0
-    foreach row_coarse $coarse row_fine $fine {
-        foreach a $row_coarse b $row_fine {
-            incr changed [expr {$a != $b}]
-        }
-    }
-    puts "tile: at ss_cold $changed of 64 cells change state when the largest step goes from 10 ns to 5 ns"
-    set changed
+# Read the states of a finished run at its last point, and its count of time points.
+proc ::tile_run_states {folder} {
+    set table [moot::tile::read_table [file join $folder nodes.txt] 129]
+    list [moot::tile::states [moot::tile::nodes_at $table [lindex $table end 0]]] [llength $table]
+}
+
+foreach corner {tt ss_cold ff_hot} {
+    test tile-6.1.$corner "the states of the tile at $corner do not change when the steps are halved" -body {
+        set folder [makeDirectory halving_$corner]
+        moot::tile::run_decks [::tile_halving_jobs $folder $corner]
+        lassign [::tile_run_states [file join $folder ${corner}_1]] bench points
+        lassign [::tile_run_states [file join $folder ${corner}_0.5]] halved halved_points
+        set changed [moot::tile::errors $bench $halved]
+        puts [format "tile: at %s %d of 64 cells change state when the steps are halved (%d and %d time points, %.3f ones)" \
+            $corner $changed $points $halved_points [moot::tile::ones_fraction $bench]]
+        set changed
+    } -cleanup {
+        removeDirectory halving_$corner
+    } -result 0
+}
+
+test tile-6.2 {the deck writer refuses a bench without its tran line} -body {
+    set bench [lrange [split [read_file [file join $root benches sky130 powerup.sp]] \n] 1 end]
+    set bench [lsearch -all -inline -not -glob $bench "tran *"]
+    error_of {moot::tile::powerup_deck $bench}
+} -result {the power-up bench has 0 tran lines, not 1}
+
+test tile-6.3 {the deck writer puts a gated monitor on every cell} -body {
+    set bench [lrange [split [read_file [file join $root benches sky130 powerup.sp]] \n] 1 end]
+    set deck [moot::tile::powerup_deck $bench]
+    list [llength [lsearch -all -glob $deck "bmonitor_*monitor_gate*"]] [llength [lsearch -all -glob $deck "cmonitor_*"]] \
+        [lsearch -inline -glob $deck ".option *"] [lsearch -inline -glob $deck "tran *"]
+} -result {64 64 {.option method=gear trtol=0.125 chgtol=1e-12 klu} {tran 1n $stop 0 1e-08}}
+
+test tile-8.2 {of two decks run at once, the one that ngspice cannot read fails the pair} -body {
+    set folder [makeDirectory deck_pair]
+    set good [list "Good deck" "v1 a 0 1" "r1 a 0 1k" ".op" ".end"]
+    set bad [list "Broken deck" "v1 a" ".end"]
+    set message [error_of {moot::tile::run_decks [list [list [file join $folder good] good $good] [list [file join $folder bad] bad $bad]]}]
+    list [string match "ngspice *bad*" $message] [string match "*good*" $message] [file exists [file join $folder good good.log]]
 } -cleanup {
-    removeDirectory step_runs
-} -result 0
+    removeDirectory deck_pair
+} -result {1 0 1}
 
 cleanupTests

@@ -48,7 +48,11 @@ vwl5 wl5 0 pwl(0 0 {settle + 110n} 0 {settle + 111n} {supply} {settle + 116n} {s
 vwl6 wl6 0 pwl(0 0 {settle + 130n} 0 {settle + 131n} {supply} {settle + 136n} {supply} {settle + 137n} 0)
 vwl7 wl7 0 pwl(0 0 {settle + 150n} 0 {settle + 151n} {supply} {settle + 156n} {supply} {settle + 157n} 0)
 
-* Integrate with gear: the trapezoidal rule flipped a resolving cell in one step (R3.1).
+* Step across each cell's snap by its monitor. benches/sky130/powerup.tcl puts a monitor on
+* every cell and writes the option and tran lines of moot::step in place of these two.
+* The monitors stay on through the hold, by which every cell has resolved, and leave the
+* reads alone.
+vmonitor_gate monitor_gate 0 pwl(0 1 {ramp + 100n} 1 {ramp + 150n} 0)
 .option method=gear
 
 .csparam stop_time = {settle + 160n}

@@ -1,17 +1,21 @@
 # Tile power-up
 
-# Runs the power-up deck benches/sky130/powerup.sp on the tile, adding a record of every
-# storage node read by name (xdut.x<row>_<column>_q and _qb), and prints:
+# Runs the power-up deck benches/sky130/powerup.sp on the tile, adding the step control of
+# moot::step and a record of every storage node read by name (xdut.x<row>_<column>_q
+# and _qb), and prints:
 #   ones_fraction  the fraction of ones that the bit lines read
 #   start_mv       the largest |V(Q)|, |V(QB)| at the ramp start, in mV (at most 0.1:
 #                  charge left from an earlier power-up would repeat its state, R2.1a)
 #   unresolved     the cells not resolved when the ramp stops, before VDD steps
 #   read_disagree  the cells whose bit line read differs from their storage nodes
+#   step_growth    the largest change of a cell's V(Q) - V(QB) in one step of the ramp,
+#                  from moot::step::growth: at most 0.5, half the local e-folding time
 # The pullup_widened fault runs it on a copy whose cell a patch has widened, and the
 # storage nodes keep their names there. A signoff command: it includes $SIGNOFF_HEADER
 # and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and exits non-zero on any failure.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root moot step.tcl]
 source [file join $root moot tile.tcl]
 
 proc fail {reason} {
@@ -31,29 +35,16 @@ if {![string is double -strict $vdd] || $vdd <= 0} {
     fail "SIGNOFF_VDD is not a positive number: '$vdd'"
 }
 
-# Write the deck: the bench's own lines, and the storage nodes written beside the reads.
+# Write the deck: the bench's own lines, the monitors and step of moot::step, and the
+# storage nodes written beside the reads.
 set channel [open [file join $root benches sky130 powerup.sp]]
 set bench [split [read $channel] \n]
 close $channel
-set nodes {}
-for {set r 0} {$r < $moot::tile::rows} {incr r} {
-    for {set c 0} {$c < $moot::tile::columns} {incr c} {
-        lappend nodes "v(xdut.x${r}_${c}_q)" "v(xdut.x${r}_${c}_qb)"
-    }
+if {[catch {moot::tile::powerup_deck [lrange $bench 1 end]} deck]} {
+    fail "benches/sky130/powerup.sp: $deck"
 }
 set lines [list "Tile power-up with the storage nodes read by name" \
-    ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\""]
-set written 0
-foreach line [lrange $bench 1 end] {
-    lappend lines $line
-    if {[string match "wrdata reads.txt *" $line]} {
-        lappend lines "wrdata nodes.txt [join $nodes]"
-        incr written
-    }
-}
-if {$written != 1} {
-    fail "benches/sky130/powerup.sp has $written lines that write reads.txt, not 1"
-}
+    ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\"" {*}$deck]
 
 # Run ngspice.
 puts "powerup: ngspice on powerup.sp in $folder"
@@ -85,6 +76,14 @@ if {[catch {
     }
     set states [moot::tile::states [moot::tile::nodes_at $table $first_read]]
     set disagree [moot::tile::errors $bits $states]
+
+    # Judge the steps of the power-up up to the stop.
+    set ramp {}
+    foreach line $table read $reads {
+        if {[lindex $line 0] > $stop} break
+        lappend ramp [linsert $line 1 [lindex $read 1]]
+    }
+    set step [moot::step::growth $ramp]
 } message]} {
     fail $message
 }
@@ -92,3 +91,6 @@ puts [format "ones_fraction = %.6f" [moot::tile::ones_fraction $bits]]
 puts [format "start_mv = %.6g" [expr {1000 * $start}]]
 puts "unresolved = $unresolved"
 puts "read_disagree = $disagree"
+puts [format "powerup: largest step growth %.4f, cell %d at %s s, %s V to %s V" [dict get $step growth] \
+    [dict get $step cell] [dict get $step time] [dict get $step before] [dict get $step after]]
+puts [format "step_growth = %.6g" [dict get $step growth]]

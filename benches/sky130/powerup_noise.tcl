@@ -5,7 +5,8 @@
 # power-ups in %. The sources are those that bin/moot noise sized for the corner
 # (build/noise/sky130/CORNER/noise.spice), each given its own draws for every power-up.
 # Each power-up is a fresh tran after reset from the operating point at VDD = 0, steps
-# at most 10 ns, and stops once every cell has resolved to 90 % of the supply.
+# across each cell's snap by the monitors of moot::step and at most 10 ns elsewhere, and
+# stops once every cell has resolved to 90 % of the supply.
 #   tclsh benches/sky130/powerup_noise.tcl [--powerups N]
 #       N power-ups at a 10 us ramp, 5 unless given and at least 5: fhd_pct, the mean
 #       share of cells that differ from the first in those after it, and fhd_pairs_pct,
@@ -15,12 +16,14 @@
 # A run at the 10 us ramp writes states.txt for bin/moot fhd: a line naming the corner
 # and the sample, then 64 bits a power-up, row by row and column by column in a row.
 # It also prints start_mv, the largest |V(Q)|, |V(QB)| at any ramp start, and fails above
-# 0.1 mV (R2.1a). It fails when a cell never resolves, and when a source does not reach
-# its node, which shows as a node that walks outside the rails. A signoff command: it
-# includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and exits non-zero
-# on any failure.
+# 0.1 mV (R2.1a), and step_growth, the largest change of a cell's V(Q) - V(QB) in one
+# step of any power-up (moot::step::growth). It fails when a cell never resolves, and
+# when a source does not reach its node, which shows as a node that walks outside the
+# rails. A signoff command: it includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in
+# $SIGNOFF_DIR and exits non-zero on any failure.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root moot step.tcl]
 source [file join $root moot tile.tcl]
 
 proc fail {reason} {
@@ -75,10 +78,12 @@ if {[catch {moot::tile::draw_sources $noise_text $draws} sources]} {
 # Write the deck.
 set nodes {}
 set cells {}
+set monitored {}
 for {set r 0} {$r < $moot::tile::rows} {incr r} {
     for {set c 0} {$c < $moot::tile::columns} {incr c} {
         lappend nodes "xdut.x${r}_${c}_q" "xdut.x${r}_${c}_qb"
         lappend cells "(abs(v(xdut.x${r}_${c}_q) - v(xdut.x${r}_${c}_qb)) > 0.9 * v(VDD))"
+        lappend monitored [list ${r}_$c xdut.x${r}_${c}_q xdut.x${r}_${c}_qb]
     }
 }
 set lines [list "Noisy tile power-ups at $corner" \
@@ -94,8 +99,8 @@ for {set r 0} {$r < $moot::tile::rows} {incr r} {
 }
 lappend lines "* Count the resolved cells, none below 50 mV of supply." \
     "bresolved resolved 0 v = (v(VDD) > 0.05) * ([join $cells { + }])" \
-    "* Integrate with gear: the trapezoidal rule flipped a resolving cell in one step (R3.1)." \
-    ".option method=gear" ".control" "set wr_singlescale"
+    "* Step across each cell's snap by its monitor (moot::step)." \
+    {*}[moot::step::monitor_lines $monitored] [moot::step::option_line] ".control" "set wr_singlescale"
 set read [join [lmap node $nodes {string cat "v($node)"}]]
 set previous_ramp ""
 for {set k 1} {$k <= $draws} {incr k} {
@@ -108,7 +113,7 @@ for {set k 1} {$k <= $draws} {incr k} {
         lappend lines "reset"
     }
     lappend lines "set stop = \"\$&stop_time\"" "stop when v(resolved) > [expr {$moot::tile::rows * $moot::tile::columns - 0.5}]" \
-        "tran 1n \$stop 0 10n" "wrdata powerup_$k.txt v(VDD) $read"
+        [moot::step::tran_line 1n {$stop}] "wrdata powerup_$k.txt v(VDD) $read"
     set previous_ramp $ramp
 }
 lappend lines ".endc" ".end"
@@ -119,20 +124,23 @@ if {[catch {moot::tile::run_deck $folder noisy $lines} message]} {
     fail $message
 }
 
-# Judge each power-up: start, binding, resolution, and the state at its end.
+# Judge each power-up: start, binding, resolution, its steps, and the state at its end.
 set start 0.0
+set growth 0.0
 set states {}
 for {set k 1} {$k <= $draws} {incr k} {
     if {[catch {
         set table [moot::tile::read_table [file join $folder powerup_$k.txt] [expr {2 + [llength $nodes]}]]
-        moot::tile::noisy_run $table
+        list {*}[moot::tile::noisy_run $table] [moot::step::growth $table]
     } result]} {
         fail "power-up $k: $result"
     }
-    lassign $result first_start state supply time
+    lassign $result first_start state supply time step
     set start [expr {max($start, $first_start)}]
+    set growth [expr {max($growth, [dict get $step growth])}]
     lappend states $state
-    puts [format "powerup_noise: power-up %d stopped at %.4g V, %.4g us" $k $supply [expr {1e6 * $time}]]
+    puts [format "powerup_noise: power-up %d stopped at %.4g V, %.4g us, largest step growth %.4f" \
+        $k $supply [expr {1e6 * $time}] [dict get $step growth]]
 }
 if {[catch {moot::tile::check_start $start} message]} {
     fail $message
@@ -151,6 +159,7 @@ if {$mode eq ""} {
 
 # Print the distances.
 puts [format "start_mv = %.6g" [expr {1000 * $start}]]
+puts [format "step_growth = %.6g" $growth]
 if {$mode eq ""} {
     puts [format "fhd_pct = %.6g" [moot::tile::fhd_pct $states]]
     puts [format "fhd_pairs_pct = %.6g" [moot::tile::fhd_pairs_pct $states]]

@@ -102,6 +102,7 @@ You need Magic, netgen, ngspice, xschem, KLayout, tclsh with tcllib and the `sig
     make compare # 400 noisy power-ups at 1 and 2 sigma_n, and the FHD of 12 tiles, against the prediction, outside CI
     make model   # compare the model with ngspice at every corner
     make budget  # time one noiseless and one noisy tile power-up of each kit, outside CI
+    make regen   # the cell's regeneration time constant against the bench step, outside CI
 
 `make test` runs `make kit noise skew` first.
 
@@ -190,6 +191,20 @@ The figures come from `bin/moot model --kit sky130` and `bin/moot model --kit ih
 
 `bin/moot fhd` sets the tile's FHD over all pairs of noisy power-ups beside the model's arccos formula. Over 12 extracted tiles of 6 power-ups each, the bench gives 1.10 % against the model's 0.99 % at tt, 0.73 % against 1.19 % at ff_hot, and 17.7 % against 0.56 % at ss_cold, where the model misses (`doc/skew.md`, from `make compare`). After the signoff run, CI pools the four tiles that the run simulates at tt and ff_hot and fails when their FHD exceeds 1.414 times the model's, a bound that `doc/skew.md` derives.
 
+## The power-up step
+
+A power-up decides each cell's state as its cross-coupled pair snaps, and a step longer than the snap can land the cell in the other state. Every power-up deck therefore puts a monitor on each cell, a B source that copies V(Q) - V(QB) onto a capacitor of its own, and runs with trtol = 0.125 and chgtol = 1 pC, so that ngspice's truncation estimate follows each cell's growing difference and holds the steps short as it snaps. `doc/step.md` is the guide.
+
+`bin/moot regen` measures the regeneration time constant, the shortest e-folding time of |V(Q) - V(QB)| during a power-up. It is 0.62 ns at ss_cold on SKY130, 0.716 ns at ss_cold on SG13G2 and 0.62 ns at the trend's 1 us ramp, and 8.7 to 270 ns at the other corners and ramps (`make regen`). Below 100 mV of difference the cell grows with e-folding times of 40 ns and more at every 10 us corner, so the short steps are needed only through the snap itself.
+
+Three checks hold the decisions:
+
+| Check | Where | Limit |
+|---|---|---|
+| step growth, the largest change of a cell's difference in one step, ln(1 + change / difference), from 50 mV to 90 % of the supply | own rows `powerup_step`, `noise_step` and `trend_step` of every tile power-up in the signoff run | at most 0.5, half the local e-folding time |
+| halving: the schematic tile of one fixed mismatch draw keeps every state with half the largest step and an eighth of trtol | `tests/tile.test` case tile-6.1 at tt, ss_cold and ff_hot | no cell changes |
+| planted 1 mV on the pull-down and the pull-up, of both signs, at ss_cold | `tests/powerup.test` cases powerup-3.3 on both kits, and powerup-3.5 for the old setting, which must get one wrong | every cell in its own sense |
+
 ## Benches
 
 | Bench | What it does | Figures |
@@ -198,16 +213,16 @@ The figures come from `bin/moot model --kit sky130` and `bin/moot model --kit ih
 | leakage | operating point of a cell in each stored state, bit lines at VDD, word line at VSS | hold_pa |
 | symmetry | reads the extracted netlist and compares Q with QB and each device with its rotated partner | storage_c_mismatch_pct, size_mismatch_count |
 | poweroff | powers up, writes 0 and then 1, switches off with the word line pulse and wait of `doc/poweroff.md`, and powers up again | restored, memory_uv, residual_mv, changed |
-| powerup | runs `benches/sky130/powerup.sp`, which powers the tile up from the operating point at VDD = 0, word lines at VSS and bit lines on VDD, at 10 us for the corner supply with steps of at most 10 ns, holds VDD past resolution for 100 ns, steps it to the corner supply and reads each row through the bit lines. Every storage node is also recorded by name (`xdut.x3_5_q` for row 3, column 5), on the clean tile and on the copy that the `pullup_widened` fault patches alike | ones_fraction, start_mv, unresolved, read_disagree |
+| powerup | runs `benches/sky130/powerup.sp`, which powers the tile up from the operating point at VDD = 0, word lines at VSS and bit lines on VDD, at 10 us for the corner supply, holds VDD past resolution for 100 ns, steps it to the corner supply and reads each row through the bit lines. It steps across each cell's snap by the monitors of `doc/step.md`. Every storage node is also recorded by name (`xdut.x3_5_q` for row 3, column 5), on the clean tile and on the copy that the `pullup_widened` fault patches alike | ones_fraction, start_mv, unresolved, read_disagree, step_growth |
 | pattern | two power-ups, each writing a checkerboard or its inverse through the bit lines and reading it back | errors |
-| powerup_noise | five power-ups of the tile in one run (`noise_powerups` in the configuration), with the noise sources that `bin/moot noise` sized for the corner on both storage nodes of every cell, each power-up with its own draws. Each starts from the operating point at VDD = 0, steps at most 10 ns and stops once every cell has resolved. It fails on a start above 0.1 mV, an unresolved cell, or a storage node outside the rails, which is what a source off its node gives. It writes the states to `states.txt` for `bin/moot fhd` | fhd_pct, the mean share of cells that differ from the first power-up, fhd_pairs_pct, the mean over all pairs, start_mv |
-| ramp_trend | the same with two power-ups at a 1 us ramp and two at a 100 us ramp | fhd_1us_pct, fhd_100us_pct, start_mv |
+| powerup_noise | five power-ups of the tile in one run (`noise_powerups` in the configuration), with the noise sources that `bin/moot noise` sized for the corner on both storage nodes of every cell, each power-up with its own draws. Each starts from the operating point at VDD = 0, steps as `powerup` does and stops once every cell has resolved. It fails on a start above 0.1 mV, an unresolved cell, or a storage node outside the rails, which is what a source off its node gives. It writes the states to `states.txt` for `bin/moot fhd` | fhd_pct, the mean share of cells that differ from the first power-up, fhd_pairs_pct, the mean over all pairs, start_mv, step_growth |
+| ramp_trend | the same with two power-ups at a 1 us ramp and two at a 100 us ramp | fhd_1us_pct, fhd_100us_pct, start_mv, step_growth |
 
 ## Files
 
 | Path | Holds |
 |---|---|
-| `bin/moot`, `moot/` | the command line and the Tcl package: kit fit, mismatch, model, butterfly geometry, comparison, power-ups, noise sizing, start-up statistics and the tile's reads |
+| `bin/moot`, `moot/` | the command line and the Tcl package: kit fit, mismatch, model, butterfly geometry, comparison, power-ups and their time step, regeneration, noise sizing, start-up statistics and the tile's reads |
 | `xschem/sky130/`, `xschem/sg13g2/` | schematics of the bitcell and the tap of each kit, and of the SKY130 tile, whose schematic `make_tile.tcl` writes |
 | `layout/common/` | drawing helpers and the tap script that both kits share |
 | `layout/sky130/`, `layout/sg13g2/` | each kit's geometry and its bitcell and placement scripts |
@@ -217,4 +232,4 @@ The figures come from `bin/moot model --kit sky130` and `bin/moot model --kit ih
 | `signoff/` | configuration, locked specification and pending list |
 | `lef/`, `lef/sg13g2/` | committed LEF of the cells and the row site of each kit |
 | `tests/` | tcltest files, `cases/` written here, `faults/` patches |
-| `doc/` | sizing analysis, model, noise and start-up guides, switch-off sequence and design review table |
+| `doc/` | sizing analysis, model, noise, power-up step and start-up guides, switch-off sequence and design review table |

@@ -37,7 +37,7 @@ Both inverters are sized, and each grid supply takes the larger of their densiti
 
 The unit source is ngspice's `trrandom`, not the `trnoise` of the plan. `trnoise` draws anew in every run whatever `.option seed` says, so no run of it repeats, while `trrandom` follows the seed. Both have a one-sided density of 2 NT at low frequencies for 1 V rms. `trrandom` gives the same draws again after `reset`, so a bench that repeats power-ups in one run must give each power-up sources of its own.
 
-The power-up decks integrate with gear. With ngspice's default trapezoidal rule, the SG13G2 cell at ss_cold with a +5 mV offset jumped from Q ahead to the other state in one step while resolving. `tests/powerup.test` keeps both runs, so a change in either shows.
+The power-up decks integrate with gear and step across each cell's snap as `doc/step.md` describes. With ngspice's default trapezoidal rule, the SG13G2 cell at ss_cold with a +5 mV offset jumped from Q ahead to the other state in one step while resolving. That was the first sign of a step too long for the snap (design review, finding 13), which `tests/powerup.test` now plants on both kits. The noiseless power-up of the window fails when one of its steps grows the cell's difference by more than half its local e-folding time.
 
 ## Results
 

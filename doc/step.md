@@ -1,0 +1,72 @@
+# Power-up time step
+
+A power-up decides each cell's state when its cross-coupled pair snaps. If ngspice steps across the snap in one long step, an implicit integrator can land the cell in the other state (design review, finding 13). This guide tells you how the project's power-up decks step, how fast the cell regenerates, and how every decision is proved converged.
+
+## How the decks step
+
+Every deck that decides a state by regeneration uses `moot/step.tcl`:
+
+| Setting | Value | Why |
+|---|---|---|
+| method | gear | the trapezoidal rule flipped a resolving cell in one step (R3.1) |
+| largest step | 10 ns | the bench step limit of R2.1a, kept away from the snaps |
+| monitor | a B source copying V(Q) - V(QB) onto a 20 pF capacitor of its own, on every cell | puts the cell's differential mode into ngspice's truncation estimate |
+| trtol | 0.125 | holds the steps short as a snap begins |
+| chgtol | 1 pC | the charge above which the estimate is relative |
+| solver | KLU | about a sixth faster on the extracted tile at ss_cold |
+
+The monitor loads no node of the circuit. Its capacitor holds 1 pC, the chgtol, at 50 mV of difference, so from there up the estimate is relative to the difference itself. For a difference that grows as exp(t / tau) under gear of order 2, the estimate then allows a step of about (27 trtol reltol)^(1/3) tau, which is 0.15 tau at trtol = 0.125 and the default reltol of 1e-3. Below 50 mV the cells grow slowly, and the floor keeps the noise of the first millivolts from cutting the steps of the noisy benches: a monitor of 1 nF, active from 1 mV, made a noisy ff_hot sample take 186 s against 100 s with 20 pF, for the same states (`signoff sim ... powerup_noise --corner ff_hot`, two samples each). The same chgtol leaves the devices' own charges, femtocoulombs, out of the estimate. Under the tight trtol they had cut the steps of every bit line read, 1094 time points of the read against 448 on the extracted tile at tt, for the same bits. Where the cells sit still, the largest step of 10 ns holds.
+
+KLU took an extracted ss_cold power-up from 55 s to 46 s and gave the same 64 states and the same time points as ngspice's default solver, and both kits' planted cases of the tests ended alike with either. An earlier trial of KLU, with the old step, had changed 18 and 22 of 64 ss_cold states (R5.3), because those states were the integrator's, not the cell's.
+
+The estimate alone does not prove anything. ngspice scales its truncation tolerance with the capacitor's current, so a step that jumps a cell across its snap makes its own large tolerance and can be accepted. What keeps the jump away is that the steps are already short when the snap starts. While the setting was chosen, single-cell probes outside the project planted 0.2, 1 and 10 mV of both signs on the pull-down and 1 mV on the pull-up at ss_cold. At trtol = 1 the SG13G2 cell with 1 mV on its pull-down still jumped to the wrong state, and with the 20 pF monitor 5 and 6 of the eight cells of SG13G2 and SKY130 crossed their snap in one step, one of each into the wrong state, while at 0.5 and 0.125 all eight cells of both kits took their own state, and without the monitor a trtol of 0.125 or 0.05 alone left 2 or 3 of the eight wrong on each kit. So the settings are held by the checks below, not by the formula, and the tests repeat the 1 mV cases.
+
+The tile's `powerup` deck switches its monitors off through a gate node 100 to 150 ns after the hold starts, by which every cell has resolved, so that they leave the reads alone. The noisy benches stop at resolution and keep them on.
+
+| Deck | Where |
+|---|---|
+| single-cell power-ups of `moot noise`, `moot regen` and the tests | `moot::powerup::deck` |
+| noisy single cells of `moot flips` | `moot::skew::flips_deck` |
+| the tile's `powerup` bench | `moot::tile::powerup_deck` on `benches/sky130/powerup.sp` |
+| the tile's `powerup_noise` and `ramp_trend` benches | `benches/sky130/powerup_noise.tcl` |
+| the tile timing of `make budget` | `benches/budget.tcl` |
+
+The response deck of `moot skew` keeps a plain largest step of 10 ns. It is read where the offset cell's difference has grown to 10 mV, before any cell snaps, and with the monitors its charge pulses drove the step below ngspice's least on SG13G2 at tt. The `pattern` and `poweroff` decks keep their own step settings. The pattern bench writes its states through the bit lines, far from balance, and was not proved by halving. The poweroff deck runs with tight tolerances and a time point every 20 ns through both ramps, and kept its states when those were cut to 5 ns over 12 samples at ss_cold (`doc/poweroff.md`), a proof that this step did not repeat.
+
+## How fast the cell regenerates
+
+`bin/moot regen` powers one cell up with 1 mV planted on its Q-side pull-down twice: at a fixed step of a 500 000th of the ramp (20 ps for the 10 us ramp) and as the benches step. From the fine run it takes the regeneration time constant, the shortest e-folding time of |V(Q) - V(QB)| over ten points while the difference lies between 1 mV and 90 % of the supply. It also gives the shortest e-folding time below 100 mV, where the cell is still close to linear. From the bench run it takes the step growth (below) and the largest step between 100 mV of difference and 90 % of the supply.
+
+    make regen      # tt, ss_cold and ff_hot of both kits, and the trend's 1 us and 100 us ramps at tt
+
+| Kit | Ramp | Corner | Regeneration time constant | at supply, difference | Below 100 mV | Bench step growth | Largest bench step, 100 mV to 90 % |
+|---|---|---|---|---|---|---|---|
+| SKY130 | 10 us | tt | 8.71 ns | 0.683 V, 582 mV | 74 ns | 0.131 | 8.99 ns |
+| SKY130 | 10 us | ss_cold | 0.622 ns | 1.135 V, 740 mV | 65.1 ns | 0.132 | 7.55 ns |
+| SKY130 | 10 us | ff_hot | 41.9 ns | 0.330 V, 51 mV | 41.9 ns | 0.219 | 10 ns |
+| SKY130 | 1 us | tt | 0.623 ns | 0.911 V, 705 mV | 8.51 ns | 0.126 | 0.903 ns |
+| SKY130 | 100 us | tt | 269 ns | 0.487 V, 329 mV | 616 ns | 0.037 | 10 ns |
+| SG13G2 | 10 us | tt | 24.2 ns | 0.381 V, 316 mV | 85.9 ns | 0.114 | 8.44 ns |
+| SG13G2 | 10 us | ss_cold | 0.716 ns | 0.728 V, 489 mV | 56.2 ns | 0.122 | 3.74 ns |
+| SG13G2 | 10 us | ff_hot | 56.1 ns | 0.116 V, 34 mV | 56.1 ns | 0.156 | 10 ns |
+
+The figures come from one `make regen` on the tree of this change. The cell regenerates fastest at ss_cold and at the 1 us ramp, where it decides at a high supply with fast devices. There the time constant falls below 1 ns only in the last part of the snap, above a few hundred millivolts of difference. Below 100 mV the difference grows with e-folding times of 40 to 90 ns at every 10 us corner, so a step of 10 ns there is safe, and the long steps of the last column sit at the lower edge of the band. What matters is each step against the cell's growth at that moment, which the step growth measures. In every run the bench's step ended the cell in the fine run's state.
+
+## How each decision is proved
+
+**Step growth, in every run.** `moot::step::growth` takes the largest change of any cell's V(Q) - V(QB) in one step, as ln(1 + |change| / |difference at the step's start|), over the steps that start with a difference between 50 mV and 90 % of the supply. A step of h across a growth of time constant tau gives h / tau, and a step that reverses a cell gives at least ln 2 = 0.69. The limit is 0.5, half the local e-folding time. Below 50 mV a cell grows slowly, but noise and a cell that crosses zero change its difference by a large share of itself in a short step: with a floor of 10 mV, a cell of the 1 us trend that crossed zero at 12 mV/ns read 0.43 in a step of 0.5 ns. In the probes of this change and in runs of the old noisy bench, every step that reversed a cell started from 0.125 V of difference or more.
+
+| Where | Figure | Limit |
+|---|---|---|
+| `powerup` bench, every sample and corner | `powerup_step` row, own | at most 0.5 |
+| `powerup_noise` bench | `noise_step` row, own | at most 0.5 |
+| `ramp_trend` bench | `trend_step` row, own | at most 0.5 |
+| `moot noise`, `moot flips` | the run fails above the limit | 0.5 |
+
+**Halving, in the tests.** `tests/tile.test` case tile-6.1 runs the bench's deck writer on the schematic tile of one fixed mismatch draw (seed 1) at tt, ss_cold and ff_hot, once as the bench runs it and once with half the largest step and an eighth of trtol, which halves the step that the monitors allow. Every cell must take the same state in both.
+
+**Planted offsets, in the tests.** `tests/powerup.test` cases powerup-3.3 plant 1 mV on the pull-down and on the pull-up, of both signs, at ss_cold on both kits, and each cell must end in its own sense. Cases powerup-3.5 run the same decks with the old setting, without the monitor and with ngspice's default trtol, and at least one of the four must end wrong, which shows that the case can fail.
+
+## Cost
+
+The monitors and the tighter trtol add time points at each snap and wherever the rest of the circuit changes fast. On the schematic tile of seed 1, single-threaded on the machine of this change, one power-up of the `powerup` bench took 14.2 s, 14.9 s and 12.4 s at tt, ss_cold and ff_hot with the old step, and 20.8 s, 41.0 s and 16.3 s with this one. A noisy sample of five power-ups took about twice as long as before. The README's budget gives the CI figures.
