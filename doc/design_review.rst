@@ -76,14 +76,14 @@ test.
        instances, the ones fraction on the widened pull-up copy.
      - ``bin/moot flips`` plants 1 and 2 sigma_n with 400 noisy power-ups each and
        fits sigma_n by probit (``make compare``, ``doc/skew.md``): within 11 % of
-       the prediction at tt and ff_hot of both kits. CI runs 100 power-ups at
-       1 sigma_n at tt with a window derived to reject a factor of 2.
+       the prediction at tt, ss_cold and ff_hot of both kits since step 8 (R8.1).
+       CI runs 100 power-ups at 1 sigma_n at tt and ss_cold with a window derived
+       to reject a factor of 2.
        ``tests/skew.test`` also moves the ones fraction up with a wider Q-side
-       pull-up, predicted and simulated. At ss_cold the comparison fails on both
-       kits and stays a listed miss. ``make compare`` also sets the FHD of 12
+       pull-up, predicted and simulated. ``make compare`` also sets the FHD of 12
        extracted tiles, all 15 pairs of 6 power-ups each, against the arccos
        formula with ``bin/moot fhd`` (``doc/skew.md``): 1.108 times the model at
-       tt, 0.613 at ff_hot and 31 at ss_cold, where the model misses. CI pools the
+       tt, 0.613 at ff_hot and 1.926 at ss_cold. CI pools the
        four tiles of its signoff run at tt and ff_hot against a bound of 1.414,
        which passes a doubled sigma_n 15 % of the time, as ``doc/skew.md``
        derives; one tile alone cannot tell a factor of 2.
@@ -250,10 +250,14 @@ test.
      - medium
      - The ss_cold FHD is to come from the tile's noisy bench by simulation, not
        from the prediction.
-     - Listed misses ``skew-8.sky130.ss_cold`` and ``skew-8.ihp-sg13g2.ss_cold``
-       in ``tests/misses.txt``. The tile's ``powerup_noise`` bench gives the
-       ss_cold FHD by simulation, 22.7 and 13.3 % in its two samples against the
-       15 % limit, a pending row.
+     - Step 8 found the cause: the decks stepped across the snap in one step
+       (R8.1). With converged steps the 400 flips of ``make compare`` put sigma_n
+       at 0.978 and 1.012 times the prediction at ss_cold on SKY130 and SG13G2,
+       and the tile's ss_cold FHD is 1.09 % over 12 tiles against a model of
+       0.56 % (``doc/skew.md``). ``fhd_extremes`` is met in the CI signoff run.
+       The short form ``skew-8.sky130.ss_cold`` counts 25 flips, outside its
+       window of 7 to 22 although sigma_n holds, and stays a listed miss;
+       ``skew-8.ihp-sg13g2.ss_cold`` passes with 13.
    * - R5.1
      - Found while building the tile. Magic saved the tile with the absolute path
        of the project's own built cells, and the tile script loaded an earlier

@@ -2,7 +2,7 @@
 
 MOOT (Mismatch-Ordered Onset Tool) sizes power-up-fingerprint SRAM. It turns the analytical start-up model of the 6T cell from *Modeling SRAM Start-up Characteristics For Physical Unclonable Functions* (chapter 4) into device sizes, and proves them on a fingerprint bitcell, its 8x8 tile and a StrongARM bit line latch, on SKY130 and SG13G2, over -40 to 125 C.
 
-This release holds the SKY130 bitcell `puf_cell`, its tap `puf_tap` and the fingerprint tile `puf_tile8` from schematic to a signed-off layout, the SG13G2 bitcell and tap from schematic to layout, and the first parts of the tool: `bin/moot` fits the square-law model to both kits and compares it with ngspice, measures the devices' mismatch, sizes the storage-node noise of the power-up benches, and predicts the start-up statistics. The tile's noisy power-up benches give the FHD between power-ups. The sizing step, the latch and the SG13G2 tile follow in later steps, and `signoff/pending` lists each of them.
+This release holds the SKY130 bitcell `puf_cell`, its tap `puf_tap` and the fingerprint tile `puf_tile8` from schematic to a signed-off layout, the SG13G2 bitcell and tap from schematic to layout, and the first parts of the tool: `bin/moot` fits the square-law model to both kits and compares it with ngspice, measures the devices' mismatch, sizes the storage-node noise of the power-up benches, and predicts the start-up statistics. The tile's noisy power-up benches give the FHD between power-ups. Every power-up deck steps across each cell's snap in steps shorter than its regeneration time constant, and every state that a bench reports is proved against that step (`doc/step.md`). The sizing step, the latch and the SG13G2 tile follow in later steps, and `signoff/pending` lists each of them.
 
 ## The bitcell
 
@@ -129,7 +129,7 @@ Figures of the extracted bitcell and tile from `signoff run signoff/puf_sky130.t
 | cell area | at most 8 um2 | 6.99 um2 | 1.01 um2 | cell outline |
 | Q against QB capacitance | at most 1 % | 0 % | 1 % | extracted netlist |
 | device size mismatch | at most 0 | 0 | | extracted netlist |
-| ones fraction of the tile | 0.45 to 0.55 | 0.514 | 0.036 | ss_cold, mean of 20 samples (tt 0.510, ff_hot 0.498) |
+| ones fraction of the tile | 0.45 to 0.55 | 0.510 | 0.040 | tt and ss_cold, mean of 20 samples each (ff_hot 0.498) |
 | bits read wrong, checkerboard and inverse | at most 0 | 0 | | tt, ss_cold, ff_hot |
 | written state back after the switch-off sequence (own row) | at most 0 | 0 | | tt, ss_cold, ff_hot, 20 samples each |
 | shift of V(Q) - V(QB) at the next ramp by the written state (own row) | at most 100 uV | 4.07 uV | 96 uV | ss_cold, sample 4 |
@@ -137,18 +137,21 @@ Figures of the extracted bitcell and tile from `signoff run signoff/puf_sky130.t
 | largest storage node voltage of the tile at the ramp start (own row) | at most 0.1 mV | 1.1e-14 mV | 0.1 mV | ff_hot, sample 11 |
 | cells of the tile not resolved when the ramp stops (own row) | at most 0 | 0 | | tt, ss_cold, ff_hot, 20 samples each |
 | cells whose bit line read differs from their storage nodes (own row) | at most 0 | 0 | | tt, ss_cold, ff_hot, 20 samples each |
+| step growth of the tile's power-ups (own row) | at most 0.5 | 0.244 | 0.256 | ff_hot, sample 19 |
 | FHD between noisy power-ups, tt | at most 10 % | 1.56 % | 8.4 % | sample 1, the other 0 % |
-| FHD between noisy power-ups, ss_cold and ff_hot | at most 15 % | 22.7 %, missed | | ss_cold, sample 1 (ff_hot 0.8 and 1.6 %) |
-| FHD at a 1 us ramp, tt (printed only) | none | 12.5 % | | sample 1, the other 7.8 % |
+| FHD between noisy power-ups, ss_cold and ff_hot | at most 15 % | 1.95 % | 13.0 % | ss_cold, sample 1 |
+| step growth of the noisy power-ups (own row) | at most 0.5 | 0.151 | 0.349 | ss_cold, sample 1 |
+| FHD at a 1 us ramp, tt (printed only) | none | 1.56 % | | sample 1, the other 0 % |
 | FHD at a 100 us ramp, tt (printed only) | none | 0 % | | both samples |
+| step growth of the 1 us and 100 us power-ups (own row) | at most 0.5 | 0.194 | 0.306 | tt, sample 1 |
 
-The read SNM at the skewed corners is the tightest row of the bitcell. Outside the specification's points, 20 mismatch samples of the schematic at sf_hot, 1.98 V and 125 C gave 142 mV (`signoff sim signoff/puf_sky130.toml butterfly --corner sf_hot --schematic`). The ones fraction is tightest at ss_cold, 2.6 times the sampling sigma of 0.014 that 1280 cells give inside the band's upper edge. About a third of the cells at ss_cold take a state that the integrator's time points decide, not their mismatch (`doc/design_review.rst`, R5.3), so that corner's figure moves by a few hundredths between decks that differ only after the decision.
+The read SNM at the skewed corners is the tightest row of the bitcell. Outside the specification's points, 20 mismatch samples of the schematic at sf_hot, 1.98 V and 125 C gave 142 mV (`signoff sim signoff/puf_sky130.toml butterfly --corner sf_hot --schematic`). The ones fraction lies 2.9 times the sampling sigma of 0.014 that 1280 cells give inside the band's upper edge at tt and ss_cold. Before the power-up step of `doc/step.md`, about a third of the cells at ss_cold took a state that the integrator's time points decided, not their mismatch (`doc/design_review.rst`, R5.3 and R8.1), and the ss_cold FHD read 22.7 %. The step growth rows show every step of every tile power-up at under half the cell's local e-folding time.
 
 The rows marked "own row" are the project's, in `signoff/puf_sky130.toml`. The switch-off rows prove the sequence of `doc/poweroff.md`, which a user must follow so that a short power-off does not bring back written data instead of the fingerprint. The tile rows come from the same `powerup` runs as the ones fraction and prove what it relies on: a start from 0 V, every cell resolved before VDD steps, and a bit line read that agrees with the storage nodes.
 
 The powerup bench holds VDD at 85 % of the corner supply below 0 C and at 55 % above, the fixed step points closest past resolution that its `powerup_unresolved` row allows. The slowest cell resolves at 1.276 V against a hold of 1.377 V at ss_cold (sample 10), at 0.794 V against 0.990 V at tt (sample 8) and at 0.507 V against 1.089 V at ff_hot (sample 10), from the storage nodes that the bench records in the same run.
 
-The same run passes drc, lvs of `puf_cell` and `puf_tile8`, pex, lef, the lock and the five planted faults below. lvs of `puf_tap` stays open on a `tool:` row, because signoff's lvs refuses a cell without devices. `tests/tap.test` stands in for it. The FHD at ss_cold misses its limit and stays on the pending list with its figures, since about a third of the cells there are not set by their mismatch (`doc/design_review.rst`, R4.2 and R5.3). The sizing step has to move that decision.
+The same run passes drc, lvs of `puf_cell` and `puf_tile8`, pex, lef, the lock and the five planted faults below. lvs of `puf_tap` stays open on a `tool:` row, because signoff's lvs refuses a cell without devices. `tests/tap.test` stands in for it. Every row of the SKY130 specification is met.
 
 | Fault | Patch | Must fail | Caught by |
 |---|---|---|---|
@@ -156,9 +159,9 @@ The same run passes drc, lvs of `puf_cell` and `puf_tile8`, pex, lef, the lock a
 | Q shorted to BL | `tests/faults/storage_short.patch` | lvs of puf_cell | ports BL and Q shorted |
 | extra metal 1 on Q only | `tests/faults/storage_metal.patch` | storage_c_symmetry | 17.5 % |
 | switch-off sequence without its word line pulse | `tests/faults/poweroff_no_pulse.patch` | poweroff_restored | 1 |
-| Q-side pull-up of the cell drawn 0.45 um wide instead of 0.42 um | `tests/faults/pullup_widened.patch` | ones_fraction | 0.585 at tt |
+| Q-side pull-up of the cell drawn 0.45 um wide instead of 0.42 um | `tests/faults/pullup_widened.patch` | ones_fraction | 0.627 at ss_cold |
 
-The widened pull-up moves the ones fraction up, as it must, from 0.510 to 0.585 at tt, from 0.514 to 0.557 at ss_cold and from 0.498 to 0.523 at ff_hot, the means of 20 samples each from the fault run of the same signoff run. tt leaves the band by 0.035, 2.5 times the sampling sigma, and ss_cold by 0.007. At ff_hot the wider pull-up counts for less and the fraction stays inside.
+The widened pull-up moves the ones fraction up, as it must, from 0.510 to 0.585 at tt, from 0.510 to 0.627 at ss_cold and from 0.498 to 0.523 at ff_hot, the means of 20 samples each from the fault run of the same signoff run. ss_cold leaves the band by 0.077, 5.5 times the sampling sigma, and tt by 0.035. At ff_hot the wider pull-up counts for less and the fraction stays inside. At ss_cold, where the pull-up outweighs the pull-down 19 times at the decision (`doc/skew.md`), the converged step lets the widened device show fully; before it the fault moved ss_cold only to 0.557.
 
 ## Budget
 
@@ -187,9 +190,9 @@ One power-up of the extracted tile with its reads takes 5.2 s at tt, 7.8 s at ss
 
 The figures come from `bin/moot model --kit sky130` and `bin/moot model --kit ihp-sg13g2`. At ss_cold the model has no prediction on either kit, because the fitted Vtn + |Vtp| exceeds the corner's supply. `doc/model.md` gives that miss with its figures.
 
-`bin/moot kit` also measures 200 mismatch pairs at each drawn size and a grid around it. The pull-down pair differs by 86.4 mV rms on SKY130 and 28.5 mV on SG13G2 (`make kit`). `bin/moot noise` finds each corner's decision window from a noiseless power-up and sizes the storage-node noise sources there from `.noise`, and `doc/noise.md` is its guide. `bin/moot skew` predicts sigma_m, sigma_n, the fully-skewed mismatch, the cell classes, the ones fraction and the FHD, and `bin/moot flips` checks sigma_n against noisy power-ups, within 11 % at tt and ff_hot of both kits but about 3 times off at ss_cold (`doc/skew.md`, from `make compare`).
+`bin/moot kit` also measures 200 mismatch pairs at each drawn size and a grid around it. The pull-down pair differs by 86.4 mV rms on SKY130 and 28.5 mV on SG13G2 (`make kit`). `bin/moot noise` finds each corner's decision window from a noiseless power-up and sizes the storage-node noise sources there from `.noise`, and `doc/noise.md` is its guide. `bin/moot skew` predicts sigma_m, sigma_n, the fully-skewed mismatch, the cell classes, the ones fraction and the FHD, and `bin/moot flips` checks sigma_n against noisy power-ups, within 11 % at tt, ss_cold and ff_hot of both kits (`doc/skew.md`, from `make compare`).
 
-`bin/moot fhd` sets the tile's FHD over all pairs of noisy power-ups beside the model's arccos formula. Over 12 extracted tiles of 6 power-ups each, the bench gives 1.10 % against the model's 0.99 % at tt, 0.73 % against 1.19 % at ff_hot, and 17.7 % against 0.56 % at ss_cold, where the model misses (`doc/skew.md`, from `make compare`). After the signoff run, CI pools the four tiles that the run simulates at tt and ff_hot and fails when their FHD exceeds 1.414 times the model's, a bound that `doc/skew.md` derives.
+`bin/moot fhd` sets the tile's FHD over all pairs of noisy power-ups beside the model's arccos formula. Over 12 extracted tiles of 6 power-ups each, the bench gives 1.10 % against the model's 0.99 % at tt, 0.73 % against 1.19 % at ff_hot, and 1.09 % against 0.56 % at ss_cold (`doc/skew.md`, from `make compare`). The model's FHD is thus about 1.6 times high at ff_hot and 2 times low at ss_cold, while its sigma_n holds at both. After the signoff run, CI pools the four tiles that the run simulates at tt and ff_hot and fails when their FHD exceeds 1.414 times the model's, a bound that `doc/skew.md` derives.
 
 ## The power-up step
 

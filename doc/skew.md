@@ -67,22 +67,22 @@ From `make skew`, on the schematic netlists at a 10 us ramp.
 
 Each power-up is one cell of a deck of 100 with its own noise sources from `noise.spice`, the planted offset in series with the Q-side pull-down's gate, and a fixed seed for each deck. A flip is a power-up that ends against the offset. At 1 sigma_n a right sigma_n flips 15.9 %; a sigma_n twice as large flips 30.9 %, half as large 2.3 %.
 
-From `bin/moot flips --kit KIT --corner CORNER --sigmas 1,2 --runs 400 --jobs 4`, which `make compare` runs with two jobs and the same seeds:
+From `bin/moot flips --kit KIT --corner CORNER --sigmas 1,2 --runs 400 --jobs 1`, one kit and corner a core, with the seeds that `make compare` uses. The decks step across each cell's snap as `doc/step.md` describes, and each deck fails when a step grows a cell's difference by more than half its local e-folding time.
 
 | Kit | Corner | Flips at 1 sigma_n | Flips at 2 sigma_n | sigma_n by probit (mV) | Probit over predicted |
 |---|---|---|---|---|---|
 | SKY130 | tt | 17.5 % | 3.5 % | 9.28 | 1.097 |
-| SKY130 | ss_cold | 35.5 % | 29.8 % | 26.1 | 3.48 |
+| SKY130 | ss_cold | 18.5 % | 1.8 % | 7.32 | 0.978 |
 | SKY130 | ff_hot | 17.5 % | 1.5 % | 2.23 | 0.948 |
 | SG13G2 | tt | 15.2 % | 4.0 % | 6.68 | 1.104 |
-| SG13G2 | ss_cold | 35.8 % | 24.2 % | 22.4 | 2.84 |
+| SG13G2 | ss_cold | 13.5 % | 2.8 % | 7.99 | 1.012 |
 | SG13G2 | ff_hot | 14.5 % | 2.0 % | 2.64 | 0.968 |
 
-At tt and ff_hot of both kits the probit lies within 11 % of the prediction. At ss_cold on both kits it does not: the flips barely fall from 1 to 2 sigma_n, so the noise there is not normal at all and no single sigma_n describes it. The linear method cannot follow what decides those cells, and its ss_cold figures, the FHD among them, are too optimistic. The tile's noisy bench will give the ss_cold FHD by simulation. The two ss_cold cases of the short form stay in `tests/skew.test` as listed misses.
+The probit lies within 11 % of the prediction at every corner of both kits. Before step 8 the decks took a largest step of 10 ns without the monitors, and at ss_cold they flipped 35.5 % and 29.8 % on SKY130 and 35.8 % and 24.2 % on SG13G2, 3.48 and 2.84 times the predicted sigma_n. Those flips were the integrator's: a step longer than the snap reversed cells whatever their offset (design review, finding 13). The same decks at tt and ff_hot gave the same counts before and after, since the cells there regenerate slowly against the step.
 
 ### The short form
 
-CI runs 100 power-ups at the predicted 1 sigma_n on each kit at tt and passes on 7 to 22 flips. The window's ends are the midpoints on the probit scale between the prediction and a factor of 2 either way: Phi(-1.5) = 6.7 % and Phi(-0.75) = 22.7 %. For a right sigma_n the count is binomial with a mean of 15.9 and a sigma of 3.7, inside the window 96 % of the time; a sigma_n twice too small (30.9 % expected) passes 3 % of the time and one twice too large (2.3 %) under 1 %. Its seeds are fixed, so a run repeats. The run of `make test` for this change counted 15 flips on each kit.
+CI runs 100 power-ups at the predicted 1 sigma_n on each kit at tt and at ss_cold and passes on 7 to 22 flips. The window's ends are the midpoints on the probit scale between the prediction and a factor of 2 either way: Phi(-1.5) = 6.7 % and Phi(-0.75) = 22.7 %. For a right sigma_n the count is binomial with a mean of 15.9 and a sigma of 3.7, inside the window 96 % of the time; a sigma_n twice too small (30.9 % expected) passes 3 % of the time and one twice too large (2.3 %) under 1 %. Its seeds are fixed, so a run repeats. Its 100 power-ups are the first deck of the 400 above: 15 flips on each kit at tt, 13 on SG13G2 at ss_cold, and 25 on SKY130 at ss_cold. That last count lies outside the window although the 400 runs put sigma_n within 3 % of the prediction there, one of the 4 % of right runs that the window fails, and it stays in `tests/skew.test` as a listed miss.
 
 ## The tile's FHD against the model
 
@@ -96,10 +96,12 @@ Each run writes its states to `states.txt`. `bin/moot fhd` takes each instance's
 | Corner | Bench FHD, mean of 12 (%) | Least and greatest instance (%) | Model (%) | Bench over model |
 |---|---|---|---|---|
 | tt | 1.102 | 0.00, 2.71 | 0.995 | 1.108 |
-| ss_cold | 17.700 | 12.08, 22.50 | 0.563 | 31.4 |
+| ss_cold | 1.085 | 0.00, 2.71 | 0.563 | 1.926 |
 | ff_hot | 0.729 | 0.00, 1.67 | 1.189 | 0.613 |
 
-These figures come from one run of the two commands above, on the tree of this change, three jobs at a time. At tt the bench lies 11 % above the model, as the probit of the single-cell flips does (1.097). At ff_hot it lies 39 % below. The model puts 3.3 % of its chance at or below that ratio, so the model is about 1.6 times high there. The flips put sigma_n within 5 % at ff_hot, so the gap is more likely in sigma_m or in the pull-up weight than in the noise. At ss_cold the model misses by a factor of 31, for the reason given above: there the state is not set by a linear sum of offset and noise charge, and the bench's 12 to 23 % is the figure to use.
+These figures come from one run of the two commands above, on the tree of step 8, four jobs at a time at ss_cold and tt and one at ff_hot. At tt the bench lies 11 % above the model, as the probit of the single-cell flips does (1.097). At ff_hot it lies 39 % below. The model puts 3.3 % of its chance at or below that ratio, so the model is about 1.6 times high there. At ss_cold it lies 1.93 times above, where the model gives a ratio within 1.414 89 % of the time, so the model is about 2 times low there. The flips put sigma_n within 6 % at both corners, so both gaps are more likely in sigma_m, through the pull-up weight that multiplies the pull-up mismatch (19 at ss_cold, 0.71 at ff_hot), than in the noise.
+
+Before step 8 the ss_cold bench gave 17.7 %, 31 times the model, with 12.1 to 22.5 % over the 12 tiles. A third of its cells took states that the integrator's time points chose (design review, R5.3 and R8.1). With the steps converged the ss_cold FHD is 1.09 %, well inside the specification's 15 %.
 
 ### The short form in CI
 
