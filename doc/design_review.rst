@@ -67,7 +67,7 @@ test.
        ngspice thread, the spec and faults groups of the CI signoff run, and the
        noisy benches of both kits estimated from ``benches/budget.tcl``
        (``make budget``), with the SKY130 noisy benches measured on the
-       extracted tile.
+       extracted tile. Since step 8 the CI run is over the limit (finding 12).
    * - 5
      - Statistical predictions compared where the comparison cannot fail (zero
        flips at 3.09 sigma_n, FHD of 2 instances).
@@ -172,8 +172,12 @@ test.
        extracted tile: NT is at its 10 ns bound at every corner, and the
        resolution stop lies within 0.1 us of the point where every cell passes
        half the supply, so neither leaves time to cut. The merged ``powerup``
-       bench removed 60 power-ups. The budget for both kits with the latch does
-       not close yet (README).
+       bench removed 60 power-ups. The converged step of R8.1 made a tile
+       power-up 1.3 to 2.2 times as long and SG13G2's schematic tile 1.19 times
+       SKY130's. ``.ci/run`` now takes 67 minutes here, over the limit, and both
+       kits with tiles and latches project to about 120; the README's Budget
+       section lists the short forms that shrink and what each keeps judging.
+       The budget does not close.
    * - R2.1
      - Second review. At -40 C a written cell whose supply is off for 10 ms keeps
        tens of millivolts on its storage nodes, so the next ramp returns the
@@ -331,8 +335,11 @@ test.
        was halved (R5.3).
      - high
      - Every power-up deck puts a monitor on each cell, a B source that copies
-       V(Q) - V(QB) onto a 1 nF capacitor, and runs with trtol = 0.125, so that
+       V(Q) - V(QB) onto a 20 pF capacitor, and runs with trtol = 0.125, so that
        ngspice's truncation estimate holds the steps short as each snap begins.
+       The issue's other lead, ``newtrunc`` at a reltol of 1e-4 without
+       monitors, left 15 of 64 cells of the extracted ss_cold tile against a
+       reference at 0.2 ns steps, and 6 at 5e-5 (``doc/step.md``).
        Each run measures its largest step growth, the change of any cell's
        difference in one step on a log scale from 50 mV to 90 % of the supply,
        against half the local e-folding time.

@@ -117,7 +117,7 @@ The project needs the `signoff` command, which judges what the project builds. O
 
 Each configuration includes its kit's locked specification, `signoff/puf_sky130.limits.toml` or `signoff/puf_sg13g2.limits.toml`, and `signoff/pending` lists what is open and why. A run ends in SIGNOFF OPEN while rows stay on that list. The SG13G2 figures are in the section on its bitcell above.
 
-Figures of the extracted bitcell and tile from `signoff run signoff/puf_sky130.toml` (its table is `build/signoff/puf_sky130/spec/table.md`):
+Figures of the extracted bitcell and tile from `signoff run signoff/puf_sky130.toml` in `.ci/run` on a clean clone of the commit that gave the converged figures in this guide (its table is `build/signoff/puf_sky130/spec/table.md`):
 
 | Row | Limit | Worst | Margin | Where |
 |---|---|---|---|---|
@@ -132,24 +132,24 @@ Figures of the extracted bitcell and tile from `signoff run signoff/puf_sky130.t
 | ones fraction of the tile | 0.45 to 0.55 | 0.510 | 0.040 | tt and ss_cold, mean of 20 samples each (ff_hot 0.498) |
 | bits read wrong, checkerboard and inverse | at most 0 | 0 | | tt, ss_cold, ff_hot |
 | written state back after the switch-off sequence (own row) | at most 0 | 0 | | tt, ss_cold, ff_hot, 20 samples each |
-| shift of V(Q) - V(QB) at the next ramp by the written state (own row) | at most 100 uV | 4.07 uV | 96 uV | ss_cold, sample 4 |
+| shift of V(Q) - V(QB) at the next ramp by the written state (own row) | at most 100 uV | 4.49 uV | 95.5 uV | tt, sample 12 |
 | common charge left on Q and QB 1 us after the pulse (own row, printed only) | none | 91 mV below VSS | | largest of 60 samples |
-| largest storage node voltage of the tile at the ramp start (own row) | at most 0.1 mV | 1.1e-14 mV | 0.1 mV | ff_hot, sample 11 |
+| largest storage node voltage of the tile at the ramp start (own row) | at most 0.1 mV | 1.5e-14 mV | 0.1 mV | ff_hot, sample 16 |
 | cells of the tile not resolved when the ramp stops (own row) | at most 0 | 0 | | tt, ss_cold, ff_hot, 20 samples each |
 | cells whose bit line read differs from their storage nodes (own row) | at most 0 | 0 | | tt, ss_cold, ff_hot, 20 samples each |
-| step growth of the tile's power-ups (own row) | at most 0.5 | 0.244 | 0.256 | ff_hot, sample 19 |
+| step growth of the tile's power-ups (own row) | at most 0.5 | 0.249 | 0.251 | ff_hot, sample 17 |
 | FHD between noisy power-ups, tt | at most 10 % | 1.56 % | 8.4 % | sample 1, the other 0 % |
 | FHD between noisy power-ups, ss_cold and ff_hot | at most 15 % | 1.95 % | 13.0 % | ss_cold, sample 1 |
-| step growth of the noisy power-ups (own row) | at most 0.5 | 0.151 | 0.349 | ss_cold, sample 1 |
+| step growth of the noisy power-ups (own row) | at most 0.5 | 0.152 | 0.348 | ss_cold, sample 1 |
 | FHD at a 1 us ramp, tt (printed only) | none | 1.56 % | | sample 1, the other 0 % |
 | FHD at a 100 us ramp, tt (printed only) | none | 0 % | | both samples |
-| step growth of the 1 us and 100 us power-ups (own row) | at most 0.5 | 0.194 | 0.306 | tt, sample 1 |
+| step growth of the 1 us and 100 us power-ups (own row) | at most 0.5 | 0.173 | 0.327 | tt, sample 1 |
 
 The read SNM at the skewed corners is the tightest row of the bitcell. Outside the specification's points, 20 mismatch samples of the schematic at sf_hot, 1.98 V and 125 C gave 142 mV (`signoff sim signoff/puf_sky130.toml butterfly --corner sf_hot --schematic`). The ones fraction lies 2.9 times the sampling sigma of 0.014 that 1280 cells give inside the band's upper edge at tt and ss_cold. Before the power-up step of `doc/step.md`, about a third of the cells at ss_cold took a state that the integrator's time points decided, not their mismatch (`doc/design_review.rst`, R5.3 and R8.1), and the ss_cold FHD read 22.7 %. The step growth rows show every step of every tile power-up at under half the cell's local e-folding time.
 
 The rows marked "own row" are the project's, in `signoff/puf_sky130.toml`. The switch-off rows prove the sequence of `doc/poweroff.md`, which a user must follow so that a short power-off does not bring back written data instead of the fingerprint. The tile rows come from the same `powerup` runs as the ones fraction and prove what it relies on: a start from 0 V, every cell resolved before VDD steps, and a bit line read that agrees with the storage nodes.
 
-The powerup bench holds VDD at 85 % of the corner supply below 0 C and at 55 % above, the fixed step points closest past resolution that its `powerup_unresolved` row allows. The slowest cell resolves at 1.276 V against a hold of 1.377 V at ss_cold (sample 10), at 0.794 V against 0.990 V at tt (sample 8) and at 0.507 V against 1.089 V at ff_hot (sample 10), from the storage nodes that the bench records in the same run.
+The powerup bench holds VDD at 85 % of the corner supply below 0 C and at 55 % above, the fixed step points closest past resolution that its `powerup_unresolved` row allows. The slowest cell reaches 90 % of the supply at 1.296 V against a hold of 1.377 V at ss_cold (sample 10), at 0.795 V against 0.990 V at tt (sample 8) and at 0.506 V against 1.089 V at ff_hot (sample 10), from the storage nodes that the bench recorded in the trial run of the Budget section, whose benches are those of this release.
 
 The same run passes drc, lvs of `puf_cell` and `puf_tile8`, pex, lef, the lock and the five planted faults below. lvs of `puf_tap` stays open on a `tool:` row, because signoff's lvs refuses a cell without devices. `tests/tap.test` stands in for it. Every row of the SKY130 specification is met.
 
@@ -165,19 +165,48 @@ The widened pull-up moves the ones fraction up, as it must, from 0.510 to 0.585 
 
 ## Budget
 
-CI must end within 60 minutes on two cores, and the project holds it to 45. `.ci/run` on a clean clone of the commit that brought the SG13G2 bitcell, on two cores with an empty HOME, took 32 min 47 s. Of that, the build and tests took 9 min 7 s, `signoff run signoff/puf_sky130.toml` 938 s (spec 581 s, faults 356 s) and `signoff run signoff/puf_sg13g2.toml` 482 s (spec 174 s, faults 306 s). The plan also holds each configuration under 20 minutes, which SKY130 meets by 4.4 minutes and SG13G2 by 12. `.ci/run` prints each run's wall time. The CI run before the SG13G2 bitcell, of the commit that merged the power-up check into the powerup bench, took 27 min 52 s with a SKY130 run of 1033 s, so the two SKY130 runs of the same work differ by 95 s, which is how much the host moves the figures.
+CI must end within 60 minutes on two cores, and today it does not. `.ci/run` builds and tests first, then signs off both configurations side by side.
+
+`.ci/run` on a clean clone of the commit that gave the converged figures in this guide, on two cores of the machine of step 8 with an empty HOME, passed in 67 min 10 s: 17 min 3 s for the build and tests, then 3006 s for `signoff run signoff/puf_sky130.toml` (spec 2093 s, faults 912 s) with `signoff run signoff/puf_sg13g2.toml` beside it in 1175 s (spec 490 s, faults 683 s). A trial that ran the tests beside the two sign-off runs, in a copy of the built tree, was slower, 92 min 52 s in all: the two cores were already full, and the tests took 2316 s there, SG13G2 1804 s and SKY130 5183 s. Before the converged power-up step the same machine ran the CI of the commit that mended the design review in 37 min 30 s, and the project's CI recorded 3613 s for that commit, so its host may run up to 1.6 times slower than the figures here.
+
+The converged step of `doc/step.md` costs most at ss_cold, where every cell snaps within a nanosecond. One power-up of the extracted tile in the `powerup` deck with its reads, on one thread, took:
+
+| Step | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| largest step 10 ns, default step control (before step 8) | 12.5 s | 20.3 s | 7.7 s |
+| monitors and trtol of `moot::step` (step 8) | 16.3 s | 45.6 s | 11.6 s |
+
+`make budget` times one power-up of each tile on one thread with the step of `moot::step`, noiseless to 80 % of the supply and noisy to resolution. Its run on the tree of step 8:
+
+| Kit | Tile | Run | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| SKY130 | extracted | noiseless | 18.8 s | 44.5 s | 12.8 s |
+| SKY130 | extracted | noisy | 29.7 s | 68.2 s | 27.5 s |
+| SKY130 | schematic | noiseless | 16.4 s | 34.3 s | 14.1 s |
+| SKY130 | schematic | noisy | 25.0 s | 65.2 s | 29.9 s |
+| SG13G2 | schematic | noiseless | 13.3 s | 54.5 s | 9.4 s |
+| SG13G2 | schematic | noisy | 21.9 s | 74.4 s | 19.5 s |
+
+SG13G2's schematic tile now costs 1.19 times SKY130's noiseless and 0.96 times its noisy, against 0.62 and 0.70 with the old step, because its cell snaps at ss_cold as fast as SKY130's.
 
 | Item | Runs | SKY130 | SG13G2 |
 |---|---|---|---|
-| build, model fit, mismatch, noise sizing, start-up predictions, KLayout LVS and tests, both kits | `make all test` | 9.1 measured | (in SKY130) |
-| bitcell rows and their faults | butterfly, leakage, symmetry and poweroff | 4.0 measured before the tile | 8.0 measured |
-| tile rows and the widened pull-up, with drc, lvs and extraction | powerup with its inner reads, pattern, powerup_noise, ramp_trend | 11.6 measured, the run less the bitcell's 4.0 | 7.5 estimated, 0.65 of SKY130 |
-| FHD short form of `make compare` | no simulation of its own, the four noisy tiles of the signoff run | under 0.1 measured | not built |
-| StrongARM latch | 30 offset samples, 5 corners | 4.0, the plan's estimate | 4.0, the plan's estimate |
+| build: netlists, layouts, KLayout LVS, kit fits, noise sizing and predictions of both kits | `make all kit noise skew` | 6.5 min measured in the trial | (in SKY130) |
+| tests, both kits | `make test` | about 10.6 min, the 17.1 min of build and tests less the trial's build | (in SKY130) |
+| tile power-ups, noiseless | 20 samples at 3 corners, and again for `pullup_widened` | 51 CPU-min from `make budget` | 61 CPU-min projected, 1.19 of SKY130 |
+| tile power-ups, noisy | 2 samples of 5 at 3 corners, and the trend's 2 samples of 4 | 21 CPU-min from `make budget`, and about 6 for the trend | about 26 CPU-min projected, 0.96 of SKY130 |
+| bitcell rows and their faults | butterfly, leakage, symmetry, poweroff | about 6 CPU-min | about 16 CPU-min, its whole run before step 8 |
+| StrongARM latch | 30 offset samples, 5 corners | 8 CPU-min, the plan's estimate | 8 CPU-min, the plan's estimate |
 
-The items add up to about 48 minutes for both kits with their tiles and latches, over the 45 that the project holds, while today's `.ci/run` takes 33. Merging `powerup_check` into `powerup`, which ran the same ramp twice, cut 60 tile power-ups and took the SKY130 run from 1287 s in the CI before it to 1033 s. The noisy benches have no simulated time left to cut: NT sits at its 10 ns bound at every corner, and every cell passes half the supply within 0.1 us of the resolution stop (`doc/design_review.rst`, finding 12). The SG13G2 bitcell run costs twice SKY130's bitcell part. Its `poweroff_no_pulse` fault alone re-runs a whole row of 60 switch-off runs one at a time, and the time of each PSP run against its SKY130 counterpart was not measured. The cuts still open are signing off the two configurations side by side, so that one fills the core that the other's faults leave idle, and the tests' own power-ups.
+The budget does not close. Today's `.ci/run` takes 67 minutes here. The SG13G2 tile adds about 87 CPU-minutes of power-ups, 44 minutes on two cores, and the two latches about 8 minutes, so both kits with their tiles and latches would take about 120 minutes here. The specification's rows, samples and corners are never cut, and its tile rows alone, with the widened pull-up's re-run, need about 165 CPU-minutes for both kits. The short forms that shrink, and what each keeps judging:
 
-One power-up of the extracted tile with its reads takes 5.2 s at tt, 7.8 s at ss_cold and 6.3 s at ff_hot on one thread, and a sample of powerup_noise, five noisy power-ups, 49 s at tt, 96 s at ss_cold and 25 s at ff_hot, and a sample of ramp_trend 140 s (the folders of `signoff sim signoff/puf_sky130.toml powerup_noise --corner CORNER` and `ramp_trend --corner tt`, run before the merge of the power-up check). SG13G2's schematic tile costs 0.62 of SKY130's noiseless and 0.70 of its noisy (`make budget`, one power-up of each kit at tt, ss_cold and ff_hot).
+| Short form | Today | Shrinks to | Keeps judging | Saves |
+|---|---|---|---|---|
+| noisy power-ups a sample (`noise_powerups`) | 5, the plan's 1 + 4 | 3 | the FHD rows at every sample and corner, over 3 pairs instead of 10, and the pooled CI check at a weaker chance of catching a doubled sigma_n, which `bin/moot fhd` prints | about 16 CPU-min for both kits |
+| trip-point check of the sized noise, `noise-4.1` | tt, ss_cold, ff_hot of both kits | tt of both kits | the scale of the sized density on both kits; the extremes stay judged by the flips at ss_cold | about 3 CPU-min |
+| flips short form, `skew-8` | 100 power-ups at tt and ss_cold of both kits | 100 at tt of both kits and at ss_cold of SKY130, whose count is a listed miss | sigma_n at tt on both kits, and at ss_cold through `make compare` | about 1.5 CPU-min |
+
+Together these save about 20 CPU-minutes, 10 minutes on two cores, which does not bring today's run under 60 minutes, let alone the four configurations. None of them is applied yet. What remains is a cheaper converged step for the noiseless tile rows of both kits, 120 power-ups each, or more than two cores for CI, and neither is decided by this step.
 
 ## The model
 

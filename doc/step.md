@@ -21,6 +21,22 @@ KLU took an extracted ss_cold power-up from 55 s to 46 s and gave the same 64 st
 
 The estimate alone does not prove anything. ngspice scales its truncation tolerance with the capacitor's current, so a step that jumps a cell across its snap makes its own large tolerance and can be accepted. What keeps the jump away is that the steps are already short when the snap starts. While the setting was chosen, single-cell probes outside the project planted 0.2, 1 and 10 mV of both signs on the pull-down and 1 mV on the pull-up at ss_cold. At trtol = 1 the SG13G2 cell with 1 mV on its pull-down still jumped to the wrong state, and with the 20 pF monitor 5 and 6 of the eight cells of SG13G2 and SKY130 crossed their snap in one step, one of each into the wrong state, while at 0.5 and 0.125 all eight cells of both kits took their own state, and without the monitor a trtol of 0.125 or 0.05 alone left 2 or 3 of the eight wrong on each kit. So the settings are held by the checks below, not by the formula, and the tests repeat the 1 mV cases.
 
+The other way, ngspice's voltage-based truncation estimate (`.option newtrunc`) with a tight reltol and no monitors, held on single cells but not on the extracted tile. The ss_cold deck of sample 1 of the CI signoff run of this change was run on one core per setting against a reference at a largest step of 0.2 ns:
+
+| Setting | Cells against the reference | Step growth | Time |
+|---|---|---|---|
+| reference, default step control, largest step 0.2 ns | | 0.446 | 180 s |
+| newtrunc, reltol 1e-4, largest step 10 ns | 15 of 64 | 1.96 | 26.8 s |
+| newtrunc, reltol 5e-5, largest step 5 ns | 6 of 64 | 1.82 | 31.1 s |
+| newtrunc, reltol 3e-4, largest step 10 ns | 18 of 64 | 2.01 | 23.8 s |
+| monitors, trtol 1 | 2 of 64 | 1.98 | 37.2 s |
+| monitors, trtol 0.5 | 0 | 0.166 | 36.4 s |
+| monitors, trtol 0.25 | 0 | 0.158 | 36.1 s |
+| monitors, trtol 0.125, the bench's setting | 0 | 0.118 | 41.5 s |
+| monitors, trtol 0.0156 and 5 ns, the halving proof's setting | 0 | 0.065 | 53.4 s |
+
+So the decks keep the monitors at trtol 0.125. A looser trtol would save about an eighth of the time, and trtol 1 already fails on the tile as it did on single cells.
+
 The tile's `powerup` deck switches its monitors off through a gate node 100 to 150 ns after the hold starts, by which every cell has resolved, so that they leave the reads alone. The noisy benches stop at resolution and keep them on.
 
 | Deck | Where |
@@ -69,4 +85,4 @@ The figures come from one `make regen` on the tree of this change. The cell rege
 
 ## Cost
 
-The monitors and the tighter trtol add time points at each snap and wherever the rest of the circuit changes fast. On the schematic tile of seed 1, single-threaded on the machine of this change, one power-up of the `powerup` bench took 14.2 s, 14.9 s and 12.4 s at tt, ss_cold and ff_hot with the old step, and 20.8 s, 41.0 s and 16.3 s with this one. A noisy sample of five power-ups took about twice as long as before. The README's budget gives the CI figures.
+The monitors and the tighter trtol add time points at each snap, and most of them fall where the cells snap: on the extracted ss_cold tile above, 2071 of 3729 time points lie in the microsecond where most cells decide. One power-up of the extracted tile with its reads, on one thread, took 12.5 s, 20.3 s and 7.7 s at tt, ss_cold and ff_hot with the old step and 16.3 s, 45.6 s and 11.6 s with this one (`make budget` after a signoff run). On the schematic tile of seed 1 the same power-up took 14.2 s, 14.9 s and 12.4 s before and 20.8 s, 41.0 s and 16.3 s after. A noisy sample of five power-ups took about twice as long as before. The README's budget gives the CI figures.
