@@ -85,4 +85,4 @@ The figures come from one `make regen` on the tree of this change. The cell rege
 
 ## Cost
 
-The monitors and the tighter trtol add time points at each snap, and most of them fall where the cells snap: on the extracted ss_cold tile above, 2071 of 3729 time points lie in the microsecond where most cells decide. One power-up of the extracted tile with its reads, on one thread, took 12.5 s, 20.3 s and 7.7 s at tt, ss_cold and ff_hot with the old step and 16.3 s, 45.6 s and 11.6 s with this one (`make budget` after a signoff run). On the schematic tile of seed 1 the same power-up took 14.2 s, 14.9 s and 12.4 s before and 20.8 s, 41.0 s and 16.3 s after. A noisy sample of five power-ups took about twice as long as before. The README's budget gives the CI figures.
+The monitors and the tighter trtol add time points at each snap, and most of them fall where the cells snap: on the extracted ss_cold tile above, 2071 of 3729 time points lie in the microsecond where most cells decide. On the schematic tile of seed 1, single-threaded, one power-up of the `powerup` bench took 14.2 s, 14.9 s and 12.4 s at tt, ss_cold and ff_hot with the old step, and 20.8 s, 41.0 s and 16.3 s with this one. The README's Budget section gives the extracted tile's figures and the CI times.
