@@ -314,7 +314,7 @@ test.
        (Area) finds every floor plan of it over 5 um2. Another topology is the
        third attempt.
      - ``cell_area`` of the CI run of ``signoff/puf_sg13g2.toml``, missed and on
-       ``signoff/pending`` with its figure and the two attempts.
+       ``signoff/pending`` with its figure and the attempts (R9.1).
    * - R6.2
      - Found while wiring in the kit's KLayout LVS. The SG13G2 deck reports a
        mismatch on the bare cell, whose bodies float without a tap, and it exits
@@ -352,3 +352,18 @@ test.
        signoff run hold the step growth of every tile power-up to 0.5. ``moot
        noise`` and ``moot flips`` fail above 0.5, and ``tests/step.test`` holds
        the growth to a hand case and plants a reversal.
+   * - R9.1
+     - Step 9, the third attempt at the SG13G2 cell area. The thin cell counts
+       over 5 um2 in both orientations. With its gates along the row, the n
+       strips wall its well column off from ``puf_tap``, and a well with no tie
+       fails LU.a (the present cell alone gives one error), so each cell needs
+       a tie between its pull-ups, 5.63 um2. Turned a quarter, the pSD that
+       Magic writes 0.18 um around a pull-up diffusion lies in the box, which a
+       probe with shared supply contacts measured at 5.85 um2, so the pull-ups
+       sit inside it, 5.06 um2 at least.
+     - medium
+     - None within 5 um2. The present cell, 5.35 um2, stays as the smaller box,
+       and the tile of step 10 uses it.
+     - ``doc/floorplan_sg13g2.md`` (The thin cell), and ``cell_area`` of the CI
+       run of ``signoff/puf_sg13g2.toml``, missed and on ``signoff/pending``
+       with its figure and the three attempts.

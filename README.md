@@ -70,7 +70,7 @@ Figures of the extracted SG13G2 bitcell from `signoff run signoff/puf_sg13g2.tom
 | written state back after the switch-off sequence (own row) | at most 0 | 0 | | tt, ss_cold, ff_hot, 20 samples each |
 | shift of V(Q) - V(QB) at the next ramp by the written state (own row) | at most 100 uV | 3.3 uV | 97 uV | ss_cold, sample 9 |
 
-The cell area misses. signoff measures the bounding box, and the n strips cross the side edges by 0.07 um and the gate ends the top and bottom edges by 0.05 um, so the box is 2.14 by 2.50 um against the 2.00 by 2.40 um outline. The section on area of `doc/floorplan_sg13g2.md` counts every way of placing the word line contact and of meeting the next row's gate ends, and finds no floor plan of this topology within 5 um2, the nearest 0.04 um too wide. The row stays on `signoff/pending` with its figure and these two attempts, and a third needs another topology. The tile rows wait for the SG13G2 tile of a later step.
+The cell area misses. signoff measures the bounding box, and the n strips cross the side edges by 0.07 um and the gate ends the top and bottom edges by 0.05 um, so the box is 2.14 by 2.50 um against the 2.00 by 2.40 um outline. The section on area of `doc/floorplan_sg13g2.md` counts every way of placing the word line contact and of meeting the next row's gate ends, and finds no floor plan of this topology within 5 um2, the nearest 0.04 um too wide. A third attempt counted the thin cell, with every gate in one direction and an n strip along each of two opposite edges (`doc/floorplan_sg13g2.md`, The thin cell). With its gates along the row its well needs a tie of its own, 5.63 um2, and turned a quarter the pSD around its pull-ups keeps them inside the box, 5.06 um2, both before the cross-coupling is wired. The row stays on `signoff/pending` with its figure and the three attempts, and the tile uses the present cell. The tile rows wait for the SG13G2 tile of a later step.
 
 | Fault | Patch | Must fail | Caught by |
 |---|---|---|---|
@@ -165,7 +165,7 @@ The widened pull-up moves the ones fraction up, as it must, from 0.510 to 0.585 
 
 ## Budget
 
-CI must end within 60 minutes on two cores, and today it does not. `.ci/run` builds and tests first, then signs off both configurations side by side.
+CI must end within 60 minutes on two cores. `.ci/run` builds and tests first, then signs off both configurations side by side. The project's CI passed the landing of step 8 in 3454 s, 146 s inside the limit, while the same tree took 67 min 10 s on the machine of step 8, so the two hosts differ in speed by more than the margin.
 
 `.ci/run` on a clean clone of the commit that gave the converged figures in this guide, on two cores of the machine of step 8 with an empty HOME, passed in 67 min 10 s: 17 min 3 s for the build and tests, then 3006 s for `signoff run signoff/puf_sky130.toml` (spec 2093 s, faults 912 s) with `signoff run signoff/puf_sg13g2.toml` beside it in 1175 s (spec 490 s, faults 683 s). A trial that ran the tests beside the two sign-off runs, in a copy of the built tree, was slower, 92 min 52 s in all: the two cores were already full, and the tests took 2316 s there, SG13G2 1804 s and SKY130 5183 s. Before the converged power-up step the same machine ran the CI of the commit that mended the design review in 37 min 30 s, and the project's CI recorded 3613 s for that commit, so its host may run up to 1.6 times slower than the figures here.
 
@@ -198,7 +198,7 @@ SG13G2's schematic tile now costs 1.19 times SKY130's noiseless and 0.96 times i
 | bitcell rows and their faults | butterfly, leakage, symmetry, poweroff | about 6 CPU-min | about 16 CPU-min, its whole run before step 8 |
 | StrongARM latch | 30 offset samples, 5 corners | 8 CPU-min, the plan's estimate | 8 CPU-min, the plan's estimate |
 
-The budget does not close. Today's `.ci/run` takes 67 minutes here. The SG13G2 tile adds about 87 CPU-minutes of power-ups, 44 minutes on two cores, and the two latches about 8 minutes, so both kits with their tiles and latches would take about 120 minutes here. The specification's rows, samples and corners are never cut, and its tile rows alone, with the widened pull-up's re-run, need about 165 CPU-minutes for both kits. The short forms that shrink, and what each keeps judging:
+The budget does not close for the whole plan. Today's `.ci/run` takes 67 minutes here and 58 minutes on the project's CI. The SG13G2 tile adds about 87 CPU-minutes of power-ups, 44 minutes on two cores, and the two latches about 8 minutes, so both kits with their tiles and latches would take about 120 minutes here. The specification's rows, samples and corners are never cut, and its tile rows alone, with the widened pull-up's re-run, need about 165 CPU-minutes for both kits. The short forms that shrink, and what each keeps judging:
 
 | Short form | Today | Shrinks to | Keeps judging | Saves |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # SG13G2 bitcell floor plan
 
-This guide gives the floor plan of the SG13G2 fingerprint bitcell `puf_cell` and its tap `puf_tap`, and the count of kit rules that makes the outline 2.00 by 2.40 um. The specification limits the cell to 5 um2 of bounding box, which this floor plan exceeds and which no floor plan of its topology meets, as the section on area counts. You build both with `make`, which runs `layout/sg13g2/puf_cell.tcl` and the shared tap script `layout/common/puf_tap.tcl` under Magic and writes GDS, LEF and Magic views under `build/sg13g2/`. The coordinates come from `layout/sg13g2/bitcell_geometry.tcl`, which reads the device sizes from `sizes/sg13g2.tcl`. All six devices are 0.30 um wide and 0.13 um long, with one finger each.
+This guide gives the floor plan of the SG13G2 fingerprint bitcell `puf_cell` and its tap `puf_tap`, and the count of kit rules that makes the outline 2.00 by 2.40 um. The specification limits the cell to 5 um2 of bounding box, which this floor plan exceeds. The section on area counts every floor plan of its topology over the limit, and the section on the thin cell counts that topology over it too. You build both with `make`, which runs `layout/sg13g2/puf_cell.tcl` and the shared tap script `layout/common/puf_tap.tcl` under Magic and writes GDS, LEF and Magic views under `build/sg13g2/`. The coordinates come from `layout/sg13g2/bitcell_geometry.tcl`, which reads the device sizes from `sizes/sg13g2.tcl`. All six devices are 0.30 um wide and 0.13 um long, with one finger each.
 
 ## The cell
 
@@ -88,6 +88,61 @@ The box is then at most 1.865 um wide. Each 0.62 um band between the p diffusion
 | in the band, with the own gate's contact instead of the other's | the Q wiring crosses the band at 0.48 um or beyond, so the strip ends at 1.14 um or beyond | 0.21 |
 
 Reversing the strip or centring it under the p diffusion puts the access gate above the other gate's end cap, where the two pads find no room. A second Metal1 track needs each band 0.10 um taller, and the count then still ends with the strip past the edge of a 1.672 by 2.99 um box.
+
+## The thin cell, attempt 3
+
+The third attempt counts the thin cell. Every gate runs in one direction, an n strip along each of two opposite edges carries a pull-down and an access device, the two pull-ups lie in one well between the strips, the storage nodes join across on Metal1, and the contacts at the ends of the n strips are shared with the next cell, which is this one mirrored. The count finds no floor plan of it within 5 um2 in either orientation, so `puf_cell` keeps the floor plan of this guide, whose 5.35 um2 box is the smaller. The cell was not drawn to completion.
+
+### What the thin cell meets in this kit
+
+| Fact | Seen in | Effect on the count |
+|---|---|---|
+| Magic writes pSD 0.18 um around every pull-up diffusion (pSD.c), and the pSD is part of the cell's GDS and so of its box | a drawing of the turned cell below with the supply contacts shared across the side edges, made while counting and not kept, had a box of 1.68 by 3.48 um, 5.85 um2, its pSD 0.33 um past each side edge | a pull-up strip cannot share a contact across an edge of the box |
+| the gates of an n strip end 0.18 um past it (Gat.c), where the next cell's gates end at the same places | Gat.b | n strips of two cells lie 0.54 um apart, each 0.27 um inside its edge, because a pull-down gate faces a gate of another net in every arrangement |
+| a well without an n tie fails LU.a | the present `puf_cell` alone in the kit's full deck gives one LU.a error | a well that `puf_tap` cannot reach needs its own tie in the cell |
+| signoff's drc places a row cell between taps in a row, with no row above or below | `build/signoff/puf_sg13g2/drc/placed.gds` | the cell's own well must enclose its pull-up strips across the row |
+
+The count uses the rules of the table under Rules, and pSD.i (0.30 um), pSD.d1 (0.03 um) and NW.e (0.24 um). It does not use the relaxed variants for cells inside the kit's SRAM or DigiBnd markers, which belong to the kit's own cells.
+
+### Gates along the row
+
+This is the orientation of the plan. The well runs across the row as a column between the n strips, and rows mirror about their top and bottom edges.
+
+| Item | Count (um) |
+|---|---|
+| width, from each side edge inward: inset, n strip, NW.d, NW.c, pull-up strip | 2 x (0.27 + 0.30 + 0.31 + 0.31 + 0.30) = 2.98, plus the gap between the pull-up strips |
+| gap holding the gate contacts of the cross-coupling, Cnt.e from both strips | 0.14 + 0.16 + 0.14 = 0.44 |
+| height of the well, which must enclose a pull-up strip of two contacts and a gate in the cell itself | 0.81 + 2 x 0.31 = 1.43 |
+| box without a well tie | (2.98 + 0.44) x 1.43 = 4.89 um2, which fails LU.a |
+| gap holding an n tie, 0.33 um (pSD.i and pSD.d1) from both pull-up gates, since the well has no height to spare | 0.33 + 0.30 + 0.33 = 0.96 |
+| box with the tie | (2.98 + 0.96) x 1.43 = 5.63 um2 |
+
+The n strips wall the well column off from `puf_tap` at the row's ends, so the tie is not optional. Sharing the pull-up supply contact across the top and bottom edges would lower nothing, because the well would then reach 0.31 um beyond the shared diffusion.
+
+### Gates across the row
+
+Turned a quarter, the well runs along the row as a band that `puf_tap` ties, as in the present cell. The n strips run along the top and bottom edges, the ground and bit line contacts are shared across the side edges with the mirrored neighbour, and the word line crosses the rows.
+
+| Item | Count (um) |
+|---|---|
+| height, from each top and bottom edge inward: inset, n strip, NW.d, NW.c, pull-up strip | 2.98, plus the gap between the pull-up strips |
+| width of the box set by the n strips, three contacts at 0.51 um with the end ones shared | 1.02 + 2 x 0.15 = 1.32 |
+| a pull-up strip with its pSD, which cannot be shared | 0.81 + 2 x 0.18 = 1.17, so it fits a 1.32 um box only with its gate within 0.075 um of the centre |
+
+Both pull-up gates then lie near the centre, turned into each other. Two ways remain for their contacts.
+
+| Gate contacts | What it needs | Least box |
+|---|---|---|
+| in the gap between the pull-up strips | both gates pass into the gap, 0.31 um apart (Gat.b and the 0.13 um gate), so they sit 0.155 um either side of the centre and the pSD reaches 0.155 + 0.405 + 0.18 = 0.74 um from it; the gap is 0.44 um as above | 1.48 x 3.42 = 5.06 um2 |
+| in the gap between a pull-up strip and its n strip | the gate ends face each other in the middle gap, which takes 3 x 0.18 = 0.54 um; the 0.62 um gap below must hold the access gate's contact, the other node's gate contact 0.575 um from it, and the own node's Metal1 between them, which needs 0.18 + 0.16 + 0.18 = 0.52 um of the 0.415 um between their Metal1, and the gap is too low to stack two contacts (0.14 + 0.16 + 0.18 + 0.16 + 0.14 = 0.78 um) | no fit |
+
+By this count the thin cell's least box is 5.06 um2, over the limit before a wire of the cross-coupling is drawn. The specification's row stays missed at the present cell's 5.35 um2, with this count as attempt 3.
+
+| Floor plan | Least box by count | Drawn box |
+|---|---|---|
+| present topology, shared pull-up diffusion on the centre line | over 5 um2, the nearest 0.04 um too wide (Area) | 2.14 x 2.50 um, 5.35 um2 |
+| thin cell, gates along the row, with its well tie | 5.63 um2 | not drawn |
+| thin cell, gates across the row | 5.06 um2 | a probe only, 5.85 um2 with shared supply contacts (first fact above) |
 
 ## The tap
 
