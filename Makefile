@@ -6,13 +6,13 @@ endif
 SKY130_MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SG13G2_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SKY130_XSCHEMRC := xschem/sky130/xschemrc
-SG13G2_XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SG13G2_XSCHEMRC := xschem/sg13g2/xschemrc
 MAGIC := magic -dnull -noconsole -rcfile $(SKY130_MAGICRC)
 XSCHEM := xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 XSCHEM_LVS := xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_netlist 1'
 
 SKY130_CELLS := puf_cell puf_tap puf_tile8
-SG13G2_CELLS := puf_cell puf_tap
+SG13G2_CELLS := puf_cell puf_tap puf_tile8
 NETLISTS := $(SKY130_CELLS:%=build/sky130/netlist/%.spice) $(SG13G2_CELLS:%=build/sg13g2/netlist/%.spice)
 LAYOUTS := $(SKY130_CELLS:%=build/sky130/gds/%.gds) $(SG13G2_CELLS:%=build/sg13g2/gds/%.gds)
 GEOMETRY := layout/common/draw.tcl layout/common/sizes.tcl layout/sky130/bitcell_geometry.tcl sizes/sky130.tcl
@@ -28,12 +28,12 @@ netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
 
 # Netlist each schematic as a subcircuit, with its kit's xschemrc.
-build/sky130/netlist/%.spice: xschem/sky130/%.sch xschem/sky130/puf_cell.sym xschem/sky130/puf_tap.sym
+build/sky130/netlist/%.spice: xschem/sky130/%.sch xschem/common/puf_cell.sym xschem/common/puf_tap.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) --rcfile $(SKY130_XSCHEMRC) -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
-build/sg13g2/netlist/%.spice: xschem/sg13g2/%.sch
+build/sg13g2/netlist/%.spice: xschem/sg13g2/%.sch xschem/common/puf_cell.sym xschem/common/puf_tap.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) --rcfile $(SG13G2_XSCHEMRC) -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
@@ -45,7 +45,7 @@ build/sky130/gds/%.gds: layout/sky130/%.tcl $(GEOMETRY)
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
 
 # Place the signed-off cells in the tile.
-build/sky130/gds/puf_tile8.gds: build/sky130/gds/puf_cell.gds build/sky130/gds/puf_tap.gds
+build/sky130/gds/puf_tile8.gds: build/sky130/gds/puf_cell.gds build/sky130/gds/puf_tap.gds layout/common/tile.tcl
 
 build/sky130/lef/%.lef: build/sky130/gds/%.gds
 	@test -s $@
@@ -57,6 +57,9 @@ build/sg13g2/gds/%.gds: layout/sg13g2/%.tcl $(SG13G2_GEOMETRY)
 
 build/sg13g2/lef/%.lef: build/sg13g2/gds/%.gds
 	@test -s $@
+
+# Place the signed-off SG13G2 cells in the tile.
+build/sg13g2/gds/puf_tile8.gds: build/sg13g2/gds/puf_cell.gds build/sg13g2/gds/puf_tap.gds layout/common/tile.tcl
 
 # Place the signed-off SG13G2 cell between two taps, the unit of the kit's KLayout LVS.
 build/sg13g2/gds/puf_row.gds: build/sg13g2/gds/puf_cell.gds build/sg13g2/gds/puf_tap.gds

@@ -206,10 +206,10 @@ test.
      - high
      - The tile's power-up benches start below 0.1 mV and step at most 10 ns
        through the decision.
-     - ``benches/sky130/powerup.sp`` steps at most 10 ns, and across each snap
+     - ``benches/powerup.sp`` steps at most 10 ns, and across each snap
        by the monitors of R8.1, and starts from the operating point at VDD = 0;
        ``powerup_start`` holds the start to 0.1 mV.
-       ``benches/sky130/powerup_noise.tcl`` steps alike and fails on a start
+       ``benches/powerup_noise.tcl`` steps alike and fails on a start
        above 0.1 mV.
    * - R3.1
      - Found while sizing the noise. With ngspice's default trapezoidal rule the
@@ -367,3 +367,38 @@ test.
      - ``doc/floorplan_sg13g2.md`` (The thin cell), and ``cell_area`` of the CI
        run of ``signoff/puf_sg13g2.toml``, missed and on ``signoff/pending``
        with its figure and the three attempts.
+   * - R10.1
+     - Found while signing off the SG13G2 tile. The kit's full deck holds a
+       tile to global densities, Activ and Metal1 to Metal5 at least 35 %,
+       GatPoly 15 % and both top metals 25 %. The 19.0 by 19.2 um array alone
+       has 24.8 % Activ, 24.0 % Metal1, 26.6 % Metal3, 4.2 % Metal5 and no top
+       metal, and no fill fits inside it, since diffusion fill keeps 1.1 um from
+       poly and metal fill 0.42 um from metal.
+     - medium
+     - The tile places the array in a margin of 8.5 um: rings of poly fill, then
+       of diffusion fill, squares of metal fill on Metal1 to Metal4 around the
+       array and on Metal5 over it, and top metal squares of 9 um. The tile is
+       36.0 by 36.2 um.
+     - ``drc`` of ``puf_tile8`` in the CI run of ``signoff/puf_sg13g2.toml``,
+       with density on.
+   * - R10.2
+     - Found while netlisting the SG13G2 tile. The kit's xschem settings read
+       the shell's PDK, which names sky130A on this machine, and stop with an
+       error at their end, after the library path, so a project file that
+       sources them and then adds its own symbol folders never ran its own
+       lines: every cell of the tile netlisted as missing.
+     - medium
+     - ``xschem/sg13g2/xschemrc`` sets PDK to ihp-sg13g2 before it sources the
+       kit's file. The bitcell's netlist is the same as before.
+     - ``make`` in CI, whose tile netlist must hold a subcircuit, and signoff's
+       lvs of the tile, 384 devices matched.
+   * - R10.3
+     - Found while running the tile's benches on SG13G2. ``moot::tile`` wrote
+       SKY130's ``.spiceinit`` for every tile bench, so the SG13G2 tile's
+       power-up ran without the kit's PSP models and ngspice found an empty
+       netlist.
+     - medium
+     - The benches take ``--kit`` and the kit's ``.spiceinit`` lines from
+       ``moot::kits``, and ``moot::tile::run_decks`` fails on lines that leave
+       the thread count open.
+     - ``tests/tile.test`` cases tile-5.2, tile-7.11, tile-8.3 and tile-8.4.

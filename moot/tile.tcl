@@ -327,16 +327,20 @@ proc moot::tile::check_start {start} {
     return $start
 }
 
-# Write a deck and its .spiceinit of one thread into a folder, run ngspice there, and
-# fail when it exits non-zero or its log reports an error. name is the deck's name
-# without .sp; the log is name.log.
-proc moot::tile::run_deck {folder name lines} {
-    run_decks [list [list $folder $name $lines]]
+# Write a deck and its .spiceinit into a folder, run ngspice there, and fail when it
+# exits non-zero or its log reports an error. name is the deck's name without .sp; the
+# log is name.log. init holds the kit's .spiceinit lines, moot::kits::spiceinit_lines,
+# which set one thread and load the kit's compact models.
+proc moot::tile::run_deck {folder name lines init} {
+    run_decks [list [list $folder $name $lines]] $init
 }
 
 # Run several such decks at once, each in its own folder with one ngspice thread, and
 # fail when any of them fails. jobs is a list of {folder name lines}.
-proc moot::tile::run_decks {jobs} {
+proc moot::tile::run_decks {jobs init} {
+    if {[lsearch -exact $init "set num_threads=1"] < 0} {
+        error "the .spiceinit lines do not set one thread: $init"
+    }
     set channels {}
     foreach job $jobs {
         lassign $job folder name lines
@@ -345,7 +349,7 @@ proc moot::tile::run_decks {jobs} {
         puts $channel [join $lines \n]
         close $channel
         set channel [open [file join $folder .spiceinit] w]
-        puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+        puts $channel [join $init \n]
         close $channel
         lappend channels [open [list | sh -c {cd "$1" && ngspice -b "$2.sp" > "$2.log" 2>&1} sh $folder $name] r]
     }
@@ -368,7 +372,7 @@ proc moot::tile::run_decks {jobs} {
     }
 }
 
-# Write the power-up deck of the tile from the lines of benches/sky130/powerup.sp: the
+# Write the power-up deck of the tile from the lines of benches/powerup.sp: the
 # monitors of moot::step on every cell, gated by the deck's monitor_gate, its option
 # and tran lines at a step scale, and a record of every storage node by name beside the
 # reads. Returns the deck's lines after its title, failing on a bench that does not

@@ -5,8 +5,11 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root moot moot.tcl]
+source [file join $root moot kits.tcl]
 source [file join $root moot step.tcl]
 source [file join $root moot tile.tcl]
+set sky130_init [moot::kits::spiceinit_lines [moot::kits::get sky130]]
 
 # Write a reads file: VDD at 1.8 V, and for each row a word line pulse that closes at
 # its own time point, with the bit lines there set from bits (1: BL high, BLB at 1.2 V
@@ -185,7 +188,7 @@ test tile-4.2 {the pattern post script counts errors over both patterns} -body {
     file rename [write_reads reads_inverse.txt $wrong] [file join $folder reads_inverse.txt]
     set saved [array get ::env SIGNOFF_DIR]
     set ::env(SIGNOFF_DIR) $folder
-    set status [catch {exec tclsh [file join $root benches sky130 pattern_post.tcl]} output]
+    set status [catch {exec tclsh [file join $root benches pattern_post.tcl]} output]
     array unset ::env SIGNOFF_DIR
     array set ::env $saved
     list $status $output
@@ -197,7 +200,7 @@ test tile-4.3 {the pattern post script fails on a missing file, printing no figu
     set folder [makeDirectory post_missing]
     set saved [array get ::env SIGNOFF_DIR]
     set ::env(SIGNOFF_DIR) $folder
-    set status [catch {exec tclsh [file join $root benches sky130 pattern_post.tcl]} output]
+    set status [catch {exec tclsh [file join $root benches pattern_post.tcl]} output]
     array unset ::env SIGNOFF_DIR
     array set ::env $saved
     list $status [string match "pattern_post: reads_pattern.txt is missing*" $output]
@@ -219,7 +222,7 @@ test tile-5.1 {the bit line ones fraction equals the count of the storage nodes 
     }
     set saved [array get ::env SIGNOFF_*]
     array set ::env [list SIGNOFF_DIR $folder SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_VDD 1.8]
-    set status [catch {exec tclsh [file join $root benches sky130 powerup.tcl] 2>@1} output]
+    set status [catch {exec tclsh [file join $root benches powerup.tcl] --kit sky130 2>@1} output]
     array unset ::env SIGNOFF_*
     array set ::env $saved
     if {$status} {
@@ -306,15 +309,42 @@ proc noisy_arguments {args} {
     global root
     set saved [array get ::env SIGNOFF_*]
     array set ::env {SIGNOFF_DIR /nonexistent SIGNOFF_HEADER h SIGNOFF_NETLIST n SIGNOFF_VDD 1.8 SIGNOFF_CORNER tt}
-    set status [catch {exec tclsh [file join $root benches sky130 powerup_noise.tcl] {*}$args 2>@1} output]
+    set status [catch {exec tclsh [file join $root benches powerup_noise.tcl] {*}$args 2>@1} output]
     array unset ::env SIGNOFF_*
     array set ::env $saved
     list $status [lindex [split $output \n] 0]
 }
 
 test tile-7.9 {four power-ups, a garbled count and an unknown argument fail} -body {
-    list [noisy_arguments --powerups 4] [noisy_arguments --powerups five] [noisy_arguments --ramps 5]
+    list [noisy_arguments --kit sky130 --powerups 4] [noisy_arguments --kit ihp-sg13g2 --powerups five] \
+        [noisy_arguments --kit sky130 --ramps 5]
 } -result {{1 {powerup_noise: --powerups takes a whole number of at least 5, not '4'}} {1 {powerup_noise: --powerups takes a whole number of at least 5, not 'five'}} {1 {powerup_noise: unknown arguments '--ramps 5': give none, --powerups N or trend}}}
+
+test tile-5.2 {the power-up bench fails without a kit and with an unknown kit} -body {
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env {SIGNOFF_DIR /nonexistent SIGNOFF_HEADER h SIGNOFF_NETLIST n SIGNOFF_VDD 1.8}
+    set results {}
+    foreach arguments {{} {--kit nokit} {--kit}} {
+        set status [catch {exec tclsh [file join $root benches powerup.tcl] {*}$arguments 2>@1} output]
+        lappend results [list $status [lindex [split $output \n] 0]]
+    }
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    set results
+} -result {{1 {powerup: give the kit: --kit sky130 or --kit ihp-sg13g2}} {1 {powerup: unknown kit 'nokit': the kits are sky130 and ihp-sg13g2}} {1 {powerup: give the kit: --kit sky130 or --kit ihp-sg13g2}}}
+
+test tile-7.11 {the noisy bench fails without a kit, with an unknown kit and with the kit last} -body {
+    list [noisy_arguments trend] [noisy_arguments --kit nokit trend] [noisy_arguments trend --kit sky130]
+} -result {{1 {powerup_noise: give the kit first: --kit sky130 or --kit ihp-sg13g2}} {1 {powerup_noise: unknown kit 'nokit': the kits are sky130 and ihp-sg13g2}} {1 {powerup_noise: give the kit first: --kit sky130 or --kit ihp-sg13g2}}}
+
+test tile-7.12 {the noisy bench reads the noise sized for its own kit and corner} -body {
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env {SIGNOFF_DIR /nonexistent SIGNOFF_HEADER h SIGNOFF_NETLIST n SIGNOFF_VDD 1.08 SIGNOFF_CORNER sf_hot}
+    set status [catch {exec tclsh [file join $root benches powerup_noise.tcl] --kit ihp-sg13g2 2>@1} output]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    list $status [lindex [split $output \n] 0]
+} -match glob -result {1 {powerup_noise: */build/noise/ihp-sg13g2/sf_hot/noise.spice is missing*}}
 
 test tile-7.10 {the FHD over all pairs counts each pair once, in either order} -body {
     set first [lrepeat 8 [lrepeat 8 1]]
@@ -325,7 +355,7 @@ test tile-7.10 {the FHD over all pairs counts each pair once, in either order} -
 
 test tile-8.1 {a deck that ngspice cannot read fails its run} -body {
     set folder [makeDirectory bad_deck]
-    string match "ngspice *" [error_of {moot::tile::run_deck $folder bad [list "Broken deck" "v1 a" ".end"]}]
+    string match "ngspice *" [error_of {moot::tile::run_deck $folder bad [list "Broken deck" "v1 a" ".end"] $::sky130_init}]
 } -cleanup {
     removeDirectory bad_deck
 } -result 1
@@ -346,7 +376,7 @@ proc ::tile_halving_jobs {folder corner} {
     if {![file exists $netlist]} {
         error "$netlist is missing: run make"
     }
-    set bench [lrange [split [read_file [file join $root benches sky130 powerup.sp]] \n] 1 end]
+    set bench [lrange [split [read_file [file join $root benches powerup.sp]] \n] 1 end]
     set jobs {}
     foreach scale {1 0.5} {
         set lines [list "Tile power-up at $corner, step scale $scale" ".lib \"$library\" ${process}_mm" \
@@ -366,7 +396,7 @@ proc ::tile_run_states {folder} {
 foreach corner {tt ss_cold ff_hot} {
     test tile-6.1.$corner "the states of the tile at $corner do not change when the steps are halved" -body {
         set folder [makeDirectory halving_$corner]
-        moot::tile::run_decks [::tile_halving_jobs $folder $corner]
+        moot::tile::run_decks [::tile_halving_jobs $folder $corner] $::sky130_init
         lassign [::tile_run_states [file join $folder ${corner}_1]] bench points
         lassign [::tile_run_states [file join $folder ${corner}_0.5]] halved halved_points
         set changed [moot::tile::errors $bench $halved]
@@ -379,13 +409,13 @@ foreach corner {tt ss_cold ff_hot} {
 }
 
 test tile-6.2 {the deck writer refuses a bench without its tran line} -body {
-    set bench [lrange [split [read_file [file join $root benches sky130 powerup.sp]] \n] 1 end]
+    set bench [lrange [split [read_file [file join $root benches powerup.sp]] \n] 1 end]
     set bench [lsearch -all -inline -not -glob $bench "tran *"]
     error_of {moot::tile::powerup_deck $bench}
 } -result {the power-up bench has 0 tran lines, not 1}
 
 test tile-6.3 {the deck writer puts a gated monitor on every cell} -body {
-    set bench [lrange [split [read_file [file join $root benches sky130 powerup.sp]] \n] 1 end]
+    set bench [lrange [split [read_file [file join $root benches powerup.sp]] \n] 1 end]
     set deck [moot::tile::powerup_deck $bench]
     list [llength [lsearch -all -glob $deck "bmonitor_*monitor_gate*"]] [llength [lsearch -all -glob $deck "cmonitor_*"]] \
         [lsearch -inline -glob $deck ".option *"] [lsearch -inline -glob $deck "tran *"]
@@ -395,10 +425,28 @@ test tile-8.2 {of two decks run at once, the one that ngspice cannot read fails 
     set folder [makeDirectory deck_pair]
     set good [list "Good deck" "v1 a 0 1" "r1 a 0 1k" ".op" ".end"]
     set bad [list "Broken deck" "v1 a" ".end"]
-    set message [error_of {moot::tile::run_decks [list [list [file join $folder good] good $good] [list [file join $folder bad] bad $bad]]}]
+    set message [error_of {moot::tile::run_decks [list [list [file join $folder good] good $good] [list [file join $folder bad] bad $bad]] $::sky130_init}]
     list [string match "ngspice *bad*" $message] [string match "*good*" $message] [file exists [file join $folder good good.log]]
 } -cleanup {
     removeDirectory deck_pair
 } -result {1 0 1}
+
+test tile-8.3 {a run whose .spiceinit lines leave the thread count open fails before ngspice} -body {
+    set folder [makeDirectory open_threads]
+    list [error_of {moot::tile::run_deck $folder good [list "Good deck" "v1 a 0 1" ".op" ".end"] {"set ng_nomodcheck"}}] \
+        [file exists [file join $folder good.sp]]
+} -cleanup {
+    removeDirectory open_threads
+} -result {{the .spiceinit lines do not set one thread: "set ng_nomodcheck"} 0}
+
+test tile-8.4 {the .spiceinit of an SG13G2 run loads the kit's compact models} -body {
+    set folder [makeDirectory sg13g2_init]
+    set init [moot::kits::spiceinit_lines [moot::kits::get ihp-sg13g2]]
+    moot::tile::run_deck $folder good [list "Good deck" "v1 a 0 1" "r1 a 0 1k" ".op" ".end"] $init
+    set text [read_file [file join $folder .spiceinit]]
+    list [regexp -all {osdi '[^']*psp103[^']*\.osdi'} $text] [string match "*set num_threads=1*" $text]
+} -cleanup {
+    removeDirectory sg13g2_init
+} -result {2 1}
 
 cleanupTests

@@ -46,13 +46,13 @@ proc set_outline {} {
     property FIXED_BBOX [box values]
 }
 
-# Write GDS and LEF of the open cell into the build tree.
-proc write_views {cell build} {
+# Write GDS and LEF of the open cell into the build tree, with any options of lef write.
+proc write_views {cell build {lef_options {}}} {
     file mkdir [file join $build mag] [file join $build gds] [file join $build lef]
     cd [file join $build mag]
     save $cell
     gds write [file join .. gds $cell.gds]
-    lef write [file join .. lef $cell.lef]
+    lef write [file join .. lef $cell.lef] {*}$lef_options
 }
 
 # Paint a square of the given size centred on a point, with its rotated copy.

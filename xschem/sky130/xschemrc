@@ -1,5 +1,6 @@
 # xschem settings, SKY130
 
-# Take the kit's settings, then find the project's own symbols beside this file.
+# Take the kit's settings, then find this kit's schematics and the shared symbols.
 source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+set here [file dirname [file normalize [info script]]]
+append XSCHEM_LIBRARY_PATH :$here :[file join [file dirname $here] common]

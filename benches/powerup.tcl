@@ -1,6 +1,7 @@
 # Tile power-up
 
-# Runs the power-up deck benches/sky130/powerup.sp on the tile, adding the step control of
+# Runs the power-up deck benches/powerup.sp on the tile of the kit that --kit names,
+# with that kit's .spiceinit lines from moot::kits, adding the step control of
 # moot::step and a record of every storage node read by name (xdut.x<row>_<column>_q
 # and _qb), and prints:
 #   ones_fraction  the fraction of ones that the bit lines read
@@ -14,7 +15,9 @@
 # storage nodes keep their names there. A signoff command: it includes $SIGNOFF_HEADER
 # and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and exits non-zero on any failure.
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root moot moot.tcl]
+source [file join $root moot kits.tcl]
 source [file join $root moot step.tcl]
 source [file join $root moot tile.tcl]
 
@@ -23,7 +26,14 @@ proc fail {reason} {
     exit 1
 }
 
-# Read the environment.
+# Read the kit and the environment.
+if {[llength $argv] != 2 || [lindex $argv 0] ne "--kit"} {
+    fail "give the kit: --kit [join [moot::kits::names] { or --kit }]"
+}
+set kit [lindex $argv 1]
+if {![dict exists $moot::kits::table $kit]} {
+    fail "unknown kit '$kit': the kits are [join [moot::kits::names] { and }]"
+}
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
     if {![info exists ::env($name)]} {
         fail "$name is not set"
@@ -37,18 +47,18 @@ if {![string is double -strict $vdd] || $vdd <= 0} {
 
 # Write the deck: the bench's own lines, the monitors and step of moot::step, and the
 # storage nodes written beside the reads.
-set channel [open [file join $root benches sky130 powerup.sp]]
+set channel [open [file join $root benches powerup.sp]]
 set bench [split [read $channel] \n]
 close $channel
 if {[catch {moot::tile::powerup_deck [lrange $bench 1 end]} deck]} {
-    fail "benches/sky130/powerup.sp: $deck"
+    fail "benches/powerup.sp: $deck"
 }
 set lines [list "Tile power-up with the storage nodes read by name" \
     ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\"" {*}$deck]
 
 # Run ngspice.
 puts "powerup: ngspice on powerup.sp in $folder"
-if {[catch {moot::tile::run_deck $folder powerup $lines} message]} {
+if {[catch {moot::tile::run_deck $folder powerup $lines [moot::kits::spiceinit_lines [moot::kits::get $kit]]} message]} {
     fail $message
 }
 

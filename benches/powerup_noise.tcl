@@ -3,26 +3,28 @@
 # Powers the tile up several times in one ngspice run, with a noise source on both
 # storage nodes of every cell, and prints the fractional Hamming distance between the
 # power-ups in %. The sources are those that bin/moot noise sized for the corner
-# (build/noise/sky130/CORNER/noise.spice), each given its own draws for every power-up.
+# (build/noise/KIT/CORNER/noise.spice), each given its own draws for every power-up.
 # Each power-up is a fresh tran after reset from the operating point at VDD = 0, steps
 # across each cell's snap by the monitors of moot::step and at most 10 ns elsewhere, and
 # stops once every cell has resolved to 90 % of the supply.
-#   tclsh benches/sky130/powerup_noise.tcl [--powerups N]
+#   tclsh benches/powerup_noise.tcl --kit KIT [--powerups N]
 #       N power-ups at a 10 us ramp, 5 unless given and at least 5: fhd_pct, the mean
 #       share of cells that differ from the first in those after it, and fhd_pairs_pct,
 #       the mean over all pairs, which make compare sets against the model
-#   tclsh benches/sky130/powerup_noise.tcl trend
+#   tclsh benches/powerup_noise.tcl --kit KIT trend
 #       2 power-ups at a 1 us ramp and 2 at a 100 us ramp: fhd_1us_pct, fhd_100us_pct
 # A run at the 10 us ramp writes states.txt for bin/moot fhd: a line naming the corner
 # and the sample, then 64 bits a power-up, row by row and column by column in a row.
-# It also prints start_mv, the largest |V(Q)|, |V(QB)| at any ramp start, and fails above
+# The kit gives the run's .spiceinit lines from moot::kits. It also prints start_mv, the largest |V(Q)|, |V(QB)| at any ramp start, and fails above
 # 0.1 mV (R2.1a), and step_growth, the largest change of a cell's V(Q) - V(QB) in one
 # step of any power-up (moot::step::growth). It fails when a cell never resolves, and
 # when a source does not reach its node, which shows as a node that walks outside the
 # rails. A signoff command: it includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in
 # $SIGNOFF_DIR and exits non-zero on any failure.
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root moot moot.tcl]
+source [file join $root moot kits.tcl]
 source [file join $root moot step.tcl]
 source [file join $root moot tile.tcl]
 
@@ -43,18 +45,26 @@ set corner $::env(SIGNOFF_CORNER)
 if {![string is double -strict $vdd] || $vdd <= 0} {
     fail "SIGNOFF_VDD is not a positive number: '$vdd'"
 }
+if {[lindex $argv 0] ne "--kit" || [llength $argv] < 2} {
+    fail "give the kit first: --kit [join [moot::kits::names] { or --kit }]"
+}
+set kit [lindex $argv 1]
+if {![dict exists $moot::kits::table $kit]} {
+    fail "unknown kit '$kit': the kits are [join [moot::kits::names] { and }]"
+}
+set arguments [lrange $argv 2 end]
 set mode ""
 set powerups 5
-if {$argv eq "trend"} {
+if {$arguments eq "trend"} {
     set mode trend
     set ramps {1e-6 1e-6 100e-6 100e-6}
-} elseif {[llength $argv] == 2 && [lindex $argv 0] eq "--powerups"} {
-    set powerups [lindex $argv 1]
+} elseif {[llength $arguments] == 2 && [lindex $arguments 0] eq "--powerups"} {
+    set powerups [lindex $arguments 1]
     if {![string is integer -strict $powerups] || $powerups < 5} {
         fail "--powerups takes a whole number of at least 5, not '$powerups'"
     }
-} elseif {[llength $argv] != 0} {
-    fail "unknown arguments '$argv': give none, --powerups N or trend"
+} elseif {[llength $arguments] != 0} {
+    fail "unknown arguments '$arguments': give none, --powerups N or trend"
 }
 if {$mode eq ""} {
     set ramps [lrepeat $powerups 10e-6]
@@ -63,7 +73,7 @@ if {$mode eq ""} {
 # Give each power-up its own draws. The unit sources repeat after reset, so the
 # subcircuit carries one unit source a power-up on each node, and the global parameter
 # draw picks the one that the B source injects.
-set noise_path [file join $root build noise sky130 $corner noise.spice]
+set noise_path [file join $root build noise $kit $corner noise.spice]
 if {![file readable $noise_path]} {
     fail "$noise_path is missing: run make noise (the noise is sized at tt, ss_cold and ff_hot only)"
 }
@@ -120,7 +130,7 @@ lappend lines ".endc" ".end"
 
 # Run ngspice.
 puts "powerup_noise: ngspice on noisy.sp in $folder, $draws power-ups at $corner"
-if {[catch {moot::tile::run_deck $folder noisy $lines} message]} {
+if {[catch {moot::tile::run_deck $folder noisy $lines [moot::kits::spiceinit_lines [moot::kits::get $kit]]} message]} {
     fail $message
 }
 

@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+schematic=puf_tap.sch
 }
 V {}
 S {}

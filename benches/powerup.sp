@@ -5,7 +5,7 @@ Tile power-up, read through the bit lines
 * corner supply past the clean tile's resolve supply (the bench proves it). VDD then
 * steps to the corner supply, and the bench reads the rows one at a time: the bit
 * lines are charged to VDD and left, a word line opens for 6 ns, and
-* benches/sky130/powerup.tcl, which runs this deck, takes V(BL) - V(BLB) as the word
+* benches/powerup.tcl, which runs this deck, takes V(BL) - V(BLB) as the word
 * line closes and adds a record of every storage node by name.
 * The hold is 85 % of the supply below 0 C and 55 % above. At -40 C the last clean cell
 * resolved at 1.30 V of 1.62 V, at 27 C by 0.79 V of 1.8 V and at 125 C by 0.51 V of
@@ -48,7 +48,7 @@ vwl5 wl5 0 pwl(0 0 {settle + 110n} 0 {settle + 111n} {supply} {settle + 116n} {s
 vwl6 wl6 0 pwl(0 0 {settle + 130n} 0 {settle + 131n} {supply} {settle + 136n} {supply} {settle + 137n} 0)
 vwl7 wl7 0 pwl(0 0 {settle + 150n} 0 {settle + 151n} {supply} {settle + 156n} {supply} {settle + 157n} 0)
 
-* Step across each cell's snap by its monitor. benches/sky130/powerup.tcl puts a monitor on
+* Step across each cell's snap by its monitor. benches/powerup.tcl puts a monitor on
 * every cell and writes the option and tran lines of moot::step in place of these two.
 * The monitors stay on through the hold, by which every cell has resolved, and leave the
 * reads alone.

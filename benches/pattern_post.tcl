@@ -4,7 +4,7 @@
 # bench writes, and prints the bits read wrong against the checkerboard and its
 # inverse. Any fault of the files fails the run with one line and no figure.
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root moot tile.tcl]
 
 if {![info exists ::env(SIGNOFF_DIR)]} {

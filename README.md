@@ -79,11 +79,42 @@ The cell area misses. signoff measures the bounding box, and the n strips cross 
 | extra Metal1 on Q only | `tests/faults/sg13g2_storage_metal.patch` | storage_c_symmetry | 4.01 % |
 | switch-off sequence without its word line pulse | `tests/faults/poweroff_no_pulse.patch`, shared with SKY130 | poweroff_restored | 1 |
 
+### The SG13G2 tile
+
+The SG13G2 `puf_tile8` is placed as the SKY130 tile is, eight rows of a `puf_tap`, eight `puf_cell` and a `puf_tap` stacked by translation, by `layout/sg13g2/puf_tile8.tcl` with the helpers that both tile scripts share (`layout/common/tile.tcl`). Its schematic comes from the same generator, `xschem/make_tile.tcl sg13g2`. The kit's full deck holds the tile to global densities that the 19.0 by 19.2 um array misses, so the array sits in a margin of fill 8.5 um wide and the tile is 36.0 by 36.2 um (`doc/floorplan_sg13g2.md`, The tile).
+
+| Port | Layer and place | Use |
+|---|---|---|
+| BL[0:7], BLB[0:7] | Metal3, top and bottom edges | bit lines of columns 0 to 7 |
+| WL[0:7] | Metal2, left and right edges | word lines of rows 0 to 7 |
+| VDD | Metal5 strap over the left taps | supply, joined to every row's centre rail |
+| VSS | Metal5 strap over the right taps | ground, joined to every row's edge rails |
+
+CI signs the tile off in layout, drc with density, lvs, pex and lef, and by its pattern bench. Its power-up benches are the SKY130 tile's, shared in `benches/` and given `--kit ihp-sg13g2`, and they run on it outside CI, because CI's two cores cannot hold them (Budget). Their figures on the extracted tile, from `signoff sim` of the configuration with the tile's benches added, 20 samples a corner (`build/probe/sgtile/`, not committed):
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| ones fraction, mean of 20 samples | 0.45 to 0.55 | 0.502 | 0.501 | 0.503 |
+| ones fraction of one sample, least to greatest | | 0.344 to 0.609 | 0.359 to 0.578 | 0.391 to 0.609 |
+| pattern errors | 0 | 0 | 0 | 0 |
+| largest storage node voltage at the ramp start (own row) | at most 0.1 mV | 0 | 0 | 0 |
+| cells unresolved when the ramp stops (own row) | 0 | 0 | 0 | 0 |
+| bit line read against the storage nodes (own row) | 0 | 0 | 0 | 0 |
+| largest step growth (own row) | at most 0.5 | 0.125 | 0.123 | 0.213 |
+| FHD between power-ups, larger of 2 samples of 5 | at most 10 % at tt, 15 % at ss_cold and ff_hot | 6.25 % | 1.17 % | 6.25 % |
+| largest step growth of the noisy power-ups (own row) | at most 0.5 | 0.104 | 0.098 | 0.108 |
+| FHD at the 1 us and 100 us ramps, larger of 2 samples (stretch) | printed only | 9.38 % and 4.69 % | | |
+| largest step growth of the trend's power-ups (own row) | at most 0.5 | 0.122 | | |
+
+CI now meets the pattern row. The other tile rows stay on `signoff/pending` until CI runs them, with the `pullup_widened` fault for this kit, which is not written yet.
+
+Moving the benches out of `benches/sky130/` moved no SKY130 figure. `signoff sim signoff/puf_sky130.toml powerup --corner ss_cold --samples 2` on the commit before the move and on the tree that moved them wrote byte-identical records of every storage node of the extracted tile, so all 64 states of both samples are equal.
+
 ### Which LVS runs where
 
 | Tool | Run by | Cells | Result |
 |---|---|---|---|
-| signoff's lvs, Magic extraction and netgen | `signoff run` of each configuration | `puf_cell` of both kits and the SKY130 `puf_tile8` | match |
+| signoff's lvs, Magic extraction and netgen | `signoff run` of each configuration | `puf_cell` and `puf_tile8` of both kits | match |
 | signoff's lvs | the same runs | `puf_tap` of both kits | refused, "the schematic holds no device", a `tool:` row on `signoff/pending` |
 | the kit's KLayout LVS deck (`libs.tech/klayout/tech/lvs/run_lvs.py`) | `make klayout-lvs`, part of `make` and so of CI | `puf_row`, the SG13G2 `puf_cell` between two `puf_tap` | match |
 
@@ -198,7 +229,18 @@ SG13G2's schematic tile now costs 1.19 times SKY130's noiseless and 0.96 times i
 | bitcell rows and their faults | butterfly, leakage, symmetry, poweroff | about 6 CPU-min | about 16 CPU-min, its whole run before step 8 |
 | StrongARM latch | 30 offset samples, 5 corners | 8 CPU-min, the plan's estimate | 8 CPU-min, the plan's estimate |
 
-The budget does not close for the whole plan. Today's `.ci/run` takes 67 minutes here and 58 minutes on the project's CI. The SG13G2 tile adds about 87 CPU-minutes of power-ups, 44 minutes on two cores, and the two latches about 8 minutes, so both kits with their tiles and latches would take about 120 minutes here. The specification's rows, samples and corners are never cut, and its tile rows alone, with the widened pull-up's re-run, need about 165 CPU-minutes for both kits. The short forms that shrink, and what each keeps judging:
+The SG13G2 tile's benches were timed on its extracted tile with `signoff sim` and two jobs on the two cores here, for the figures in The SG13G2 tile:
+
+| Bench | Runs | tt | ss_cold | ff_hot | Two cores in all |
+|---|---|---|---|---|---|
+| powerup | 20 samples | 2 min 45 s | 10 min 52 s | 2 min 50 s | 16 min 27 s, about 33 CPU-min |
+| pattern | one run | 26 s | 29 s | 31 s | 1 min 26 s |
+| powerup_noise | 2 samples of 5 power-ups | 2 min 48 s | 9 min 1 s | 1 min 39 s | 13 min 28 s, about 27 CPU-min |
+| ramp_trend | 2 samples of 4 power-ups | 5 min 0 s | | | 5 min 0 s |
+
+Only the pattern bench joined CI. With the `pullup_widened` fault re-running the power-ups, the SG13G2 tile's rows need about 100 CPU-minutes, 50 minutes of two cores, on top of a CI that already takes 58 minutes on the project's host.
+
+The budget does not close for the whole plan. Today's `.ci/run` takes 67 minutes here and 58 minutes on the project's CI. The SG13G2 tile adds about 100 CPU-minutes as measured above, 50 minutes on two cores, and the two latches about 8 minutes, so both kits with their tiles and latches would take about 125 minutes here. The specification's rows, samples and corners are never cut, and its tile rows alone, with the widened pull-up's re-run, need about 180 CPU-minutes for both kits, the SKY130 side projected from `make budget` and the SG13G2 side measured. The short forms that shrink, and what each keeps judging:
 
 | Short form | Today | Shrinks to | Keeps judging | Saves |
 |---|---|---|---|---|
@@ -245,9 +287,9 @@ Three checks hold the decisions:
 | leakage | operating point of a cell in each stored state, bit lines at VDD, word line at VSS | hold_pa |
 | symmetry | reads the extracted netlist and compares Q with QB and each device with its rotated partner | storage_c_mismatch_pct, size_mismatch_count |
 | poweroff | powers up, writes 0 and then 1, switches off with the word line pulse and wait of `doc/poweroff.md`, and powers up again | restored, memory_uv, residual_mv, changed |
-| powerup | runs `benches/sky130/powerup.sp`, which powers the tile up from the operating point at VDD = 0, word lines at VSS and bit lines on VDD, at 10 us for the corner supply, holds VDD past resolution for 100 ns, steps it to the corner supply and reads each row through the bit lines. It steps across each cell's snap by the monitors of `doc/step.md`. Every storage node is also recorded by name (`xdut.x3_5_q` for row 3, column 5), on the clean tile and on the copy that the `pullup_widened` fault patches alike | ones_fraction, start_mv, unresolved, read_disagree, step_growth |
+| powerup | runs `benches/powerup.sp` on the tile of the kit that `--kit` names, with that kit's `.spiceinit` lines from `moot/kits.tcl`. The deck powers the tile up from the operating point at VDD = 0, word lines at VSS and bit lines on VDD, at 10 us for the corner supply, holds VDD past resolution for 100 ns, steps it to the corner supply and reads each row through the bit lines. It steps across each cell's snap by the monitors of `doc/step.md`. Every storage node is also recorded by name (`xdut.x3_5_q` for row 3, column 5), on the clean tile and on the copy that the `pullup_widened` fault patches alike | ones_fraction, start_mv, unresolved, read_disagree, step_growth |
 | pattern | two power-ups, each writing a checkerboard or its inverse through the bit lines and reading it back | errors |
-| powerup_noise | five power-ups of the tile in one run (`noise_powerups` in the configuration), with the noise sources that `bin/moot noise` sized for the corner on both storage nodes of every cell, each power-up with its own draws. Each starts from the operating point at VDD = 0, steps as `powerup` does and stops once every cell has resolved. It fails on a start above 0.1 mV, an unresolved cell, or a storage node outside the rails, which is what a source off its node gives. It writes the states to `states.txt` for `bin/moot fhd` | fhd_pct, the mean share of cells that differ from the first power-up, fhd_pairs_pct, the mean over all pairs, start_mv, step_growth |
+| powerup_noise | five power-ups of the tile in one run (`noise_powerups` in the configuration), with the noise sources that `bin/moot noise` sized for the kit that `--kit` names and the corner on both storage nodes of every cell, each power-up with its own draws. Each starts from the operating point at VDD = 0, steps as `powerup` does and stops once every cell has resolved. It fails on a start above 0.1 mV, an unresolved cell, or a storage node outside the rails, which is what a source off its node gives. It writes the states to `states.txt` for `bin/moot fhd` | fhd_pct, the mean share of cells that differ from the first power-up, fhd_pairs_pct, the mean over all pairs, start_mv, step_growth |
 | ramp_trend | the same with two power-ups at a 1 us ramp and two at a 100 us ramp | fhd_1us_pct, fhd_100us_pct, start_mv, step_growth |
 
 ## Files
@@ -255,12 +297,13 @@ Three checks hold the decisions:
 | Path | Holds |
 |---|---|
 | `bin/moot`, `moot/` | the command line and the Tcl package: kit fit, mismatch, model, butterfly geometry, comparison, power-ups and their time step, regeneration, noise sizing, start-up statistics and the tile's reads |
-| `xschem/sky130/`, `xschem/sg13g2/` | schematics of the bitcell and the tap of each kit, and of the SKY130 tile, whose schematic `make_tile.tcl` writes |
-| `layout/common/` | drawing helpers and the tap script that both kits share |
-| `layout/sky130/`, `layout/sg13g2/` | each kit's geometry and its bitcell and placement scripts |
+| `xschem/sky130/`, `xschem/sg13g2/` | each kit's xschem settings and schematics of the bitcell, the tap and the tile, whose schematic `xschem/make_tile.tcl` writes |
+| `xschem/common/` | the symbols of the bitcell and the tap, which name each kit's schematic of the same name |
+| `layout/common/` | drawing helpers, the tap script and the tile's placement and fill helpers that both kits share |
+| `layout/sky130/`, `layout/sg13g2/` | each kit's geometry and its bitcell, row and tile scripts |
 | `sizes/sky130.tcl`, `sizes/sg13g2.tcl` | device sizes |
-| `benches/` | what the kits share: the butterfly and leakage decks, the butterfly post script, the symmetry command, the body of the switch-off deck `poweroff.spice`, and the tile's timing script `budget.tcl` |
-| `benches/sky130/`, `benches/sg13g2/` | each kit's switch-off deck, which names its mismatch switch and includes the shared body, and the SKY130 tile's decks and commands |
+| `benches/` | what the kits share: the butterfly and leakage decks, the butterfly post script, the symmetry command, the body of the switch-off deck `poweroff.spice`, the tile's power-up, pattern and noisy benches, and the tile's timing script `budget.tcl` |
+| `benches/sky130/`, `benches/sg13g2/` | each kit's switch-off deck, which names its mismatch switch and includes the shared body |
 | `signoff/` | configuration, locked specification and pending list |
 | `lef/`, `lef/sg13g2/` | committed LEF of the cells and the row site of each kit |
 | `tests/` | tcltest files, `cases/` written here, `faults/` patches |

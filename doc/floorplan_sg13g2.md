@@ -167,3 +167,21 @@ The figures come from `signoff run signoff/puf_sg13g2.toml --only drc,lvs,pex,le
 | area | puf_cell | 4.8 um2 of outline, over the limit as a bounding box (see Area) |
 
 A throwaway check outside the repository also placed three rows of three cells between taps, stacked by translation and with each right tap flipped, and found no violation in the kit's KLayout deck (`run_drc.py --no_density`) or in Magic's full rules.
+
+## The tile
+
+`puf_tile8` places the signed-off cells and taps with `layout/sg13g2/puf_tile8.tcl` and the shared helpers of `layout/common/tile.tcl`, which also place the SKY130 tile. Eight rows of a tap, eight cells and a tap, 22 sites wide, stack by translation into an array of 19.0 by 19.2 um. The tile carries the word lines across the taps on the upper arm of the cell's Metal2 ring, narrowed to keep M2.b from the tap's supply pad, and joins the supply rails with a Metal5 strap over each tap column.
+
+The kit's full deck holds the whole tile to global densities, and the array alone misses five of them. No fill fits inside the array, so it sits in a margin of 8.5 um, which the bit and word lines cross to the tile's edges.
+
+| Layer | Array alone | Fill in the margin | Tile |
+|---|---|---|---|
+| Activ | 24.8 % | one ring of 3.4 um squares, from 4.6 um out, clear of the poly ring (AFil.c, AFil.d) | 35.4 % |
+| GatPoly | 17.6 % | one ring of 2.2 um squares, 0.8 um apart, from 1.2 um out (GFil.d, GFil.e) | 15.4 % |
+| Metal1 to Metal4 | 24.0 to 46.8 % | 2.0 um squares, 0.42 um apart and from any metal (MFil.c) | 36 to 47 % |
+| Metal5 | 4.2 % | 2.0 um squares over the whole tile, 0.92 um apart | about 41 % |
+| TopMetal1, TopMetal2 | none | 9 um squares, 3 um apart (TM1Fil.b) | about 56 % |
+
+The tile figures are the deck's union of drawing and fill layers, measured on the built GDS. Magic locks its fill types against painting, and the script unlocks them one by one before it paints. Magic writes Metal5 and top metal fill on the drawing layers too, so the tile's LEF hides its inside under one obstruction a layer.
+
+The tile is 36.0 by 36.2 um. signoff's drc with density, lvs (384 devices and 26 ports), pex and lef pass on it (`signoff run signoff/puf_sg13g2.toml --only drc,lvs,pex,lef`).

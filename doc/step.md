@@ -43,8 +43,8 @@ The tile's `powerup` deck switches its monitors off through a gate node 100 to 1
 |---|---|
 | single-cell power-ups of `moot noise`, `moot regen` and the tests | `moot::powerup::deck` |
 | noisy single cells of `moot flips` | `moot::skew::flips_deck` |
-| the tile's `powerup` bench | `moot::tile::powerup_deck` on `benches/sky130/powerup.sp` |
-| the tile's `powerup_noise` and `ramp_trend` benches | `benches/sky130/powerup_noise.tcl` |
+| the tile's `powerup` bench | `moot::tile::powerup_deck` on `benches/powerup.sp` |
+| the tile's `powerup_noise` and `ramp_trend` benches | `benches/powerup_noise.tcl` |
 | the tile timing of `make budget` | `benches/budget.tcl` |
 
 The response deck of `moot skew` keeps a plain largest step of 10 ns. It is read where the offset cell's difference has grown to 10 mV, before any cell snaps, and with the monitors its charge pulses drove the step below ngspice's least on SG13G2 at tt. The `pattern` and `poweroff` decks keep their own step settings. The pattern bench writes its states through the bit lines, far from balance, and was not proved by halving. The poweroff deck runs with tight tolerances and a time point every 20 ns through both ramps, and kept its states when those were cut to 5 ns over 12 samples at ss_cold (`doc/poweroff.md`), a proof that this step did not repeat.
