@@ -2,7 +2,7 @@
 
 MOOT (Mismatch-Ordered Onset Tool) sizes power-up-fingerprint SRAM. It turns the analytical start-up model of the 6T cell from *Modeling SRAM Start-up Characteristics For Physical Unclonable Functions* (chapter 4) into device sizes, and proves them on a fingerprint bitcell, its 8x8 tile and a StrongARM bit line latch, on SKY130 and SG13G2, over -40 to 125 C.
 
-This release holds the SKY130 bitcell `puf_cell`, its tap `puf_tap` and the fingerprint tile `puf_tile8` from schematic to a signed-off layout, the SG13G2 bitcell and tap from schematic to layout, and the first parts of the tool: `bin/moot` fits the square-law model to both kits and compares it with ngspice, measures the devices' mismatch, sizes the storage-node noise of the power-up benches, and predicts the start-up statistics. The tile's noisy power-up benches give the FHD between power-ups. Every power-up deck steps across each cell's snap in steps shorter than its regeneration time constant, and every state that a bench reports is proved against that step (`doc/step.md`). The sizing step, the latch and the SG13G2 tile follow in later steps, and `signoff/pending` lists each of them.
+This release holds the SKY130 bitcell `puf_cell`, its tap `puf_tap` and the fingerprint tile `puf_tile8` from schematic to a signed-off layout, the SG13G2 bitcell, tap and tile from schematic to layout, and the first parts of the tool: `bin/moot` fits the square-law model to both kits and compares it with ngspice, measures the devices' mismatch, sizes the storage-node noise of the power-up benches, and predicts the start-up statistics. The tile's noisy power-up benches give the FHD between power-ups. Every power-up deck steps across each cell's snap in steps shorter than its regeneration time constant, and every state that a bench reports is proved against that step (`doc/step.md`). The sizing step, the latch and the SG13G2 tile's power-up rows in CI follow in later steps, and `signoff/pending` lists each of them.
 
 ## The bitcell
 
@@ -70,7 +70,7 @@ Figures of the extracted SG13G2 bitcell from `signoff run signoff/puf_sg13g2.tom
 | written state back after the switch-off sequence (own row) | at most 0 | 0 | | tt, ss_cold, ff_hot, 20 samples each |
 | shift of V(Q) - V(QB) at the next ramp by the written state (own row) | at most 100 uV | 3.3 uV | 97 uV | ss_cold, sample 9 |
 
-The cell area misses. signoff measures the bounding box, and the n strips cross the side edges by 0.07 um and the gate ends the top and bottom edges by 0.05 um, so the box is 2.14 by 2.50 um against the 2.00 by 2.40 um outline. The section on area of `doc/floorplan_sg13g2.md` counts every way of placing the word line contact and of meeting the next row's gate ends, and finds no floor plan of this topology within 5 um2, the nearest 0.04 um too wide. A third attempt counted the thin cell, with every gate in one direction and an n strip along each of two opposite edges (`doc/floorplan_sg13g2.md`, The thin cell). With its gates along the row its well needs a tie of its own, 5.63 um2, and turned a quarter the pSD around its pull-ups keeps them inside the box, 5.06 um2, both before the cross-coupling is wired. The row stays on `signoff/pending` with its figure and the three attempts, and the tile uses the present cell. The tile rows wait for the SG13G2 tile of a later step.
+The cell area misses. signoff measures the bounding box, and the n strips cross the side edges by 0.07 um and the gate ends the top and bottom edges by 0.05 um, so the box is 2.14 by 2.50 um against the 2.00 by 2.40 um outline. The section on area of `doc/floorplan_sg13g2.md` counts every way of placing the word line contact and of meeting the next row's gate ends, and finds no floor plan of this topology within 5 um2, the nearest 0.04 um too wide. A third attempt counted the thin cell, with every gate in one direction and an n strip along each of two opposite edges (`doc/floorplan_sg13g2.md`, The thin cell). With its gates along the row its well needs a tie of its own, 5.63 um2, and turned a quarter the pSD around its pull-ups keeps them inside the box, 5.06 um2, both before the cross-coupling is wired. The row stays on `signoff/pending` with its figure and the three attempts, and the tile uses the present cell. The tile's rows are in The SG13G2 tile below.
 
 | Fault | Patch | Must fail | Caught by |
 |---|---|---|---|
