@@ -240,7 +240,7 @@ The SG13G2 tile's benches were timed on its extracted tile with `signoff sim` an
 
 Only the pattern bench joined CI. With the `pullup_widened` fault re-running the power-ups, the SG13G2 tile's rows need about 100 CPU-minutes, 50 minutes of two cores, on top of a CI that already takes 58 minutes on the project's host.
 
-The budget does not close for the whole plan. `.ci/run` took 67 minutes here and 58 minutes on the project's CI at step 8. On the tree that built the SG13G2 tile, a clean-clone run here, started at 20:26 on two cores, ended its build and tests at 20:51, its SG13G2 sign-off in 1713 s (was 1175 s) and its SKY130 spec in 3072 s (was 2093 s), beside it. Of the SG13G2 increase, the tile's pattern bench and its drc, lvs and pex make about 3 CPU-minutes. The rest was not traced. The SKY130 spec, whose work did not change, slowed alike, and probes of the SG13G2 fault used four other cores of this machine for 9 minutes of the run. The SG13G2 tile adds about 100 CPU-minutes as measured above, 50 minutes on two cores, and the two latches about 8 minutes, so both kits with their tiles and latches would take about 125 minutes here. The specification's rows, samples and corners are never cut, and its tile rows alone, with the widened pull-up's re-run, need about 180 CPU-minutes for both kits, the SKY130 side projected from `make budget` and the SG13G2 side measured. The short forms that shrink, and what each keeps judging:
+The budget does not close for the whole plan. `.ci/run` took 67 minutes here and 58 minutes on the project's CI at step 8. On the tree that built the SG13G2 tile, a clean-clone run here, started at 20:26 on two cores, ended its build and tests at 20:51, its SG13G2 sign-off in 1713 s (was 1175 s) and its SKY130 sign-off in 4712 s (was 3006 s; spec 3072 s, faults 1638 s) beside it, and passed in 103 min 30 s. Of the SG13G2 increase, the tile's pattern bench and its drc, lvs and pex make about 3 CPU-minutes. The rest was not traced. The SKY130 spec, whose work did not change, slowed alike, and probes of the SG13G2 fault used four other cores of this machine for 9 minutes of the run. The SG13G2 tile adds about 100 CPU-minutes as measured above, 50 minutes on two cores, and the two latches about 8 minutes, so both kits with their tiles and latches would take about 125 minutes here. The specification's rows, samples and corners are never cut, and its tile rows alone, with the widened pull-up's re-run, need about 180 CPU-minutes for both kits, the SKY130 side projected from `make budget` and the SG13G2 side measured. The short forms that shrink, and what each keeps judging:
 
 | Short form | Today | Shrinks to | Keeps judging | Saves |
 |---|---|---|---|---|
