@@ -27,12 +27,12 @@ proc fail {reason} {
 }
 
 # Read the kit and the environment.
-if {[llength $argv] != 2 || [lindex $argv 0] ne "--kit"} {
-    fail "give the kit: --kit [join [moot::kits::names] { or --kit }]"
+if {[catch {moot::kits::bench_arguments $argv} split]} {
+    fail $split
 }
-set kit [lindex $argv 1]
-if {![dict exists $moot::kits::table $kit]} {
-    fail "unknown kit '$kit': the kits are [join [moot::kits::names] { and }]"
+lassign $split kit rest
+if {[llength $rest] != 0} {
+    fail "unknown arguments '$rest': give only the kit"
 }
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
     if {![info exists ::env($name)]} {

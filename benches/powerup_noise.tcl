@@ -45,14 +45,10 @@ set corner $::env(SIGNOFF_CORNER)
 if {![string is double -strict $vdd] || $vdd <= 0} {
     fail "SIGNOFF_VDD is not a positive number: '$vdd'"
 }
-if {[lindex $argv 0] ne "--kit" || [llength $argv] < 2} {
-    fail "give the kit first: --kit [join [moot::kits::names] { or --kit }]"
+if {[catch {moot::kits::bench_arguments $argv} split]} {
+    fail $split
 }
-set kit [lindex $argv 1]
-if {![dict exists $moot::kits::table $kit]} {
-    fail "unknown kit '$kit': the kits are [join [moot::kits::names] { and }]"
-}
-set arguments [lrange $argv 2 end]
+lassign $split kit arguments
 set mode ""
 set powerups 5
 if {$arguments eq "trend"} {

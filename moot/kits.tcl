@@ -60,6 +60,17 @@ proc moot::kits::get {name} {
     return $kit
 }
 
+# Split a bench's arguments into the kit that --kit names first and the rest, as an
+# input error when the kit is missing or unknown.
+proc moot::kits::bench_arguments {arguments} {
+    if {[lindex $arguments 0] ne "--kit" || [llength $arguments] < 2} {
+        moot::input_error "give the kit first: --kit [join [names] { or --kit }]"
+    }
+    set name [lindex $arguments 1]
+    get $name
+    return [list $name [lrange $arguments 2 end]]
+}
+
 # Find the kit folder under PDK_ROOT, as an input error when it is missing.
 proc moot::kits::pdk_path {relative} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {

@@ -320,18 +320,18 @@ test tile-7.9 {four power-ups, a garbled count and an unknown argument fail} -bo
         [noisy_arguments --kit sky130 --ramps 5]
 } -result {{1 {powerup_noise: --powerups takes a whole number of at least 5, not '4'}} {1 {powerup_noise: --powerups takes a whole number of at least 5, not 'five'}} {1 {powerup_noise: unknown arguments '--ramps 5': give none, --powerups N or trend}}}
 
-test tile-5.2 {the power-up bench fails without a kit and with an unknown kit} -body {
+test tile-5.2 {the power-up bench fails without a kit, with an unknown kit and with more arguments} -body {
     set saved [array get ::env SIGNOFF_*]
     array set ::env {SIGNOFF_DIR /nonexistent SIGNOFF_HEADER h SIGNOFF_NETLIST n SIGNOFF_VDD 1.8}
     set results {}
-    foreach arguments {{} {--kit nokit} {--kit}} {
+    foreach arguments {{} {--kit nokit} {--kit} {--kit sky130 trend}} {
         set status [catch {exec tclsh [file join $root benches powerup.tcl] {*}$arguments 2>@1} output]
         lappend results [list $status [lindex [split $output \n] 0]]
     }
     array unset ::env SIGNOFF_*
     array set ::env $saved
     set results
-} -result {{1 {powerup: give the kit: --kit sky130 or --kit ihp-sg13g2}} {1 {powerup: unknown kit 'nokit': the kits are sky130 and ihp-sg13g2}} {1 {powerup: give the kit: --kit sky130 or --kit ihp-sg13g2}}}
+} -result {{1 {powerup: give the kit first: --kit sky130 or --kit ihp-sg13g2}} {1 {powerup: unknown kit 'nokit': the kits are sky130 and ihp-sg13g2}} {1 {powerup: give the kit first: --kit sky130 or --kit ihp-sg13g2}} {1 {powerup: unknown arguments 'trend': give only the kit}}}
 
 test tile-7.11 {the noisy bench fails without a kit, with an unknown kit and with the kit last} -body {
     list [noisy_arguments trend] [noisy_arguments --kit nokit trend] [noisy_arguments trend --kit sky130]
