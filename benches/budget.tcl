@@ -95,11 +95,15 @@ proc deck {kit corner netlist stop noise} {
         "vsupply VDD 0 pwl(0 0 [format %g [expr {10e-6 * $stop / $vdd}]] [format %g $stop])"
     if {$noise ne ""} {
         lappend lines ".include \"$noise\""
+        set names {}
         for {set r 0} {$r < 8} {incr r} {
             for {set c 0} {$c < 8} {incr c} {
-                lappend lines "xnoise${r}_$c xdut.x${r}_${c}_q xdut.x${r}_${c}_qb VDD VSS puf_noise"
+                lappend lines "xnoise${r}_$c xdut.x${r}_${c}_q xdut.x${r}_${c}_qb VDD VSS unit_q${r}_$c unit_qb${r}_$c puf_noise"
+                lappend names q${r}_$c qb${r}_$c
             }
         }
+        set step [dict get [moot::noise::read_window [file dirname $noise]] step]
+        lappend lines {*}[moot::noise::unit_sources $names 1 $step [list [list [expr {10e-6 * $stop / $vdd}] $step]]]
     }
     lappend lines ".control" "set wr_singlescale" \
         [moot::step::tran_line 1n [format %g [expr {10e-6 * $stop / $vdd}]]] \

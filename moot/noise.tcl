@@ -13,7 +13,7 @@
 #   3. NT is the largest step that keeps 1 / (2 NT) ten times above the output node's
 #      bandwidth at the decision supply, and at most 10 ns;
 #   4. the envelope interpolates ln S between grid points, and the sources' rms is
-#      sqrt(S / (2 NT)) for a one-sided density S, on a unit source held for NT.
+#      sqrt(S / (2 NT)) for a one-sided density S, on unit noise drawn every NT.
 # Below the grid, under 50 mV, S holds its first value, since the held inverter's
 # density levels off there; above it S holds its last value.
 
@@ -189,24 +189,106 @@ proc moot::noise::density_at {envelope supply} {
     expr {exp([moot::butterfly::interpolate $pairs $supply])}
 }
 
-# Write the noise sources of one cell as the subcircuit puf_noise: a unit white source
-# on its own node for each storage node, and a B source that injects it, scaled by the
-# envelope of the supply, into that node. A bench instantiates it once a cell.
-# The unit source is trrandom, a Gaussian draw held for NT, because its draws follow
-# the run's seed; trnoise draws anew in every run whatever the seed. Both have the
-# density 2 NT at low frequencies, one-sided, for 1 V rms.
+# Write the noise sources of one cell as the subcircuit puf_noise: a B source for each
+# storage node that injects the unit noise on its port UQ or UQB, scaled by the
+# envelope of the supply, into that node. A bench places it once a cell and gives every
+# unit port its own table from moot::noise::unit_sources.
 proc moot::noise::subcircuit {envelope step title} {
     set points [join [envelope_points $envelope] ", "]
     set lines [list "* $title" \
-        ".subckt puf_noise Q QB VDD VSS" \
-        "* Unit white noise, a Gaussian draw of 1 V rms held for [format %g $step] s."]
+        "* Unit noise on UQ and UQB: moot::noise::unit_sources, drawn every [format %g $step] s." \
+        ".subckt puf_noise Q QB VDD VSS UQ UQB"]
     foreach node {Q QB} {
         set name [string tolower $node]
-        lappend lines "vunit_$name unit_$name VSS dc 0 trrandom(2 [format %g $step] 0 1 0)" \
-            "binject_$name VSS $node i = v(unit_$name, VSS) * sqrt(exp(pwl(v(VDD, VSS), $points)) / [format %.6g [expr {2.0 * $step}]])"
+        lappend lines "binject_$name VSS $node i = v(U$node) * sqrt(exp(pwl(v(VDD, VSS), $points)) / [format %.6g [expr {2.0 * $step}]])"
     }
     lappend lines ".ends puf_noise"
     join $lines \n
+}
+
+# Write unit white noise for each name: a B source that interpolates Gaussian draws
+# from a table drawn here with a fixed seed, filtered onto node unit_NAME. The
+# subcircuit of moot noise scales the unit noise for a density of 2 NT, one-sided, at
+# 1 V rms and a draw every NT, which step gives. Linear interpolation keeps that density
+# at the frequencies the nodes pass, a tenth of 1 / (2 NT) and below.
+# ngspice's trrandom sets a breakpoint at every draw and then cuts its step to a tenth
+# of NT, about 4.5 time points a draw on the tile, while a table read by a B source sets
+# none. Each segment of a table starts at 0 V, so the operating point carries no noise.
+#
+# segments holds one {span table_step} for each power-up of the deck: a draw every
+# table_step seconds up to span. A longer table step keeps the density by drawing
+# sqrt(step / table_step) V rms. Power-up k reads segment k through the node
+# noise_clock, which the returned lines drive from the deck's parameter draw where
+# there are several. The clock counts microseconds, because a node of some 1e-5 V
+# would sit below ngspice's voltage tolerance.
+proc moot::noise::unit_sources {names seed step segments} {
+    if {![string is double -strict $step] || $step <= 0} {
+        moot::input_error "the unit noise needs a positive step, not '$step'"
+    }
+    if {![string is integer -strict $seed] || $seed < 1} {
+        moot::input_error "the unit noise needs a whole seed of 1 or more, not '$seed'"
+    }
+    if {[llength $names] == 0 || [llength [lsort -unique $names]] != [llength $names]} {
+        moot::input_error "the unit noise needs distinct names, not '$names'"
+    }
+    if {[llength $segments] == 0} {
+        moot::input_error "the unit noise needs a segment for each power-up"
+    }
+
+    # Lay the segments out on the clock, one table step apart.
+    set layout {}
+    set start 0.0
+    foreach segment $segments {
+        lassign $segment span table_step
+        if {[llength $segment] != 2 || ![string is double -strict $span] || $span <= 0 \
+                || ![string is double -strict $table_step] || $table_step <= 0} {
+            moot::input_error "a unit noise segment is {span table_step} in positive seconds, not '$segment'"
+        }
+        set count [expr {int(ceil($span / $table_step - 1e-9))}]
+        lappend layout [list $start $count [expr {$table_step * 1e6}] [expr {sqrt($step / $table_step)}]]
+        set start [expr {$start + ($count + 1) * $table_step * 1e6}]
+    }
+    # Pick the segment by distance: ngspice 45 reads (draw == 3) as false after
+    # alterparam draw = 3, while 1, 2, 4 and 5 compare equal.
+    set offsets {}
+    set draw 0
+    foreach entry $layout {
+        incr draw
+        if {[lindex $entry 0] > 0} {
+            lappend offsets "(abs(draw - $draw) < 0.5) * [format %.9g [lindex $entry 0]]"
+        }
+    }
+    set lines [list "bnoise_clock noise_clock 0 v = [join [list {time * 1e6} {*}$offsets] { + }]"]
+
+    # Round the table's corners. Each table feeds unit_NAME through 1 MOhm and a
+    # capacitor of a quarter of the shortest table step in time constant, whose corner
+    # lies 1.3 times above the band 1 / (2 NT). Without it the monitors of moot::step
+    # saw every corner of the table, and a tile at ff_hot ended in a step too small. The
+    # capacitor's femtocoulombs stay under chgtol, so its own steps go unjudged.
+    set shortest [tcl::mathfunc::min {*}[lmap segment $segments {lindex $segment 1}]]
+    set filter [expr {$shortest / 4.0 / 1e6}]
+
+    # Draw every table from one seeded stream.
+    expr {srand($seed)}
+    set pi [expr {acos(-1)}]
+    foreach name $names {
+        set points {}
+        foreach entry $layout {
+            lassign $entry start count table_step scale
+            lappend points [format %.9g $start] 0
+            for {set k 1} {$k <= $count} {incr k 2} {
+                set radius [expr {$scale * sqrt(-2.0 * log(1.0 - rand()))}]
+                set angle [expr {2.0 * $pi * rand()}]
+                lappend points [format %.9g [expr {$start + $k * $table_step}]] [format %.4f [expr {$radius * cos($angle)}]]
+                if {$k < $count} {
+                    lappend points [format %.9g [expr {$start + ($k + 1) * $table_step}]] [format %.4f [expr {$radius * sin($angle)}]]
+                }
+            }
+        }
+        lappend lines "bunit_$name raw_$name 0 v = pwl(v(noise_clock), [join $points {, }])" \
+            "rfilter_$name raw_$name unit_$name 1e6" "cfilter_$name unit_$name 0 [format %.6g $filter]"
+    }
+    return $lines
 }
 
 # Run moot noise at one corner.
@@ -303,7 +385,8 @@ proc moot::noise::trip_deck {kit process temp netlist sources supply step durati
         "vsupply VDD 0 $supply" \
         "xtrip VDD VDD 0 T T VDD 0 puf_cell" \
         "xone VDD VDD 0 Q1 QB1 VDD 0 puf_cell" "vin1 Q1 0 dc 0 ac 1" \
-        "xnoise QB1 Q1 VDD 0 puf_noise" \
+        "xnoise QB1 Q1 VDD 0 unit_q unit_qb puf_noise" \
+        {*}[unit_sources {q qb} 1 $step [list [list $duration $step]]] \
         ".control" "set wr_singlescale" "op" "let trip = v(t)" "set trip_value = \"\$&trip\"" \
         "alter vin1 dc = \$trip_value" \
         "noise v(QB1) vin1 dec 50 [format %g $low] [format %g $high]" \

@@ -238,15 +238,21 @@ proc moot::skew::probit_fit {counts} {
 proc moot::skew::flips_deck {kit process temp vdd netlist sources offset count stop seed args} {
     variable flips_ramp
     set options [dict merge [list ramp $flips_ramp offset_pullup 0.0] $args]
+    if {![dict exists $options step]} {
+        moot::input_error "a flips deck needs the noise step NT of its sources"
+    }
     set end [expr {[dict get $options ramp] * $stop / $vdd}]
     set lines [list "Noisy power-ups, [dict get $kit name], $process, $temp C, offset $offset V, $count cells"]
     lappend lines {*}[moot::kits::model_lines $kit $process] ".include \"$netlist\"" ".include \"$sources\"" \
         [moot::powerup::offset_cell $kit $netlist] ".temp $temp" [moot::step::option_line 1 seed=$seed] \
         "vsupply VDD 0 pwl(0 0 [format %g [dict get $options ramp]] $vdd)"
+    set units {}
     for {set i 0} {$i < $count} {incr i} {
         lappend lines "x$i VDD VDD 0 q$i qb$i VDD 0 puf_cell_offset offset=$offset offset_pullup=[dict get $options offset_pullup]" \
-            "xnoise$i q$i qb$i VDD 0 puf_noise" {*}[moot::step::monitor_lines [list [list $i q$i qb$i]]]
+            "xnoise$i q$i qb$i VDD 0 unit_q$i unit_qb$i puf_noise" {*}[moot::step::monitor_lines [list [list $i q$i qb$i]]]
+        lappend units q$i qb$i
     }
+    lappend lines {*}[moot::noise::unit_sources $units $seed [dict get $options step] [list [list $end [dict get $options step]]]]
     lappend lines ".control" "set wr_singlescale" [moot::step::tran_line 1e-08 [format %g $end]]
     set nodes {}
     for {set i 0} {$i < $count} {incr i} {
@@ -497,7 +503,8 @@ proc moot::skew::flips {options command_line} {
             set count [expr {min(100, $left)}]
             incr part
             set job [file join $folder sigma_${multiple}_$part]
-            lappend jobs [list $job flips [flips_deck $kit $process $temp $vdd $netlist $sources $offset $count $stop $seed]]
+            lappend jobs [list $job flips [flips_deck $kit $process $temp $vdd $netlist $sources $offset $count $stop $seed \
+                step [dict get $window step]]]
             dict lappend parts $multiple [list $job $count]
             incr seed
             incr left -$count

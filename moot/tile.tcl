@@ -226,38 +226,6 @@ proc moot::tile::hold {reads} {
     list $supply $stop
 }
 
-# Give the noise subcircuit of bin/moot noise one unit source a power-up on each node,
-# the parameter draw picking the one that its B source injects. Returns the lines of
-# the new subcircuit, failing on a text that is not that subcircuit.
-proc moot::tile::draw_sources {text draws} {
-    set lines {}
-    set units 0
-    set injections 0
-    foreach line [split $text \n] {
-        if {[regexp {^vunit_(q|qb) (\S+) VSS dc 0 (trrandom\(.*\))$} $line -> node unit source]} {
-            for {set k 1} {$k <= $draws} {incr k} {
-                lappend lines "vunit_${node}_$k ${unit}_$k VSS dc 0 $source"
-            }
-            incr units
-        } elseif {[regexp {^binject_(q|qb) VSS (\S+) i = v\((\S+), VSS\) \* (.*)$} $line -> node port unit scale]} {
-            set picks {}
-            for {set k 1} {$k <= $draws} {incr k} {
-                lappend picks "v(${unit}_$k, VSS) * (draw == $k)"
-            }
-            lappend lines "binject_$node VSS $port i = ([join $picks { + }]) * $scale"
-            incr injections
-        } elseif {[string match ".subckt puf_noise *" $line] || [string match ".ends*" $line]} {
-            lappend lines $line
-        } elseif {[string trim $line] ne "" && [string index $line 0] ne "*"} {
-            error "an unknown line in the noise subcircuit: $line"
-        }
-    }
-    if {$units != 2 || $injections != 2 || [llength $lines] != 2 * $draws + 4} {
-        error "the noise subcircuit holds $units unit sources and $injections B sources, not 2 and 2"
-    }
-    return $lines
-}
-
 # Judge one noisy power-up from a table of time, V(VDD) and V(Q), V(QB) of each cell:
 # every node inside the rails, 0.5 V of slack, and every cell resolved at the end.
 # Returns the largest start voltage, the states, and the supply and time at the end.

@@ -81,22 +81,25 @@ test noise-1.4 {above the grid S holds its last value} -body {
 } -result 3e-27
 
 # The B source against the hand calculation.
-# The sources of the decade envelope at 0.525 V, each injecting into 1 Ohm, must show
-# the hand rms of 1.2574e-10 A within 5 % over 4000 steps; the linear rms, 17 % high,
-# must not pass. Each draw is held for NT, so every time point reads a draw.
+# The sources of the decade envelope at 0.525 V, each injecting into 1 Ohm, must scale
+# their unit noise by the hand rms of 1.2574e-10 A within 1 %; the linear rms, 17 %
+# high, must not pass. The ratio of the rms of the current to that of its unit node
+# holds whatever the unit noise's own spread.
 
 test noise-2.1 {the written B source injects the log-interpolated rms} -body {
     set folder [file join [temporaryDirectory] noise_envelope]
     set sources [file join [temporaryDirectory] noise_envelope.spice]
     write_file $sources "[moot::noise::subcircuit $decade 1e-8 {Envelope test sources}]\n"
-    set deck [join [list "Envelope test" ".include \"$sources\"" ".option seed=1" "vsupply VDD 0 0.525" \
-        "xnoise a b VDD 0 puf_noise" "ra a 0 1" "rb b 0 1" \
-        ".control" "set wr_singlescale" "tran 1e-8 4e-5 0 1e-8" "wrdata trip.txt v(a)" ".endc" ".end"] \n]
+    set deck [join [list "Envelope test" ".include \"$sources\"" "vsupply VDD 0 0.525" \
+        "xnoise a b VDD 0 unit_a unit_b puf_noise" {*}[moot::noise::unit_sources {a b} 1 1e-8 {{4e-5 1e-8}}] \
+        "ra a 0 1" "rb b 0 1" \
+        ".control" "set wr_singlescale" "tran 1e-9 4e-5 0 1e-9" "wrdata trip.txt v(a)" "wrdata unit.txt v(unit_a)" \
+        ".endc" ".end"] \n]
     moot::spice::run_all [moot::kits::get sky130] [list [list $folder envelope $deck]] 1
-    set rms [settled_rms [file join $folder trip.txt] 0]
-    puts [format "noise: B source rms %.4g A, hand %.4g A" $rms 1.2574e-10]
+    set rms [expr {[settled_rms [file join $folder trip.txt] 0] / [settled_rms [file join $folder unit.txt] 0]}]
+    puts [format "noise: B source %.4g A rms for each V rms of its unit noise, hand %.4g A" $rms 1.2574e-10]
     file delete -force $folder $sources
-    list [expr {abs($rms / 1.2574e-10 - 1) < 0.05}] [expr {abs($rms / 1.4716e-10 - 1) < 0.05}]
+    list [expr {abs($rms / 1.2574e-10 - 1) < 0.01}] [expr {abs($rms / 1.4716e-10 - 1) < 0.01}]
 } -result {1 0}
 
 # kT/C.
@@ -112,8 +115,9 @@ test noise-3.1 {an RC node driven by a sized source shows kT/C within 20 %} -bod
     set kt [expr {$boltzmann * 300.15}]
     set density [expr {4 * $kt / 1e6}]
     write_file $sources "[moot::noise::subcircuit [list [list 0.5 $density] [list 1.0 $density]] 1e-9 {RC test sources}]\n"
-    set deck [join [list "kT/C test" ".include \"$sources\"" ".temp 27" ".option seed=1" "vsupply VDD 0 0.7" \
-        "xnoise n other VDD 0 puf_noise" "rn n 0 1e6" "cn n 0 10f" "rother other 0 1" \
+    set deck [join [list "kT/C test" ".include \"$sources\"" ".temp 27" "vsupply VDD 0 0.7" \
+        "xnoise n other VDD 0 unit_n unit_other puf_noise" {*}[moot::noise::unit_sources {n other} 1 1e-9 {{2e-5 1e-9}}] \
+        "rn n 0 1e6" "cn n 0 10f" "rother other 0 1" \
         ".control" "set wr_singlescale" "tran 1e-9 2e-5 0 1e-9" "wrdata trip.txt v(n)" ".endc" ".end"] \n]
     moot::spice::run_all [moot::kits::get sky130] [list [list $folder rc $deck]] 1
     set rms [settled_rms [file join $folder trip.txt] 1e-7]
@@ -177,7 +181,7 @@ test noise-4.2 {an unbound source, the sized current on a node it does not reach
     set run [file join [temporaryDirectory] noise_trip_unbound]
     set deck [moot::noise::trip_deck $kit tt 27 [file join $root build sky130 netlist puf_cell.spice] \
         [file join $root build noise sky130 tt noise.spice] [dict get $window decision] [dict get $window step] [expr {100 * $tau}]]
-    set deck [string map {"xnoise QB1 Q1 VDD 0 puf_noise" "xnoise elsewhere Q1 VDD 0 puf_noise\nrelsewhere elsewhere 0 1"} $deck]
+    set deck [string map {"xnoise QB1 Q1 VDD 0 unit_q unit_qb puf_noise" "xnoise elsewhere Q1 VDD 0 unit_q unit_qb puf_noise\nrelsewhere elsewhere 0 1"} $deck]
     moot::spice::run_all $kit [list [list $run trip $deck]] 1
     set message [run_error_of {moot::noise::trip_check $run [expr {20 * $tau}] 0.20}]
     file delete -force $run
@@ -226,5 +230,82 @@ test noise-5.5 {each corner's window and step are written} -body {
     }
     expr {[llength $misses] ? [join $misses "; "] : "ok"}
 } -result ok
+
+# The unit noise tables.
+# Each table is drawn from the seed, starts at 0 V and holds a draw every step; a
+# second segment for a second power-up starts one step after the first ends.
+
+proc unit_table {line} {
+    if {![regexp {^bunit_\S+ raw_\S+ 0 v = pwl\(v\(noise_clock\), (.*)\)$} $line -> points]} {
+        error "not a unit noise line: [string range $line 0 60]"
+    }
+    split [string map {" " ""} $points] ,
+}
+
+test noise-6.1 {the same seed gives the same tables, another seed others} -body {
+    set one [moot::noise::unit_sources {a b} 7 1e-8 {{1e-6 1e-8}}]
+    set again [moot::noise::unit_sources {a b} 7 1e-8 {{1e-6 1e-8}}]
+    set other [moot::noise::unit_sources {a b} 8 1e-8 {{1e-6 1e-8}}]
+    list [expr {$one eq $again}] [expr {[lindex $one 1] ne [lindex $other 1]}] \
+        [expr {[lindex [split [lindex $one 1] ,] end] ne [lindex [split [lindex $one 4] ,] end]}]
+} -result {1 1 1}
+
+test noise-6.2 {a table starts at 0 V and draws every step to the span, in microseconds} -body {
+    set lines [moot::noise::unit_sources {a} 3 1e-8 {{1e-7 1e-8}}]
+    set points [unit_table [lindex $lines 1]]
+    list [lindex $lines 0] [llength $points] [lrange $points 0 1] [lindex $points 2] [lindex $points end-1]
+} -result {{bnoise_clock noise_clock 0 v = time * 1e6} 22 {0 0} 0.01 0.1}
+
+test noise-6.3 {the draws have zero mean and unit variance within their sampling error} -body {
+    set points [unit_table [lindex [moot::noise::unit_sources {a} 11 1e-9 {{2e-5 1e-9}}] 1]]
+    set values {}
+    foreach {time value} [lrange $points 2 end] {
+        lappend values $value
+    }
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / $count}]
+    set variance [expr {[tcl::mathop::+ {*}[lmap value $values {expr {$value * $value}}]] / $count}]
+    list $count [expr {abs($mean) < 4.0 / sqrt($count)}] [expr {abs($variance - 1) < 4.0 * sqrt(2.0 / $count)}]
+} -result {20000 1 1}
+
+test noise-6.4 {a second power-up reads its own segment, one table step after the first ends} -body {
+    set lines [moot::noise::unit_sources {a} 3 1e-8 {{1e-7 1e-8} {2e-7 1e-8}}]
+    set points [unit_table [lindex $lines 1]]
+    list [lindex $lines 0] [llength $points] [lrange $points 22 23] [lindex $points end-1]
+} -result {{bnoise_clock noise_clock 0 v = time * 1e6 + (abs(draw - 2) < 0.5) * 0.11} 64 {0.11 0} 0.31}
+
+test noise-6.5 {a table step four times NT draws half the rms, so the density stays} -body {
+    set points [unit_table [lindex [moot::noise::unit_sources {a} 11 1e-9 {{8e-5 4e-9}}] 1]]
+    set values {}
+    foreach {time value} [lrange $points 2 end] {
+        lappend values $value
+    }
+    set count [llength $values]
+    set variance [expr {[tcl::mathop::+ {*}[lmap value $values {expr {$value * $value}}]] / $count}]
+    list $count [expr {abs($variance - 0.25) < 4.0 * 0.25 * sqrt(2.0 / $count)}] [lindex $points 2]
+} -result {20000 1 0.004}
+
+test noise-6.6 {a garbled step, seed, segment or repeated name fails} -body {
+    lmap arguments {{{a} 1 -1e-8 {{1e-6 1e-8}}} {{a} 1 1e-8 {{span 1e-8}}} {{a} 0 1e-8 {{1e-6 1e-8}}}
+            {{a} 1.5 1e-8 {{1e-6 1e-8}}} {{a} 1 1e-8 {}} {{a} 1 1e-8 {{1e-6}}} {{a} 1 1e-8 {{1e-6 0}}}
+            {{a a} 1 1e-8 {{1e-6 1e-8}}} {{} 1 1e-8 {{1e-6 1e-8}}}} {
+        catch {moot::noise::unit_sources {*}$arguments}
+    }
+} -result {1 1 1 1 1 1 1 1 1}
+
+test noise-6.7 {a deck of unit noise holds no breakpoint: a quiet node steps at the largest step} -body {
+    set folder [file join [temporaryDirectory] noise_breakpoints]
+    set deck [join [list "Unit noise time points" "xnoise n other VDD 0 unit_n unit_other puf_noise" \
+        ".include \"[file join [temporaryDirectory] noise_quiet.spice]\"" "vsupply VDD 0 0.7" \
+        {*}[moot::noise::unit_sources {n other} 1 1e-8 {{1e-6 1e-8}}] "rn n 0 1e6" "cn n 0 1p" "rother other 0 1" \
+        ".control" "set wr_singlescale" "tran 1e-8 1e-6 0 1e-8" "wrdata trip.txt v(n)" ".endc" ".end"] \n]
+    write_file [file join [temporaryDirectory] noise_quiet.spice] \
+        "[moot::noise::subcircuit [list [list 0.5 1e-26] [list 1.0 1e-26]] 1e-8 {Quiet test sources}]\n"
+    moot::spice::run_all [moot::kits::get sky130] [list [list $folder quiet $deck]] 1
+    set points [llength [moot::spice::read_table [file join $folder trip.txt] 2]]
+    puts "noise: 1 us of unit noise at NT = 10 ns took $points time points"
+    file delete -force $folder [file join [temporaryDirectory] noise_quiet.spice]
+    expr {$points < 150}
+} -result 1
 
 cleanupTests

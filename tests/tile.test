@@ -244,27 +244,27 @@ test tile-5.1 {the bit line ones fraction equals the count of the storage nodes 
 
 # The noisy power-ups.
 
-set noise_text "* Storage-node noise sources
-.subckt puf_noise Q QB VDD VSS
-* Unit white noise.
-vunit_q unit_q VSS dc 0 trrandom(2 1e-08 0 1 0)
-binject_q VSS Q i = v(unit_q, VSS) * 2
-vunit_qb unit_qb VSS dc 0 trrandom(2 1e-08 0 1 0)
-binject_qb VSS QB i = v(unit_qb, VSS) * 2
-.ends puf_noise"
+# Run the noisy bench at tt on SKY130 with a sample seed, or none, and return its
+# status and first line.
+proc noisy_seeded {seed} {
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env {SIGNOFF_DIR /nonexistent SIGNOFF_HEADER h SIGNOFF_NETLIST n SIGNOFF_VDD 1.8 SIGNOFF_CORNER tt}
+    if {$seed ne ""} {
+        set ::env(SIGNOFF_SEED) $seed
+    }
+    set status [catch {exec tclsh [file join $::root benches powerup_noise.tcl] --kit sky130 2>@1} output]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    list $status [lindex [split $output \n] 0]
+}
 
-test tile-7.1 {each power-up gets its own unit sources, picked by the parameter draw} -body {
-    set lines [moot::tile::draw_sources $noise_text 2]
-    list [llength $lines] [lindex $lines 1] [lindex $lines 3]
-} -result {8 {vunit_q_1 unit_q_1 VSS dc 0 trrandom(2 1e-08 0 1 0)} {binject_q VSS Q i = (v(unit_q_1, VSS) * (draw == 1) + v(unit_q_2, VSS) * (draw == 2)) * 2}}
+test tile-7.1 {the noisy bench fails without a sample seed, which its draws follow} -body {
+    noisy_seeded ""
+} -result {1 {powerup_noise: SIGNOFF_SEED is not a sample number of 1 or more: the noise draws follow it}}
 
-test tile-7.2 {a noise subcircuit without its QB source fails} -body {
-    error_of {moot::tile::draw_sources [join [lrange [split $noise_text \n] 0 4] \n]\n.ends 3}
-} -result {the noise subcircuit holds 1 unit sources and 1 B sources, not 2 and 2}
-
-test tile-7.3 {a garbled line in the noise subcircuit fails} -body {
-    error_of {moot::tile::draw_sources "$noise_text\nrgarbled a b" 3}
-} -result {an unknown line in the noise subcircuit: rgarbled a b}
+test tile-7.2 {the noisy bench fails on a seed of 0 and on a garbled seed} -body {
+    list [noisy_seeded 0] [noisy_seeded x1]
+} -result {{1 {powerup_noise: SIGNOFF_SEED is not a sample number of 1 or more: the noise draws follow it}} {1 {powerup_noise: SIGNOFF_SEED is not a sample number of 1 or more: the noise draws follow it}}}
 
 # A noisy run of two time points: all nodes at start at the first, and at the end every
 # cell resolved with Q high, or as given.
