@@ -103,7 +103,8 @@ lef: $(SKY130_CELLS:%=build/sky130/lef/%.lef) $(SG13G2_CELLS:%=build/sg13g2/lef/
 	cp $(SG13G2_CELLS:%=build/sg13g2/lef/%.lef) build/sg13g2/lef/puf_site.lef lef/sg13g2/
 
 # Fit the square law and measure the mismatch of each kit, size the noise at tt and the
-# extreme corners, and compare the model with ngspice at every corner.
+# extreme corners, and at tt for the trend's 100 us ramp, and compare the model with
+# ngspice at every corner.
 NOISE_CORNERS := tt ss_cold ff_hot
 
 kit:
@@ -113,6 +114,7 @@ kit:
 noise: netlists
 	for kit in sky130 ihp-sg13g2; do \
 		for corner in $(NOISE_CORNERS); do bin/moot noise --kit $$kit --corner $$corner || exit 1; done; \
+		bin/moot noise --kit $$kit --corner tt --ramp 100e-6 || exit 1; \
 	done
 
 # Predict the start-up statistics where the noise is sized.
@@ -141,14 +143,15 @@ compare: skew
 	bin/moot fhd --kit sky130 --runs build/compare/sky130 --instances 12
 
 # Measure the cell's regeneration time constant during a power-up and the bench step
-# beside it, at tt, ss_cold and ff_hot of both kits and at the trend's 1 us and 100 us
-# ramps, outside CI.
+# beside it, at tt, ss_cold and ff_hot of both kits, at the trend's 1 us and 100 us
+# ramps on SKY130 and at its 100 us ramp on SG13G2, outside CI.
 regen: netlists
 	for kit in sky130 ihp-sg13g2; do \
 		for corner in $(NOISE_CORNERS); do bin/moot regen --kit $$kit --corner $$corner || exit 1; done; \
 	done
 	bin/moot regen --kit sky130 --corner tt --ramp 1e-6 --output build/regen/sky130/tt_1us
 	bin/moot regen --kit sky130 --corner tt --ramp 100e-6 --output build/regen/sky130/tt_100us
+	bin/moot regen --kit ihp-sg13g2 --corner tt --ramp 100e-6 --output build/regen/sg13g2/tt_100us
 
 model: netlists kit skew
 	bin/moot model --kit sky130

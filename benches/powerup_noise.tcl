@@ -1,6 +1,6 @@
 # Noisy power-ups of the tile
 
-# Powers the tile up several times in one ngspice run, with a noise source on both
+# Powers the tile up several times in one ngspice run a ramp, with a noise source on both
 # storage nodes of every cell, and prints the fractional Hamming distance between the
 # power-ups in %. The sources are those that bin/moot noise sized for the corner
 # (build/noise/KIT/CORNER/noise.spice), each given its own draws for every power-up.
@@ -12,15 +12,18 @@
 #       share of cells that differ from the first in those after it, and fhd_pairs_pct,
 #       the mean over all pairs, which make compare sets against the model
 #   tclsh benches/powerup_noise.tcl --kit KIT trend
-#       2 power-ups at a 1 us ramp and 2 at a 100 us ramp: fhd_1us_pct, fhd_100us_pct
+#       2 power-ups at a 1 us ramp and 2 at a 100 us ramp: fhd_1us_pct, fhd_100us_pct.
+#       The 100 us power-ups run in a deck of their own with the sources sized at that
+#       ramp (build/noise/KIT/CORNER_100us), whose longer NT is also their largest step.
 # A run at the 10 us ramp writes states.txt for bin/moot fhd: a line naming the corner
 # and the sample, then 64 bits a power-up, row by row and column by column in a row.
-# The kit gives the run's .spiceinit lines from moot::kits. It also prints start_mv, the largest |V(Q)|, |V(QB)| at any ramp start, and fails above
-# 0.1 mV (R2.1a), and step_growth, the largest change of a cell's V(Q) - V(QB) in one
-# step of any power-up (moot::step::growth). It fails when a cell never resolves, and
-# when a source does not reach its node, which shows as a node that walks outside the
-# rails. A signoff command: it includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in
-# $SIGNOFF_DIR and exits non-zero on any failure.
+# The kit gives the run's .spiceinit lines from moot::kits. It also prints start_mv,
+# the largest |V(Q)|, |V(QB)| at any ramp start, and fails above 0.1 mV (R2.1a), and
+# step_growth, the largest change of a cell's V(Q) - V(QB) in one step of any power-up
+# (moot::step::growth). It fails when a cell never resolves, and when a source does not
+# reach its node, which shows as a node that walks outside the rails. A signoff
+# command: it includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and
+# exits non-zero on any failure.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root moot moot.tcl]
@@ -66,68 +69,48 @@ if {$mode eq ""} {
     set ramps [lrepeat $powerups 10e-6]
 }
 
-# Give each power-up its own draws. The unit sources repeat after reset, so the
-# subcircuit carries one unit source a power-up on each node, and the global parameter
-# draw picks the one that the B source injects.
-set noise_path [file join $root build noise $kit $corner noise.spice]
-if {![file readable $noise_path]} {
-    fail "$noise_path is missing: run make noise (the noise is sized at tt, ss_cold and ff_hot only)"
+# Read the noise sources of each ramp. The trend's 100 us power-ups take the sources
+# that bin/moot noise sized at that ramp, whose NT is longer (build/noise/KIT/tt_100us,
+# doc/noise.md). Each ramp runs as a deck of its own, one after the other, so that no
+# source of the other ramp puts its breakpoints or its rows in the matrix. Every deck
+# includes the same header, so all take the sample's mismatch.
+set decks {}
+set first 1
+foreach ramp [lsort -unique -real $ramps] {
+    set sizing $corner
+    if {$ramp > 10e-6} {
+        set sizing [moot::noise::folder_name $corner $ramp]
+    }
+    set noise_path [file join $root build noise $kit $sizing noise.spice]
+    if {![file readable $noise_path]} {
+        fail "$noise_path is missing: run make noise (the noise is sized at tt, ss_cold and ff_hot, and at the trend's 100 us ramp at tt)"
+    }
+    set channel [open $noise_path]
+    set noise_text [read $channel]
+    close $channel
+    set count [llength [lsearch -all -exact -real $ramps $ramp]]
+    set name noisy
+    if {$mode eq "trend"} {
+        set name [format "noisy_%gus" [expr {1e6 * $ramp}]]
+    }
+    set head [list "Noisy tile power-ups at $corner, $ramp s ramp" \
+        ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\""]
+    if {[catch {moot::tile::noisy_deck $head $noise_text $ramp $count $first} lines]} {
+        fail "$noise_path: $lines"
+    }
+    lappend decks $name $lines
+    incr first $count
 }
-set channel [open $noise_path]
-set noise_text [read $channel]
-close $channel
 set draws [llength $ramps]
-if {[catch {moot::tile::draw_sources $noise_text $draws} sources]} {
-    fail "$noise_path: $sources"
-}
+set width [expr {2 + 2 * $moot::tile::rows * $moot::tile::columns}]
 
-# Write the deck.
-set nodes {}
-set cells {}
-set monitored {}
-for {set r 0} {$r < $moot::tile::rows} {incr r} {
-    for {set c 0} {$c < $moot::tile::columns} {incr c} {
-        lappend nodes "xdut.x${r}_${c}_q" "xdut.x${r}_${c}_qb"
-        lappend cells "(abs(v(xdut.x${r}_${c}_q) - v(xdut.x${r}_${c}_qb)) > 0.9 * v(VDD))"
-        lappend monitored [list ${r}_$c xdut.x${r}_${c}_q xdut.x${r}_${c}_qb]
+# Run ngspice on each deck in turn.
+set init [moot::kits::spiceinit_lines [moot::kits::get $kit]]
+foreach {name lines} $decks {
+    puts "powerup_noise: ngspice on $name.sp in $folder at $corner"
+    if {[catch {moot::tile::run_deck $folder $name $lines $init} message]} {
+        fail $message
     }
-}
-set lines [list "Noisy tile power-ups at $corner" \
-    ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\"" \
-    ".param draw = 1" ".param ramp = [lindex $ramps 0]" ".csparam stop_time = {ramp}" \
-    {*}$sources \
-    "xdut [lrepeat 16 VDD] [lrepeat 8 VSS] VDD VSS puf_tile8" "vss VSS 0 0" \
-    "vsupply VDD 0 pwl(0 0 {ramp} {vdd})"]
-for {set r 0} {$r < $moot::tile::rows} {incr r} {
-    for {set c 0} {$c < $moot::tile::columns} {incr c} {
-        lappend lines "xnoise${r}_$c xdut.x${r}_${c}_q xdut.x${r}_${c}_qb VDD VSS puf_noise"
-    }
-}
-lappend lines "* Count the resolved cells, none below 50 mV of supply." \
-    "bresolved resolved 0 v = (v(VDD) > 0.05) * ([join $cells { + }])" \
-    "* Step across each cell's snap by its monitor (moot::step)." \
-    {*}[moot::step::monitor_lines $monitored] [moot::step::option_line] ".control" "set wr_singlescale"
-set read [join [lmap node $nodes {string cat "v($node)"}]]
-set previous_ramp ""
-for {set k 1} {$k <= $draws} {incr k} {
-    set ramp [lindex $ramps [expr {$k - 1}]]
-    if {$k > 1} {
-        lappend lines "alterparam draw = $k"
-        if {$ramp != $previous_ramp} {
-            lappend lines "alterparam ramp = $ramp"
-        }
-        lappend lines "reset"
-    }
-    lappend lines "set stop = \"\$&stop_time\"" "stop when v(resolved) > [expr {$moot::tile::rows * $moot::tile::columns - 0.5}]" \
-        [moot::step::tran_line 1n {$stop}] "wrdata powerup_$k.txt v(VDD) $read"
-    set previous_ramp $ramp
-}
-lappend lines ".endc" ".end"
-
-# Run ngspice.
-puts "powerup_noise: ngspice on noisy.sp in $folder, $draws power-ups at $corner"
-if {[catch {moot::tile::run_deck $folder noisy $lines [moot::kits::spiceinit_lines [moot::kits::get $kit]]} message]} {
-    fail $message
 }
 
 # Judge each power-up: start, binding, resolution, its steps, and the state at its end.
@@ -136,7 +119,7 @@ set growth 0.0
 set states {}
 for {set k 1} {$k <= $draws} {incr k} {
     if {[catch {
-        set table [moot::tile::read_table [file join $folder powerup_$k.txt] [expr {2 + [llength $nodes]}]]
+        set table [moot::tile::read_table [file join $folder powerup_$k.txt] $width]
         list {*}[moot::tile::noisy_run $table] [moot::step::growth $table]
     } result]} {
         fail "power-up $k: $result"
@@ -145,8 +128,8 @@ for {set k 1} {$k <= $draws} {incr k} {
     set start [expr {max($start, $first_start)}]
     set growth [expr {max($growth, [dict get $step growth])}]
     lappend states $state
-    puts [format "powerup_noise: power-up %d stopped at %.4g V, %.4g us, largest step growth %.4f" \
-        $k $supply [expr {1e6 * $time}] [dict get $step growth]]
+    puts [format "powerup_noise: power-up %d stopped at %.4g V, %.4g us, %d time points, largest step growth %.4f" \
+        $k $supply [expr {1e6 * $time}] [llength $table] [dict get $step growth]]
 }
 if {[catch {moot::tile::check_start $start} message]} {
     fail $message

@@ -24,6 +24,7 @@ namespace eval moot::cli {
                 --sizes {FILE sizes/{kit}.tcl "device sizes of the cell"}
                 --netlist {FILE build/{kit}/netlist/puf_cell.spice "schematic netlist of the cell"}
                 --offset {V 0.005 "planted gate offset of the noiseless power-up"}
+                --ramp {S 10e-6 "ramp time for the corner supply; another ramp writes CORNER_NUs, such as tt_100us"}
                 --output {FOLDER build/noise/{name}/{corner} "folder for the envelope, the sources and the runs"}
             }
         }

@@ -11,17 +11,20 @@
 #      referred to a current source on that node; S is the white floor, the least density
 #      up to 1 / (2 NT) for NT = 10 ns, below which the devices' flicker noise rises;
 #   3. NT is the largest step that keeps 1 / (2 NT) ten times above the output node's
-#      bandwidth at the decision supply, and at most 10 ns;
+#      bandwidth at the decision supply, and at most 10 ns for the 10 us ramp;
 #   4. the envelope interpolates ln S between grid points, and the sources' rms is
 #      sqrt(S / (2 NT)) for a one-sided density S, on a unit source held for NT.
 # Below the grid, under 50 mV, S holds its first value, since the held inverter's
 # density levels off there; above it S holds its last value.
+# At another ramp, such as the trend's 100 us, the power-up of step 1 runs at that ramp
+# and the cap of step 3 scales with it (doc/noise.md, The trend's 100 us ramp).
 
 namespace eval moot::noise {
     variable grid_step 0.05
     variable margin 0.1
     variable lowest_supply 0.05
     variable longest_step 10e-9
+    variable reference_ramp 10e-6
     variable band_factor 10.0
     variable points_per_decade 20
     variable lowest_frequency 1.0
@@ -148,11 +151,37 @@ proc moot::noise::nearer {target a b} {
 }
 
 # Noise step for a bandwidth: the largest step whose band 1 / (2 NT) lies ten times
-# above it, and at most 10 ns.
-proc moot::noise::step_for {bandwidth} {
+# above it, and at most 10 ns at the 10 us ramp. The cap scales with the ramp, because
+# it is the bench step limit of R2.1a, set at 10 us, and a ramp k times slower passes
+# the decision k times slower, where the cell's growth below its snap is about k times
+# slower too (doc/step.md).
+proc moot::noise::step_for {bandwidth {ramp 10e-6}} {
     variable longest_step
+    variable reference_ramp
+    expr {min($longest_step * $ramp / $reference_ramp, [band_step $bandwidth])}
+}
+
+# The band rule alone: the step whose band 1 / (2 NT) lies ten times above a bandwidth.
+proc moot::noise::band_step {bandwidth} {
     variable band_factor
-    expr {min($longest_step, 1.0 / (2.0 * $band_factor * $bandwidth))}
+    expr {1.0 / (2.0 * $band_factor * $bandwidth)}
+}
+
+# The noise folder's name for a corner and ramp: the corner's own at 10 us, and the
+# corner with the ramp in whole microseconds at another ramp, such as tt_100us.
+proc moot::noise::folder_name {corner ramp} {
+    variable reference_ramp
+    if {![moot::is_number $ramp] || $ramp <= 0} {
+        moot::input_error "--ramp '$ramp' is not a positive number of seconds"
+    }
+    set microseconds [expr {1e6 * $ramp}]
+    if {abs($microseconds - round($microseconds)) > 1e-6 * $microseconds} {
+        moot::input_error "--ramp '$ramp' is not a whole number of microseconds"
+    }
+    if {abs($ramp / $reference_ramp - 1) < 1e-9} {
+        return $corner
+    }
+    return [format "%s_%dus" $corner [expr {round($microseconds)}]]
 }
 
 # The rms amplitude of a white source of one-sided density S at step NT.
@@ -221,13 +250,18 @@ proc moot::noise::run {options command_line} {
     if {![moot::is_number $offset] || $offset == 0} {
         moot::input_error "--offset '$offset' is not a non-zero number of volts"
     }
+    set ramp [dict get $options ramp]
+    set folder_name [folder_name $name $ramp]
     set folder [dict get $options output]
+    if {"output" ni [dict get $options given]} {
+        set folder [file join $moot::root build noise [dict get $kit name] $folder_name]
+    }
 
     # Find the decision window.
-    moot::progress noise [format "%s %s: noiseless power-up at %g C and %g V, offset %g mV" \
-        [dict get $kit name] $name $temp $vdd [expr {1000 * $offset}]]
+    moot::progress noise [format "%s %s: noiseless power-up at %g C and %g V, %g us ramp, offset %g mV" \
+        [dict get $kit name] $name $temp $vdd [expr {1e6 * $ramp}] [expr {1000 * $offset}]]
     set run [file join $folder powerup]
-    moot::spice::run_all $kit [list [list $run powerup [moot::powerup::deck $kit $process $temp $vdd $netlist offset $offset]]] 1
+    moot::spice::run_all $kit [list [list $run powerup [moot::powerup::deck $kit $process $temp $vdd $netlist ramp $ramp offset $offset]]] 1
     set rows [moot::powerup::read_run [file join $run powerup_1.txt]]
     moot::powerup::check_start "the noiseless power-up" $rows
     moot::powerup::check_steps "the noiseless power-up" $rows
@@ -265,9 +299,9 @@ proc moot::noise::run {options command_line} {
     # Set the step from the bandwidth at the grid supply nearest the decision supply.
     set at_decision [lindex [lsort -command [list moot::noise::nearer $decision] $supplies] 0]
     set bandwidth [tcl::mathfunc::max {*}[dict values [dict get $bandwidths $at_decision]]]
-    set step [step_for $bandwidth]
-    moot::progress noise [format "output node bandwidth at %s V: %.4g Hz, so NT = %.4g s (noise band %.4g Hz)" \
-        $at_decision $bandwidth $step [expr {1.0 / (2.0 * $step)}]]
+    set step [step_for $bandwidth $ramp]
+    moot::progress noise [format "output node bandwidth at %s V: %.4g Hz, so NT = %.4g s (noise band %.4g Hz, band rule %.4g s)" \
+        $at_decision $bandwidth $step [expr {1.0 / (2.0 * $step)}] [band_step $bandwidth]]
 
     # Print and write the envelope and the sources.
     moot::progress noise [format "%8s %14s %12s %14s" "VDD (V)" "S (A2/Hz)" "rms (A)" "bandwidth (Hz)"]
@@ -280,13 +314,14 @@ proc moot::noise::run {options command_line} {
         lappend csv [format "%s,%.6g,%.6g" $supply $density $rms]
     }
     moot::write_text [file join $folder envelope.csv] "[join $csv \n]\n"
-    set title "Storage-node noise sources, [dict get $kit name] $name, generated by $command_line. Do not edit."
+    set title "Storage-node noise sources, [dict get $kit name] $folder_name, generated by $command_line. Do not edit."
     moot::write_text [file join $folder noise.spice] "[subcircuit $envelope $step $title]\n"
-    set summary [list "kit [dict get $kit name]" "corner $name" "decision $decision" "resolve $resolve" \
-        "step $step" "bandwidth $bandwidth"]
+    set summary [list "kit [dict get $kit name]" "corner $name" "ramp $ramp" "decision $decision" "resolve $resolve" \
+        "step $step" "bandwidth $bandwidth" "at_decision $at_decision"]
     moot::write_text [file join $folder window.tcl] "# Decision window and noise step, generated by $command_line\n[join $summary \n]\n"
     moot::progress noise "wrote [file join $folder envelope.csv] and [file join $folder noise.spice]"
-    dict create decision $decision resolve $resolve step $step bandwidth $bandwidth envelope $envelope supplies $supplies
+    dict create decision $decision resolve $resolve step $step bandwidth $bandwidth envelope $envelope supplies $supplies \
+        ramp $ramp
 }
 
 # Write the trip-point check of one corner: inverter 1 held at its trip point at one

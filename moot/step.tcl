@@ -55,9 +55,17 @@ proc moot::step::option_line {{scale 1} {extra ""}} {
 }
 
 # The tran line, with its print step and stop time as given (a number or $variable).
-proc moot::step::tran_line {print stop {scale 1}} {
-    set largest [format %.6g [dict get [settings $scale] largest]]
-    return "tran $print $stop 0 $largest"
+# base, when given, takes the place of the largest step of 10 ns before the scale, for
+# the trend's 100 us power-ups, whose noise step is longer (doc/noise.md).
+proc moot::step::tran_line {print stop {scale 1} {base ""}} {
+    set largest [dict get [settings $scale] largest]
+    if {$base ne ""} {
+        if {![string is double -strict $base] || $base <= 0} {
+            error "a largest step is a positive time, not '$base'"
+        }
+        set largest [expr {$base * $scale}]
+    }
+    return "tran $print $stop 0 [format %.6g $largest]"
 }
 
 # The monitor lines of a list of cells, each {name q qb} with q and qb node names. With

@@ -227,21 +227,26 @@ proc moot::tile::hold {reads} {
 }
 
 # Give the noise subcircuit of bin/moot noise one unit source a power-up on each node,
-# the parameter draw picking the one that its B source injects. Returns the lines of
-# the new subcircuit, failing on a text that is not that subcircuit.
-proc moot::tile::draw_sources {text draws} {
+# the parameter draw picking the one that its B source injects. The power-ups are
+# numbered from first. Returns the lines of the new subcircuit, failing on a text that
+# is not that subcircuit.
+proc moot::tile::draw_sources {text draws {first 1}} {
     set lines {}
     set units 0
     set injections 0
+    set numbers {}
+    for {set k $first} {$k < $first + $draws} {incr k} {
+        lappend numbers $k
+    }
     foreach line [split $text \n] {
         if {[regexp {^vunit_(q|qb) (\S+) VSS dc 0 (trrandom\(.*\))$} $line -> node unit source]} {
-            for {set k 1} {$k <= $draws} {incr k} {
+            foreach k $numbers {
                 lappend lines "vunit_${node}_$k ${unit}_$k VSS dc 0 $source"
             }
             incr units
         } elseif {[regexp {^binject_(q|qb) VSS (\S+) i = v\((\S+), VSS\) \* (.*)$} $line -> node port unit scale]} {
             set picks {}
-            for {set k 1} {$k <= $draws} {incr k} {
+            foreach k $numbers {
                 lappend picks "v(${unit}_$k, VSS) * (draw == $k)"
             }
             lappend lines "binject_$node VSS $port i = ([join $picks { + }]) * $scale"
@@ -255,6 +260,81 @@ proc moot::tile::draw_sources {text draws} {
     if {$units != 2 || $injections != 2 || [llength $lines] != 2 * $draws + 4} {
         error "the noise subcircuit holds $units unit sources and $injections B sources, not 2 and 2"
     }
+    return $lines
+}
+
+# The noise step NT of a noise subcircuit of bin/moot noise: the hold of its unit
+# sources, which must agree.
+proc moot::tile::noise_step {text} {
+    set steps [regexp -all -inline -line {^vunit_qb? \S+ VSS dc 0 trrandom\(2 (\S+) } $text]
+    set values [lsort -unique [lmap {line step} $steps {set step}]]
+    if {[llength $steps] != 4 || [llength $values] != 1} {
+        error "the noise subcircuit gives [llength $values] steps on [expr {[llength $steps] / 2}] unit sources, not one step on 2"
+    }
+    set step [lindex $values 0]
+    if {![string is double -strict $step] || $step <= 0} {
+        error "the noise subcircuit holds its draws for '$step', not a positive time"
+    }
+    return $step
+}
+
+# Write the deck of noisy power-ups at one ramp. head holds the title and the lines
+# that load the models and the tile, which gives {vdd}. text is a noise subcircuit of
+# bin/moot noise, and the deck runs draws power-ups numbered from first, each writing
+# powerup_k.txt. The unit sources repeat their draws after reset, so each power-up
+# has its own. The power-ups step at most the longer of moot::step's 10 ns and the
+# sources' NT, at a step scale for the halving proof: their breakpoints come every NT
+# whatever the largest step. Returns the deck's lines.
+proc moot::tile::noisy_deck {head text ramp draws {first 1} {scale 1}} {
+    variable rows
+    variable columns
+
+    # Check the arguments and find the largest step.
+    if {![string is double -strict $ramp] || $ramp <= 0} {
+        error "a noisy deck takes a ramp of a positive time, not '$ramp'"
+    }
+    foreach {name value} [list power-ups $draws "first power-up" $first] {
+        if {![string is integer -strict $value] || $value < 1} {
+            error "a noisy deck takes a whole number of at least 1 for its $name, not '$value'"
+        }
+    }
+    set largest [expr {max([dict get [moot::step::settings] largest], [noise_step $text])}]
+
+    # Write the circuit.
+    set nodes {}
+    set cells {}
+    set monitored {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            lappend nodes "v(xdut.x${r}_${c}_q)" "v(xdut.x${r}_${c}_qb)"
+            lappend cells "(abs(v(xdut.x${r}_${c}_q) - v(xdut.x${r}_${c}_qb)) > 0.9 * v(VDD))"
+            lappend monitored [list ${r}_$c xdut.x${r}_${c}_q xdut.x${r}_${c}_qb]
+        }
+    }
+    set lines $head
+    lappend lines ".param draw = $first" ".param ramp = $ramp" ".csparam stop_time = {ramp}" \
+        {*}[draw_sources $text $draws $first] \
+        "xdut [lrepeat 16 VDD] [lrepeat 8 VSS] VDD VSS puf_tile8" "vss VSS 0 0" \
+        "vsupply VDD 0 pwl(0 0 {ramp} {vdd})"
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            lappend lines "xnoise${r}_$c xdut.x${r}_${c}_q xdut.x${r}_${c}_qb VDD VSS puf_noise"
+        }
+    }
+    lappend lines "* Count the resolved cells, none below 50 mV of supply." \
+        "bresolved resolved 0 v = (v(VDD) > 0.05) * ([join $cells { + }])" \
+        "* Step across each cell's snap by its monitor (moot::step)." \
+        {*}[moot::step::monitor_lines $monitored] [moot::step::option_line $scale] ".control" "set wr_singlescale"
+
+    # Run each power-up after a reset, from VDD = 0.
+    for {set k $first} {$k < $first + $draws} {incr k} {
+        if {$k > $first} {
+            lappend lines "alterparam draw = $k" "reset"
+        }
+        lappend lines "set stop = \"\$&stop_time\"" "stop when v(resolved) > [expr {$rows * $columns - 0.5}]" \
+            [moot::step::tran_line 1n {$stop} $scale $largest] "wrdata powerup_$k.txt v(VDD) [join $nodes]"
+    }
+    lappend lines ".endc" ".end"
     return $lines
 }
 

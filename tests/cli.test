@@ -147,6 +147,12 @@ test cli-2.14 {moot noise rejects a zero offset} -body {
     expect_input_error [moot noise --kit sky130 --corner tt --offset 0] {moot noise: --offset '0' is not a non-zero number of volts}
 } -result ok
 
+test cli-2.17 {moot noise rejects a garbled ramp, a ramp of 0 and the kit nokit at the trend's ramp} -body {
+    list [expect_input_error [moot noise --kit sky130 --corner tt --ramp fast] {moot noise: --ramp 'fast' is not a positive number of seconds}] \
+        [expect_input_error [moot noise --kit ihp-sg13g2 --corner tt --ramp 0] {moot noise: --ramp '0' is not a positive number of seconds}] \
+        [expect_input_error [moot noise --kit nokit --corner tt --ramp 100e-6] {moot noise: unknown kit 'nokit': the kits are sky130 and ihp-sg13g2}]
+} -result {ok ok ok}
+
 test cli-2.15 {moot skew rejects a ramp that is not a positive time} -body {
     expect_input_error [moot skew --kit sky130 --ramp 0] {moot skew: --ramp '0' is not a positive number of seconds}
 } -result ok

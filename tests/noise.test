@@ -23,6 +23,17 @@ proc run_error_of {script} {
     return "no error"
 }
 
+# Run a script and return the message of its input error, or "no error".
+proc input_error_of {script} {
+    if {[catch {uplevel 1 $script} message options]} {
+        if {[lrange [dict get $options -errorcode] 0 1] ne {MOOT INPUT}} {
+            return "not an input error: $message"
+        }
+        return $message
+    }
+    return "no error"
+}
+
 # Read the window file of one noise run into a dict.
 proc read_window {kit corner} {
     global root
@@ -129,28 +140,24 @@ test noise-3.1 {an RC node driven by a sized source shows kT/C within 20 %} -bod
 # what .noise integrates over the band the transient sees. The transient lasts 500 time
 # constants of the output node and is read after 20.
 
-set trip_cases {}
-foreach kit {sky130 ihp-sg13g2} folder {sky130 sg13g2} {
-    foreach corner {tt ss_cold ff_hot} {
-        lappend trip_cases $kit $folder $corner
-    }
-}
-
-test noise-4.1 {the trip-point transient rms meets .noise within 20 % at tt and both extremes of both kits} -body {
+# Run the trip-point check of each case {kit netlist_folder corner sizing}, where sizing
+# names the noise folder, and return "ok" or the misses.
+proc run_trip_checks {cases} {
+    global root
     set jobs {}
     set settles {}
-    foreach {kit folder corner} $trip_cases {
+    foreach {kit folder corner sizing} $cases {
         dict lappend jobs $kit {}
-        set window [read_window $kit $corner]
+        set window [read_window $kit $sizing]
         set kit_entry [moot::kits::get $kit]
         set corner_entry [moot::kits::corner $kit_entry $corner]
         set tau [expr {1.0 / (2 * acos(-1) * [dict get $window bandwidth])}]
-        set run [file join [temporaryDirectory] noise_trip_${kit}_$corner]
+        set run [file join [temporaryDirectory] noise_trip_${kit}_$sizing]
         set supply [lindex [lsort -command [list moot::noise::nearer [dict get $window decision]] \
             [moot::noise::grid [dict get $window decision] [dict get $window resolve] [dict get $corner_entry vdd]]] 0]
         dict lappend jobs $kit [list $run trip [moot::noise::trip_deck $kit_entry [dict get $corner_entry process] \
             [dict get $corner_entry temp] [file join $root build $folder netlist puf_cell.spice] \
-            [file join $root build noise $kit $corner noise.spice] $supply [dict get $window step] [expr {500 * $tau}]]]
+            [file join $root build noise $kit $sizing noise.spice] $supply [dict get $window step] [expr {500 * $tau}]]]
         dict set settles $run [expr {20 * $tau}]
     }
     dict for {kit list} $jobs {
@@ -168,6 +175,25 @@ test noise-4.1 {the trip-point transient rms meets .noise within 20 % at tt and 
         }
     }
     expr {[llength $misses] ? [join $misses "; "] : "ok"}
+}
+
+set trip_cases {}
+foreach kit {sky130 ihp-sg13g2} folder {sky130 sg13g2} {
+    foreach corner {tt ss_cold ff_hot} {
+        lappend trip_cases $kit $folder $corner $corner
+    }
+}
+
+test noise-4.1 {the trip-point transient rms meets .noise within 20 % at tt and both extremes of both kits} -body {
+    run_trip_checks $trip_cases
+} -result ok
+
+# The trend's 100 us power-ups take sources sized at that ramp, with a longer NT. The
+# same check holds them at the decision supply of that ramp, where the transient of 500
+# time constants of the slower node runs 10 times as long at 10 times the step.
+
+test noise-4.4 {the trip-point transient rms meets .noise within 20 % at the trend's 100 us NT on both kits} -body {
+    run_trip_checks {sky130 sky130 tt tt_100us ihp-sg13g2 sg13g2 tt tt_100us}
 } -result ok
 
 test noise-4.2 {an unbound source, the sized current on a node it does not reach, fails the check} -body {
@@ -211,6 +237,36 @@ test noise-5.3 {a grid point that lands on the upper end is not repeated} -body 
 test noise-5.4 {the step keeps the noise band ten times above the node and at most 10 ns} -body {
     list [format %.4g [moot::noise::step_for 5.271e6]] [moot::noise::step_for 1e5]
 } -result {9.486e-09 1e-8}
+
+test noise-5.6 {at the 100 us ramp the cap is 100 ns: just under it the band rule sets NT, just over it the cap} -body {
+    list [format %.5g [moot::noise::step_for 5.01e5 100e-6]] [format %.5g [moot::noise::step_for 4.99e5 100e-6]] \
+        [format %.5g [moot::noise::band_step 4.99e5]]
+} -result {9.98e-08 1e-07 1.002e-07}
+
+test noise-5.7 {the folder of a sizing names its ramp unless it is 10 us} -body {
+    list [moot::noise::folder_name tt 10e-6] [moot::noise::folder_name tt 100e-6] [moot::noise::folder_name ss_cold 1e-6]
+} -result {tt tt_100us ss_cold_1us}
+
+test noise-5.8 {a ramp of 0, a garbled one and one of no whole microseconds fail} -body {
+    lmap ramp {0 fast 1.5e-6} {input_error_of {moot::noise::folder_name tt $ramp}}
+} -result {{--ramp '0' is not a positive number of seconds} {--ramp 'fast' is not a positive number of seconds} {--ramp '1.5e-6' is not a whole number of microseconds}}
+
+test noise-5.9 {the trend's 100 us sizing decides lower and steps longer than tt's, at the band rule or the cap} -body {
+    set misses {}
+    foreach kit {sky130 ihp-sg13g2} {
+        set window [read_window $kit tt_100us]
+        set fast [read_window $kit tt]
+        set expected [moot::noise::step_for [dict get $window bandwidth] 100e-6]
+        puts [format "noise: %s tt at 100 us decision %.4f V (%.4f V at 10 us), bandwidth %.4g Hz, band rule %.4g s, NT %.4g s" $kit \
+            [dict get $window decision] [dict get $fast decision] [dict get $window bandwidth] \
+            [moot::noise::band_step [dict get $window bandwidth]] [dict get $window step]]
+        if {[dict get $window ramp] != 100e-6 || [dict get $window decision] >= [dict get $fast decision] \
+            || abs([dict get $window step] / $expected - 1) > 1e-6 || [dict get $window step] <= [dict get $fast step]} {
+            lappend misses "$kit: $window"
+        }
+    }
+    expr {[llength $misses] ? [join $misses "; "] : "ok"}
+} -result ok
 
 test noise-5.5 {each corner's window and step are written} -body {
     set misses {}

@@ -29,6 +29,14 @@ test step-1.3 {the option and tran lines} -body {
     list [moot::step::option_line] [moot::step::option_line 0.5 seed=3] [moot::step::tran_line 1n {$stop}] [moot::step::tran_line 1n 2e-06 0.5]
 } -result {{.option method=gear trtol=0.125 chgtol=1e-12 klu} {.option method=gear trtol=0.015625 chgtol=1e-12 klu seed=3} {tran 1n $stop 0 1e-08} {tran 1n 2e-06 0 5e-09}}
 
+test step-1.6 {a tran line on a longer largest step, as the trend's 100 us power-ups take, and halved} -body {
+    list [moot::step::tran_line 1n {$stop} 1 1e-7] [moot::step::tran_line 1n {$stop} 0.5 1e-7]
+} -result {{tran 1n $stop 0 1e-07} {tran 1n $stop 0 5e-08}}
+
+test step-1.7 {a largest step of 0 or not a number fails} -body {
+    list [error_of {moot::step::tran_line 1n 1e-6 1 0}] [error_of {moot::step::tran_line 1n 1e-6 1 long}]
+} -result {{a largest step is a positive time, not '0'} {a largest step is a positive time, not 'long'}}
+
 test step-1.4 {a monitor a cell, gated or not} -body {
     concat [moot::step::monitor_lines {{a q1 qb1}}] [moot::step::monitor_lines {{b x.q x.qb}} gate]
 } -result {{bmonitor_a monitor_a 0 v = v(q1) - v(qb1)} {cmonitor_a monitor_a 0 2e-11} {bmonitor_b monitor_b 0 v = (v(x.q) - v(x.qb)) * v(gate)} {cmonitor_b monitor_b 0 2e-11}}

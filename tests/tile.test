@@ -266,6 +266,47 @@ test tile-7.3 {a garbled line in the noise subcircuit fails} -body {
     error_of {moot::tile::draw_sources "$noise_text\nrgarbled a b" 3}
 } -result {an unknown line in the noise subcircuit: rgarbled a b}
 
+test tile-7.13 {the trend's 100 us deck numbers its power-ups on from the 1 us deck's} -body {
+    set lines [moot::tile::draw_sources $noise_text 2 3]
+    list [lindex $lines 1] [lindex $lines 3]
+} -result {{vunit_q_3 unit_q_3 VSS dc 0 trrandom(2 1e-08 0 1 0)} {binject_q VSS Q i = (v(unit_q_3, VSS) * (draw == 3) + v(unit_q_4, VSS) * (draw == 4)) * 2}}
+
+# A noise subcircuit whose unit sources on Q and QB hold their draws for the steps given.
+proc noise_with_steps {q qb} {
+    string map [list "unit_q VSS dc 0 trrandom(2 1e-08" "unit_q VSS dc 0 trrandom(2 $q" \
+        "unit_qb VSS dc 0 trrandom(2 1e-08" "unit_qb VSS dc 0 trrandom(2 $qb"] $::noise_text
+}
+
+test tile-7.14 {the noise step is read from the unit sources, and unequal steps fail in either order} -body {
+    list [moot::tile::noise_step [noise_with_steps 1e-07 1e-07]] \
+        [error_of {moot::tile::noise_step [noise_with_steps 1e-08 1e-07]}] \
+        [error_of {moot::tile::noise_step [noise_with_steps 1e-07 1e-08]}]
+} -result {1e-07 {the noise subcircuit gives 2 steps on 2 unit sources, not one step on 2} {the noise subcircuit gives 2 steps on 2 unit sources, not one step on 2}}
+
+test tile-7.15 {a garbled or missing noise step fails} -body {
+    list [error_of {moot::tile::noise_step [noise_with_steps long long]}] \
+        [error_of {moot::tile::noise_step [join [lrange [split $noise_text \n] 0 4] \n]}]
+} -result {{the noise subcircuit holds its draws for 'long', not a positive time} {the noise subcircuit gives 1 steps on 1 unit sources, not one step on 2}}
+
+test tile-7.16 {a deck steps at most the longer of 10 ns and its NT, whichever is longer} -body {
+    lmap step {5e-09 1e-07} {
+        lsearch -all -inline -glob [moot::tile::noisy_deck {Title} [noise_with_steps $step $step] 1e-6 1] "tran *"
+    }
+} -result {{{tran 1n $stop 0 1e-08}} {{tran 1n $stop 0 1e-07}}}
+
+test tile-7.17 {the trend's 100 us deck starts at its own draw, and halved it halves its step and cuts trtol to an eighth} -body {
+    set deck [moot::tile::noisy_deck {Title} [noise_with_steps 1e-07 1e-07] 100e-6 2 3 0.5]
+    list [lsearch -inline -glob $deck ".param draw *"] [lsearch -inline -glob $deck ".param ramp *"] \
+        [lsearch -all -inline -regexp $deck {^(tran|alterparam|reset|wrdata)}] [lsearch -inline -glob $deck ".option *"] \
+        [llength [lsearch -all -glob $deck "xnoise*"]] [llength [lsearch -all -glob $deck "bmonitor_*"]]
+} -match glob -result {{.param draw = 3} {.param ramp = 100e-6} {{tran 1n $stop 0 5e-08} {wrdata powerup_3.txt v(VDD) v(xdut.x0_0_q) *} {alterparam draw = 4} reset {tran 1n $stop 0 5e-08} {wrdata powerup_4.txt v(VDD) *}} {.option method=gear trtol=0.015625 chgtol=1e-12 klu} 64 64}
+
+test tile-7.18 {no power-ups, a first draw of 0, a garbled ramp and garbled sources fail} -body {
+    list [error_of {moot::tile::noisy_deck {Title} $noise_text 1e-6 0}] [error_of {moot::tile::noisy_deck {Title} $noise_text 1e-6 2 0}] \
+        [error_of {moot::tile::noisy_deck {Title} $noise_text fast 2}] \
+        [error_of {moot::tile::noisy_deck {Title} [noise_with_steps 1e-08 1e-07] 1e-6 2}]
+} -result {{a noisy deck takes a whole number of at least 1 for its power-ups, not '0'} {a noisy deck takes a whole number of at least 1 for its first power-up, not '0'} {a noisy deck takes a ramp of a positive time, not 'fast'} {the noise subcircuit gives 2 steps on 2 unit sources, not one step on 2}}
+
 # A noisy run of two time points: all nodes at start at the first, and at the end every
 # cell resolved with Q high, or as given.
 proc noisy_table {start end} {
@@ -346,6 +387,15 @@ test tile-7.12 {the noisy bench reads the noise sized for its own kit and corner
     list $status [lindex [split $output \n] 0]
 } -match glob -result {1 {powerup_noise: */build/noise/ihp-sg13g2/sf_hot/noise.spice is missing*}}
 
+test tile-7.19 {the trend fails where the noise is not sized at its 100 us ramp} -body {
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env {SIGNOFF_DIR /nonexistent SIGNOFF_HEADER h SIGNOFF_NETLIST n SIGNOFF_VDD 1.62 SIGNOFF_CORNER ss_cold}
+    set status [catch {exec tclsh [file join $root benches powerup_noise.tcl] --kit sky130 trend 2>@1} output]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    list $status [lindex [split $output \n] 0]
+} -match glob -result {1 {powerup_noise: */build/noise/sky130/ss_cold_100us/noise.spice is missing*}}
+
 test tile-7.10 {the FHD over all pairs counts each pair once, in either order} -body {
     set first [lrepeat 8 [lrepeat 8 1]]
     set two [lreplace $first 0 0 {0 0 1 1 1 1 1 1}]
@@ -406,6 +456,55 @@ foreach corner {tt ss_cold ff_hot} {
     } -cleanup {
         removeDirectory halving_$corner
     } -result 0
+}
+
+# Convergence of the trend's 100 us power-ups at their longer NT.
+# The trend's deck writer runs the two 100 us power-ups alone on the schematic tile of
+# one fixed mismatch draw (seed 1) at tt, with the sources sized at that ramp, once at
+# the bench's settings and once with half the largest step and an eighth of trtol. NT
+# stays, so both runs draw the same noise, and every cell must end in the same state.
+# The schematic tile stands in for the extracted one, which make test does not build.
+
+proc ::trend_halving_jobs {folder kit_name} {
+    global root
+    set kit [moot::kits::get $kit_name]
+    set corner [moot::kits::corner $kit tt]
+    set netlist [file join $root build [dict get $kit folder] netlist puf_tile8.spice]
+    set sources [file join $root build noise [dict get $kit name] tt_100us noise.spice]
+    foreach path [list $netlist $sources] {
+        if {![file exists $path]} {
+            error "$path is missing: run make and make noise"
+        }
+    }
+    set jobs {}
+    foreach scale {1 0.5} {
+        set head [list "Trend power-ups at 100 us, step scale $scale" {*}[moot::kits::model_lines $kit tt 1] \
+            ".option seed=1" ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]" ".include \"$netlist\""]
+        set deck [moot::tile::noisy_deck $head [read_file $sources] 100e-6 2 1 $scale]
+        lappend jobs [list [file join $folder $scale] noisy $deck]
+    }
+    return $jobs
+}
+
+foreach kit_name {sky130 ihp-sg13g2} {
+    test tile-6.4.$kit_name "the trend's 100 us power-ups on $kit_name keep every state when the steps are halved at a fixed NT" -body {
+        set folder [makeDirectory trend_halving_$kit_name]
+        moot::tile::run_decks [::trend_halving_jobs $folder $kit_name] [moot::kits::spiceinit_lines [moot::kits::get $kit_name]]
+        set changed {}
+        foreach k {1 2} {
+            set tables {}
+            foreach scale {1 0.5} {
+                lappend tables [moot::tile::read_table [file join $folder $scale powerup_$k.txt] 130]
+            }
+            lassign [lmap table $tables {lindex [moot::tile::noisy_run $table] 1}] bench halved
+            lappend changed [moot::tile::errors $bench $halved]
+            puts [format "tile: %s 100 us power-up %d, %d of 64 cells change state when the steps are halved (%d and %d time points, %.3f ones)" \
+                $kit_name $k [lindex $changed end] [llength [lindex $tables 0]] [llength [lindex $tables 1]] [moot::tile::ones_fraction $bench]]
+        }
+        set changed
+    } -cleanup {
+        removeDirectory trend_halving_$kit_name
+    } -result {0 0}
 }
 
 test tile-6.2 {the deck writer refuses a bench without its tran line} -body {
