@@ -178,6 +178,34 @@ test.
        kits with tiles and latches project to about 120; the README's Budget
        section lists the short forms that shrink and what each keeps judging.
        The budget does not close.
+   * - 15
+     - Design review, finding 15. The noise sources put a breakpoint at every
+       NT, and ngspice starts again from a short step after each. On the
+       extracted tiles at tt the trend's 100 us power-ups held 4.4 to 5.1 time
+       points an NT of 10 ns, 9511 to 14 486 a power-up, and no step reached
+       the largest step, so a longer largest step alone saved nothing. A
+       longer NT lengthens the step through the decision too, which R2.1a
+       held to 10 ns at the 10 us ramp: at the band rule alone NT would be
+       3.35 us on SKY130 and 2.31 us on SG13G2, 12 and 3 times the cell's
+       regeneration time constant at that ramp, so each draw would be held
+       across most of a snap.
+     - medium
+     - ``moot noise --ramp 100e-6`` sizes the trend's 100 us sources at that
+       ramp's own decision supply, 0.456 V on SKY130 and 0.201 V on SG13G2,
+       with the cap on NT scaled with the ramp, 10 ns for each 10 us, so NT is
+       100 ns on both kits, 0.16 and 0.12 of the cell's e-folding time below
+       100 mV as 10 ns is at the 10 us ramp. The bench runs the 100 us
+       power-ups as a deck of their own with those sources and a largest step
+       of NT. A trend sample costs 43 s on SKY130 and 51 s on SG13G2 on one
+       core, against 177 s and 223 s (``doc/noise.md``).
+     - ``tests/noise.test`` case noise-4.4: the trip-point check at the 100 us
+       decision supply and NT on both kits, ratios 0.975 and 0.944.
+       ``tests/tile.test`` cases tile-6.4: the two 100 us power-ups of the
+       schematic tile of seed 1 keep every state on both kits with half the
+       largest step and an eighth of trtol at the same NT. The extracted
+       trend of one sample a kit, halved by hand, kept every state of its four
+       power-ups. The ``trend_step`` row holds every trend power-up's step
+       growth to 0.5 in the CI signoff run.
    * - R2.1
      - Second review. At -40 C a written cell whose supply is off for 10 ms keeps
        tens of millivolts on its storage nodes, so the next ramp returns the

@@ -269,14 +269,14 @@ The figures come from `bin/moot model --kit sky130` and `bin/moot model --kit ih
 
 A power-up decides each cell's state as its cross-coupled pair snaps, and a step longer than the snap can land the cell in the other state. Every power-up deck therefore puts a monitor on each cell, a B source that copies V(Q) - V(QB) onto a capacitor of its own, and runs with trtol = 0.125 and chgtol = 1 pC, so that ngspice's truncation estimate follows each cell's growing difference and holds the steps short as it snaps. `doc/step.md` is the guide.
 
-`bin/moot regen` measures the regeneration time constant, the shortest e-folding time of |V(Q) - V(QB)| during a power-up. It is 0.62 ns at ss_cold on SKY130, 0.716 ns at ss_cold on SG13G2 and 0.62 ns at the trend's 1 us ramp, and 8.7 to 270 ns at the other corners and ramps (`make regen`). Below 100 mV of difference the cell grows with e-folding times of 40 ns and more at every 10 us corner, so the short steps are needed only through the snap itself.
+`bin/moot regen` measures the regeneration time constant, the shortest e-folding time of |V(Q) - V(QB)| during a power-up. It is 0.62 ns at ss_cold on SKY130, 0.716 ns at ss_cold on SG13G2 and 0.62 ns at the trend's 1 us ramp, and 8.7 to 733 ns at the other corners and ramps (`make regen`). Below 100 mV of difference the cell grows with e-folding times of 40 ns and more at every 10 us corner, so the short steps are needed only through the snap itself.
 
 Three checks hold the decisions:
 
 | Check | Where | Limit |
 |---|---|---|
 | step growth, the largest change of a cell's difference in one step, ln(1 + change / difference), from 50 mV to 90 % of the supply | own rows `powerup_step`, `noise_step` and `trend_step` of every tile power-up in the signoff run | at most 0.5, half the local e-folding time |
-| halving: the schematic tile of one fixed mismatch draw keeps every state with half the largest step and an eighth of trtol | `tests/tile.test` case tile-6.1 at tt, ss_cold and ff_hot | no cell changes |
+| halving: the schematic tile of one fixed mismatch draw keeps every state with half the largest step and an eighth of trtol | `tests/tile.test` case tile-6.1 at tt, ss_cold and ff_hot, and cases tile-6.4 for the trend's 100 us power-ups on both kits | no cell changes |
 | planted 1 mV on the pull-down and the pull-up, of both signs, at ss_cold | `tests/powerup.test` cases powerup-3.3 on both kits, and powerup-3.5 for the old setting, which must get one wrong | every cell in its own sense |
 
 ## Benches
@@ -290,7 +290,7 @@ Three checks hold the decisions:
 | powerup | runs `benches/powerup.sp` on the tile of the kit that `--kit` names, with that kit's `.spiceinit` lines from `moot/kits.tcl`. The deck powers the tile up from the operating point at VDD = 0, word lines at VSS and bit lines on VDD, at 10 us for the corner supply, holds VDD past resolution for 100 ns, steps it to the corner supply and reads each row through the bit lines. It steps across each cell's snap by the monitors of `doc/step.md`. Every storage node is also recorded by name (`xdut.x3_5_q` for row 3, column 5), on the clean tile and on the copy that the `pullup_widened` fault patches alike | ones_fraction, start_mv, unresolved, read_disagree, step_growth |
 | pattern | two power-ups, each writing a checkerboard or its inverse through the bit lines and reading it back | errors |
 | powerup_noise | five power-ups of the tile in one run (`noise_powerups` in the configuration), with the noise sources that `bin/moot noise` sized for the kit that `--kit` names and the corner on both storage nodes of every cell, each power-up with its own draws. Each starts from the operating point at VDD = 0, steps as `powerup` does and stops once every cell has resolved. It fails on a start above 0.1 mV, an unresolved cell, or a storage node outside the rails, which is what a source off its node gives. It writes the states to `states.txt` for `bin/moot fhd` | fhd_pct, the mean share of cells that differ from the first power-up, fhd_pairs_pct, the mean over all pairs, start_mv, step_growth |
-| ramp_trend | the same with two power-ups at a 1 us ramp and two at a 100 us ramp | fhd_1us_pct, fhd_100us_pct, start_mv, step_growth |
+| ramp_trend | the same with two power-ups at a 1 us ramp and two at a 100 us ramp, each ramp a deck of its own. The 100 us power-ups take the sources that `bin/moot noise --ramp 100e-6` sized at that ramp, with NT and the largest step at 100 ns (`doc/noise.md`) | fhd_1us_pct, fhd_100us_pct, start_mv, step_growth |
 
 ## Files
 

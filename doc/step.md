@@ -9,7 +9,7 @@ Every deck that decides a state by regeneration uses `moot/step.tcl`:
 | Setting | Value | Why |
 |---|---|---|
 | method | gear | the trapezoidal rule flipped a resolving cell in one step (R3.1) |
-| largest step | 10 ns | the bench step limit of R2.1a, kept away from the snaps |
+| largest step | 10 ns, and 100 ns for the trend's 100 us power-ups | the bench step limit of R2.1a, kept away from the snaps. At the 100 us ramp it follows that ramp's noise step (`doc/noise.md`) |
 | monitor | a B source copying V(Q) - V(QB) onto a 20 pF capacitor of its own, on every cell | puts the cell's differential mode into ngspice's truncation estimate |
 | trtol | 0.125 | holds the steps short as a snap begins |
 | chgtol | 1 pC | the charge above which the estimate is relative |
@@ -44,7 +44,7 @@ The tile's `powerup` deck switches its monitors off through a gate node 100 to 1
 | single-cell power-ups of `moot noise`, `moot regen` and the tests | `moot::powerup::deck` |
 | noisy single cells of `moot flips` | `moot::skew::flips_deck` |
 | the tile's `powerup` bench | `moot::tile::powerup_deck` on `benches/powerup.sp` |
-| the tile's `powerup_noise` and `ramp_trend` benches | `benches/powerup_noise.tcl` |
+| the tile's `powerup_noise` and `ramp_trend` benches | `moot::tile::noisy_deck`, run by `benches/powerup_noise.tcl` |
 | the tile timing of `make budget` | `benches/budget.tcl` |
 
 The response deck of `moot skew` keeps a plain largest step of 10 ns. It is read where the offset cell's difference has grown to 10 mV, before any cell snaps, and with the monitors its charge pulses drove the step below ngspice's least on SG13G2 at tt. The `pattern` and `poweroff` decks keep their own step settings. The pattern bench writes its states through the bit lines, far from balance, and was not proved by halving. The poweroff deck runs with tight tolerances and a time point every 20 ns through both ramps, and kept its states when those were cut to 5 ns over 12 samples at ss_cold (`doc/poweroff.md`), a proof that this step did not repeat.
@@ -62,11 +62,12 @@ The response deck of `moot skew` keeps a plain largest step of 10 ns. It is read
 | SKY130 | 10 us | ff_hot | 41.9 ns | 0.330 V, 51 mV | 41.9 ns | 0.219 | 10 ns |
 | SKY130 | 1 us | tt | 0.623 ns | 0.911 V, 705 mV | 8.51 ns | 0.126 | 0.903 ns |
 | SKY130 | 100 us | tt | 269 ns | 0.487 V, 329 mV | 616 ns | 0.037 | 10 ns |
+| SG13G2 | 100 us | tt | 733 ns | 0.224 V, 151 mV | 822 ns | 0.014 | 10 ns |
 | SG13G2 | 10 us | tt | 24.2 ns | 0.381 V, 316 mV | 85.9 ns | 0.114 | 8.44 ns |
 | SG13G2 | 10 us | ss_cold | 0.716 ns | 0.728 V, 489 mV | 56.2 ns | 0.122 | 3.74 ns |
 | SG13G2 | 10 us | ff_hot | 56.1 ns | 0.116 V, 34 mV | 56.1 ns | 0.156 | 10 ns |
 
-The figures come from one `make regen` on the tree of this change. The cell regenerates fastest at ss_cold and at the 1 us ramp, where it decides at a high supply with fast devices. There the time constant falls below 1 ns only in the last part of the snap, above a few hundred millivolts of difference. Below 100 mV the difference grows with e-folding times of 40 to 90 ns at every 10 us corner, so a step of 10 ns there is safe, and the long steps of the last column sit at the lower edge of the band. What matters is each step against the cell's growth at that moment, which the step growth measures. In every run the bench's step ended the cell in the fine run's state.
+The figures come from one `make regen` on the tree of this change, except the SG13G2 row at 100 us, which `bin/moot regen --kit ihp-sg13g2 --corner tt --ramp 100e-6` added with the trend's 100 us noise sizing and which `make regen` now runs too. The cell regenerates fastest at ss_cold and at the 1 us ramp, where it decides at a high supply with fast devices. There the time constant falls below 1 ns only in the last part of the snap, above a few hundred millivolts of difference. Below 100 mV the difference grows with e-folding times of 40 to 90 ns at every 10 us corner, so a step of 10 ns there is safe, and the long steps of the last column sit at the lower edge of the band. What matters is each step against the cell's growth at that moment, which the step growth measures. In every run the bench's step ended the cell in the fine run's state.
 
 ## How each decision is proved
 
@@ -79,7 +80,7 @@ The figures come from one `make regen` on the tree of this change. The cell rege
 | `ramp_trend` bench | `trend_step` row, own | at most 0.5 |
 | `moot noise`, `moot flips` | the run fails above the limit | 0.5 |
 
-**Halving, in the tests.** `tests/tile.test` case tile-6.1 runs the bench's deck writer on the schematic tile of one fixed mismatch draw (seed 1) at tt, ss_cold and ff_hot, once as the bench runs it and once with half the largest step and an eighth of trtol, which halves the step that the monitors allow. Every cell must take the same state in both.
+**Halving, in the tests.** `tests/tile.test` case tile-6.1 runs the bench's deck writer on the schematic tile of one fixed mismatch draw (seed 1) at tt, ss_cold and ff_hot, once as the bench runs it and once with half the largest step and an eighth of trtol, which halves the step that the monitors allow. Every cell must take the same state in both. Cases tile-6.4 do the same for the trend's two 100 us power-ups on both kits, at their noise step of 100 ns, which stays as the largest step halves (`doc/noise.md`).
 
 **Planted offsets, in the tests.** `tests/powerup.test` cases powerup-3.3 plant 1 mV on the pull-down and on the pull-up, of both signs, at ss_cold on both kits, and each cell must end in its own sense. Cases powerup-3.5 run the same decks with the old setting, without the monitor and with ngspice's default trtol, and at least one of the four must end wrong, which shows that the case can fail.
 
