@@ -17,6 +17,10 @@ namespace eval moot::tile {
     # A cell counts as resolved when its storage nodes differ by 90 % of the supply.
     variable resolved 0.9
     variable start_limit 1e-4
+    # Step the trend's 100 us power-ups at half the scale of moot::step. At the full
+    # scale one cell of the SG13G2 schematic tile took another state than at a half
+    # and a quarter, which agreed.
+    variable slow_scale 0.5
 }
 
 # Read a whitespace table of numbers with a fixed number of columns: a list of rows.
@@ -224,6 +228,74 @@ proc moot::tile::hold {reads} {
         error "VDD never holds still above 50 mV"
     }
     list $supply $stop
+}
+
+# Write the deck of noisy power-ups at one ramp. head holds the title and the lines
+# that load the models and the tile, which gives {vdd}. sources is the noise.spice of
+# bin/moot noise and step its NT. The deck runs draws power-ups numbered from first,
+# each writing powerup_k.txt, each a fresh tran after reset with its own table of unit
+# noise (moot::noise::unit_sources) up to span seconds, seeded by seed. The power-ups
+# step at most the longer of moot::step's 10 ns and half of NT, at a step scale for the
+# halving proof. A whole NT of 100 ns at the trend's 100 us ramp changed one cell of the
+# SG13G2 schematic tile when halved. Returns the deck's lines.
+proc moot::tile::noisy_deck {head sources step ramp draws first seed span {scale 1}} {
+    variable rows
+    variable columns
+
+    # Check the arguments and find the largest step.
+    foreach {name value} [list ramp $ramp "noise step" $step span $span] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "a noisy deck takes a $name of a positive time, not '$value'"
+        }
+    }
+    foreach {name value} [list power-ups $draws "first power-up" $first seed $seed] {
+        if {![string is integer -strict $value] || $value < 1} {
+            error "a noisy deck takes a whole number of at least 1 for its $name, not '$value'"
+        }
+    }
+    set largest [expr {max([dict get [moot::step::settings] largest], $step / 2.0)}]
+
+    # Write the circuit and its unit noise.
+    set nodes {}
+    set cells {}
+    set monitored {}
+    set names {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            lappend nodes "v(xdut.x${r}_${c}_q)" "v(xdut.x${r}_${c}_qb)"
+            lappend cells "min(1, max(0, 1000 * (abs(v(xdut.x${r}_${c}_q) - v(xdut.x${r}_${c}_qb)) - 0.9 * v(VDD))))"
+            lappend monitored [list ${r}_$c xdut.x${r}_${c}_q xdut.x${r}_${c}_qb]
+            lappend names q${r}_$c qb${r}_$c
+        }
+    }
+    set units [moot::noise::unit_sources $names $seed $step [lrepeat $draws [list $span $step]]]
+    set lines $head
+    lappend lines ".param draw = 1" ".param ramp = $ramp" ".csparam stop_time = {ramp}" \
+        ".include \"$sources\"" {*}$units \
+        "xdut [lrepeat 16 VDD] [lrepeat 8 VSS] VDD VSS puf_tile8" "vss VSS 0 0" \
+        "vsupply VDD 0 pwl(0 0 {ramp} {vdd})"
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            lappend lines "xnoise${r}_$c xdut.x${r}_${c}_q xdut.x${r}_${c}_qb VDD VSS unit_q${r}_$c unit_qb${r}_$c puf_noise"
+        }
+    }
+    lappend lines "* Count the resolved cells, none below 50 mV of supply. Each count rises from" \
+        "* 0 to 1 over the first millivolt past 90 % of the supply, since a step could toggle" \
+        "* between Newton iterations for a cell that tracks the threshold." \
+        "bresolved resolved 0 v = min(1, max(0, 1000 * (v(VDD) - 0.05))) * ([join $cells { + }])" \
+        "* Step across each cell's snap by its monitor (moot::step)." \
+        {*}[moot::step::monitor_lines $monitored] [moot::step::option_line $scale] ".control" "set wr_singlescale"
+
+    # Run each power-up after a reset, from VDD = 0. The deck's draw counts from 1.
+    for {set k 1} {$k <= $draws} {incr k} {
+        if {$k > 1} {
+            lappend lines "alterparam draw = $k" "reset"
+        }
+        lappend lines "set stop = \"\$&stop_time\"" "stop when v(resolved) > [expr {$rows * $columns - 0.5}]" \
+            [moot::step::tran_line 1n {$stop} $scale $largest] "wrdata powerup_[expr {$first + $k - 1}].txt v(VDD) [join $nodes]"
+    }
+    lappend lines ".endc" ".end"
+    return $lines
 }
 
 # Judge one noisy power-up from a table of time, V(VDD) and V(Q), V(QB) of each cell:

@@ -9,6 +9,7 @@ source [file join $root moot moot.tcl]
 source [file join $root moot kits.tcl]
 source [file join $root moot step.tcl]
 source [file join $root moot tile.tcl]
+source [file join $root moot noise.tcl]
 set sky130_init [moot::kits::spiceinit_lines [moot::kits::get sky130]]
 
 # Write a reads file: VDD at 1.8 V, and for each row a word line pulse that closes at
@@ -266,6 +267,44 @@ test tile-7.2 {the noisy bench fails on a seed of 0 and on a garbled seed} -body
     list [noisy_seeded 0] [noisy_seeded x1]
 } -result {{1 {powerup_noise: SIGNOFF_SEED is not a sample number of 1 or more: the noise draws follow it}} {1 {powerup_noise: SIGNOFF_SEED is not a sample number of 1 or more: the noise draws follow it}}}
 
+test tile-7.13 {the trend's 100 us deck numbers its power-up files on from the 1 us deck's, its draws from 1} -body {
+    set deck [moot::tile::noisy_deck {Title} sources.spice 1e-07 100e-6 2 3 5 30e-6]
+    list [lsearch -inline -glob $deck ".param draw *"] [lsearch -inline -glob $deck "bnoise_clock *"] \
+        [lsearch -all -inline -regexp $deck {^(alterparam|wrdata)} ]
+} -match glob -result {{.param draw = 1} {bnoise_clock noise_clock 0 v = time * 1e6 + (abs(draw - 2) < 0.5) * 30.1} {{wrdata powerup_3.txt v(VDD) *} {alterparam draw = 2} {wrdata powerup_4.txt v(VDD) *}}}
+
+test tile-7.14 {the deck's unit noise is drawn every NT up to its span, and another seed draws other tables} -body {
+    set one [moot::tile::noisy_deck {Title} sources.spice 1e-08 10e-6 1 1 5 4e-6]
+    set other [moot::tile::noisy_deck {Title} sources.spice 1e-08 10e-6 1 1 6 4e-6]
+    set table [lsearch -inline -glob $one "bunit_q0_0 *"]
+    list [llength [lsearch -all -glob $one "bunit_*"]] [llength [split $table ,]] \
+        [expr {$table ne [lsearch -inline -glob $other "bunit_q0_0 *"]}] [lsearch -inline -glob $one ".include *"]
+} -result {128 803 1 {.include "sources.spice"}}
+
+test tile-7.15 {each cell's noise takes its own unit nodes} -body {
+    set deck [moot::tile::noisy_deck {Title} sources.spice 1e-08 10e-6 1 1 5 4e-6]
+    list [lsearch -inline -glob $deck "xnoise3_5 *"] [llength [lsort -unique [lmap line [lsearch -all -inline -glob $deck "xnoise*"] {lrange $line 5 6}]]]
+} -result {{xnoise3_5 xdut.x3_5_q xdut.x3_5_qb VDD VSS unit_q3_5 unit_qb3_5 puf_noise} 64}
+
+test tile-7.16 {a deck steps at most the longer of 10 ns and half its NT, whichever is longer} -body {
+    lmap step {5e-09 1e-07} {
+        lsearch -all -inline -glob [moot::tile::noisy_deck {Title} sources.spice $step 1e-6 1 1 1 1e-6] "tran *"
+    }
+} -result {{{tran 1n $stop 0 1e-08}} {{tran 1n $stop 0 5e-08}}}
+
+test tile-7.17 {halved, the trend's 100 us deck halves its step and cuts trtol to an eighth} -body {
+    set deck [moot::tile::noisy_deck {Title} sources.spice 1e-07 100e-6 2 3 5 30e-6 0.5]
+    list [lsearch -inline -glob $deck ".param ramp *"] [lsearch -all -inline -glob $deck "tran *"] \
+        [lsearch -inline -glob $deck ".option *"] [llength [lsearch -all -glob $deck "xnoise*"]] \
+        [llength [lsearch -all -glob $deck "bmonitor_*"]]
+} -result {{.param ramp = 100e-6} {{tran 1n $stop 0 2.5e-08} {tran 1n $stop 0 2.5e-08}} {.option method=gear trtol=0.015625 chgtol=1e-12 klu} 64 64}
+
+test tile-7.18 {no power-ups, a first draw of 0, a garbled ramp, step, span or seed fail} -body {
+    list [error_of {moot::tile::noisy_deck {Title} s 1e-8 1e-6 0 1 1 1e-6}] [error_of {moot::tile::noisy_deck {Title} s 1e-8 1e-6 2 0 1 1e-6}] \
+        [error_of {moot::tile::noisy_deck {Title} s 1e-8 fast 2 1 1 1e-6}] [error_of {moot::tile::noisy_deck {Title} s -1e-8 1e-6 2 1 1 1e-6}] \
+        [error_of {moot::tile::noisy_deck {Title} s 1e-8 1e-6 2 1 1 0}] [error_of {moot::tile::noisy_deck {Title} s 1e-8 1e-6 2 1 x 1e-6}]
+} -result {{a noisy deck takes a whole number of at least 1 for its power-ups, not '0'} {a noisy deck takes a whole number of at least 1 for its first power-up, not '0'} {a noisy deck takes a ramp of a positive time, not 'fast'} {a noisy deck takes a noise step of a positive time, not '-1e-8'} {a noisy deck takes a span of a positive time, not '0'} {a noisy deck takes a whole number of at least 1 for its seed, not 'x'}}
+
 # A noisy run of two time points: all nodes at start at the first, and at the end every
 # cell resolved with Q high, or as given.
 proc noisy_table {start end} {
@@ -344,7 +383,16 @@ test tile-7.12 {the noisy bench reads the noise sized for its own kit and corner
     array unset ::env SIGNOFF_*
     array set ::env $saved
     list $status [lindex [split $output \n] 0]
-} -match glob -result {1 {powerup_noise: */build/noise/ihp-sg13g2/sf_hot/noise.spice is missing*}}
+} -match glob -result {1 {powerup_noise: */build/noise/ihp-sg13g2/sf_hot/noise.spice or its window is missing*}}
+
+test tile-7.19 {the trend fails where the noise is not sized at its 100 us ramp} -body {
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env {SIGNOFF_DIR /nonexistent SIGNOFF_HEADER h SIGNOFF_NETLIST n SIGNOFF_VDD 1.62 SIGNOFF_CORNER ss_cold}
+    set status [catch {exec tclsh [file join $root benches powerup_noise.tcl] --kit sky130 trend 2>@1} output]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    list $status [lindex [split $output \n] 0]
+} -match glob -result {1 {powerup_noise: */build/noise/sky130/ss_cold_100us/noise.spice or its window is missing*}}
 
 test tile-7.10 {the FHD over all pairs counts each pair once, in either order} -body {
     set first [lrepeat 8 [lrepeat 8 1]]
@@ -406,6 +454,59 @@ foreach corner {tt ss_cold ff_hot} {
     } -cleanup {
         removeDirectory halving_$corner
     } -result 0
+}
+
+# Convergence of the trend's 100 us power-ups at their longer NT.
+# The trend's deck writer runs the two 100 us power-ups alone on the schematic tile of
+# one fixed mismatch draw (seed 1) at tt, with the sources sized at that ramp, once at
+# the bench's step scale for that ramp and once at half of it, which halves the largest
+# step and cuts trtol to an eighth. Both runs draw the same noise, and every cell must
+# end in the same state.
+# The schematic tile stands in for the extracted one, which make test does not build.
+
+proc ::trend_halving_jobs {folder kit_name} {
+    global root
+    set kit [moot::kits::get $kit_name]
+    set corner [moot::kits::corner $kit tt]
+    set netlist [file join $root build [dict get $kit folder] netlist puf_tile8.spice]
+    set noise_folder [file join $root build noise [dict get $kit name] tt_100us]
+    set sources [file join $noise_folder noise.spice]
+    foreach path [list $netlist $sources] {
+        if {![file exists $path]} {
+            error "$path is missing: run make and make noise"
+        }
+    }
+    set jobs {}
+    foreach scale [list $moot::tile::slow_scale [expr {$moot::tile::slow_scale / 2}]] {
+        set head [list "Trend power-ups at 100 us, step scale $scale" {*}[moot::kits::model_lines $kit tt 1] \
+            ".option seed=1" ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]" ".include \"$netlist\""]
+        set window [moot::noise::read_window $noise_folder]
+        set span [expr {100e-6 * min(1.0, ([dict get $window resolve] + 0.3) / [dict get $corner vdd])}]
+        set deck [moot::tile::noisy_deck $head $sources [dict get $window step] 100e-6 2 1 1 $span $scale]
+        lappend jobs [list [file join $folder $scale] noisy $deck]
+    }
+    return $jobs
+}
+
+foreach kit_name {sky130 ihp-sg13g2} {
+    test tile-6.4.$kit_name "the trend's 100 us power-ups on $kit_name keep every state when the steps are halved at a fixed NT" -body {
+        set folder [makeDirectory trend_halving_$kit_name]
+        moot::tile::run_decks [::trend_halving_jobs $folder $kit_name] [moot::kits::spiceinit_lines [moot::kits::get $kit_name]]
+        set changed {}
+        foreach k {1 2} {
+            set tables {}
+            foreach scale [list $moot::tile::slow_scale [expr {$moot::tile::slow_scale / 2}]] {
+                lappend tables [moot::tile::read_table [file join $folder $scale powerup_$k.txt] 130]
+            }
+            lassign [lmap table $tables {lindex [moot::tile::noisy_run $table] 1}] bench halved
+            lappend changed [moot::tile::errors $bench $halved]
+            puts [format "tile: %s 100 us power-up %d, %d of 64 cells change state when the steps are halved (%d and %d time points, %.3f ones)" \
+                $kit_name $k [lindex $changed end] [llength [lindex $tables 0]] [llength [lindex $tables 1]] [moot::tile::ones_fraction $bench]]
+        }
+        set changed
+    } -cleanup {
+        removeDirectory trend_halving_$kit_name
+    } -result {0 0}
 }
 
 test tile-6.2 {the deck writer refuses a bench without its tran line} -body {
