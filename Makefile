@@ -20,7 +20,7 @@ SG13G2_GEOMETRY := layout/common/draw.tcl layout/common/sizes.tcl layout/sg13g2/
 MAGICRC_sky130 := $(SKY130_MAGICRC)
 MAGICRC_sg13g2 := $(SG13G2_MAGICRC)
 
-.PHONY: all netlists layouts klayout-lvs test signoff lef kit noise skew compare model budget regen clean
+.PHONY: all netlists layouts klayout-lvs test signoff lef kit noise skew compare compare-tiles model budget regen clean
 
 all: netlists layouts klayout-lvs
 
@@ -135,12 +135,20 @@ compare: skew
 			bin/moot flips --kit $$kit --corner $$corner --sigmas 1,2 --runs 400 || exit 1; \
 		done; \
 	done
-	for corner in $(NOISE_CORNERS); do \
-		signoff sim signoff/puf_sky130.toml powerup_noise --corner $$corner --samples 12 \
-			-D noise_powerups=6 -j $(COMPARE_JOBS) --out build/compare/sky130/$$corner \
-			|| echo "signoff sim reports a row missed or a run failed at $$corner"; \
+	$(MAKE) compare-tiles
+
+# The FHD of 12 extracted tiles of each kit against the model, the tile part of make
+# compare.
+compare-tiles:
+	for config in sky130:puf_sky130 ihp-sg13g2:puf_sg13g2; do \
+		kit=$${config%%:*}; name=$${config#*:}; \
+		for corner in $(NOISE_CORNERS); do \
+			signoff sim signoff/$$name.toml powerup_noise --corner $$corner --samples 12 \
+				-D noise_powerups=6 -j $(COMPARE_JOBS) --out build/compare/$$kit/$$corner \
+				|| echo "signoff sim reports a row missed or a run failed for $$kit at $$corner"; \
+		done; \
+		bin/moot fhd --kit $$kit --runs build/compare/$$kit --instances 12 || exit 1; \
 	done
-	bin/moot fhd --kit sky130 --runs build/compare/sky130 --instances 12
 
 # Measure the cell's regeneration time constant during a power-up and the bench step
 # beside it, at tt, ss_cold and ff_hot of both kits, at the trend's 1 us and 100 us

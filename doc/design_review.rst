@@ -178,6 +178,17 @@ test.
        kits with tiles and latches project to about 120; the README's Budget
        section lists the short forms that shrink and what each keeps judging.
        The budget does not close.
+   * - 14
+     - Design review, finding 14. The budget's levers do not close it alone:
+       CI took 68 min 54 s on two cores with only SKY130's tile rows in it,
+       and SG13G2's tile rows and the latches add 70 to 86 CPU-minutes.
+     - high
+     - Each fault at one corner, both cores through build and tests, the short
+       forms at tt and ss_cold, the trend's longer NT, and the noise drawn from
+       tables without breakpoints (R11.1). The README's Budget section writes
+       the sum per configuration and names the next lever in numbers (R11.5).
+     - The README's Budget section, from the clean-clone ``.ci/run`` of this
+       change on two cores and on all cores, and row R11.5.
    * - 15
      - Design review, finding 15. The noise sources put a breakpoint at every
        NT, and ngspice starts again from a short step after each. On the
@@ -187,7 +198,7 @@ test.
        longer NT lengthens the step through the decision too, which R2.1a
        held to 10 ns at the 10 us ramp: at the band rule alone NT would be
        3.35 us on SKY130 and 2.31 us on SG13G2, 12 and 3 times the cell's
-       regeneration time constant at that ramp, so each draw would be held
+       regeneration time constant at that ramp, so each draw would last
        across most of a snap.
      - medium
      - ``moot noise --ramp 100e-6`` sizes the trend's 100 us sources at that
@@ -195,17 +206,51 @@ test.
        with the cap on NT scaled with the ramp, 10 ns for each 10 us, so NT is
        100 ns on both kits, 0.16 and 0.12 of the cell's e-folding time below
        100 mV as 10 ns is at the 10 us ramp. The bench runs the 100 us
-       power-ups as a deck of their own with those sources and a largest step
-       of NT. A trend sample costs 43 s on SKY130 and 51 s on SG13G2 on one
-       core, against 177 s and 223 s (``doc/noise.md``).
+       power-ups as a deck of their own, on unit noise tables that set no
+       breakpoint (R11.1), at half the step scale of ``moot::step`` (R11.3).
+       With ``trrandom`` at NT = 100 ns a trend sample cost 43 s on SKY130 and
+       51 s on SG13G2 on one core, against 177 s and 223 s at 10 ns
+       (``doc/noise.md``).
      - ``tests/noise.test`` case noise-4.4: the trip-point check at the 100 us
-       decision supply and NT on both kits, ratios 0.975 and 0.944.
+       decision supply and NT on both kits, ratios 0.960 and 0.925.
        ``tests/tile.test`` cases tile-6.4: the two 100 us power-ups of the
-       schematic tile of seed 1 keep every state on both kits with half the
-       largest step and an eighth of trtol at the same NT. The extracted
-       trend of one sample a kit, halved by hand, kept every state of its four
-       power-ups. The ``trend_step`` row holds every trend power-up's step
-       growth to 0.5 in the CI signoff run.
+       schematic tile of seed 1 keep every state on both kits at the bench's
+       step scale and half of it, with the same tables. The ``trend_step`` row
+       holds every trend power-up's step growth to 0.5 in the CI signoff runs
+       of both kits.
+   * - 16
+     - Design review, finding 16. bypass in both runs of a halving test skips
+       more evaluations in the halved run, and single cells do not stand for
+       the tile, so a check on them cannot see bypass's errors.
+     - medium
+     - A step setting counts only where both kits' extracted ss_cold tiles
+       keep all 64 states against a reference at a quarter of the largest
+       step with bypass off, and the step growth stays at most 0.5. bypass was
+       tried that way and not taken: it changed nothing on SG13G2, whose PSP
+       models come through OSDI, and added 3 % of iterations on SKY130.
+       trtol 0.25 passed and saves about a tenth of the iterations, and was
+       not taken in this step.
+     - ``doc/step.md``, Step settings tried at ss_cold, from the ss_cold
+       ``powerup`` decks of sample 1 of the signoff runs of this change. The
+       halving case tile-6.1 keeps bypass off in both runs.
+   * - 17
+     - Design review, finding 17. Two-core figures do not carry to the CI
+       host, which has run from 0.86 to 1.6 times the two-core time here.
+     - medium
+     - The CI host's recorded time of each landing is the budget figure, and
+       the two-core run here is the local check.
+     - The README's Budget section gives the CI host's time of the last
+       landing, 3899 s, beside the two-core and all-core runs of this change.
+   * - 18
+     - Design review, finding 18. The next release's 16x16 tile would cost
+       about 20 CPU-minutes a power-up at three corners a kit, 16 times the
+       8x8 tile's, and has no room in CI.
+     - medium
+     - The plan decides now: CI judges the 16x16 tile by layout, the pattern
+       test on a trimmed array and the power switch's ramp at the ends of its
+       trim at tt, and the fingerprint statistics stay the 8x8 tile's rows.
+     - Not built yet: ``next:tile16`` and ``next:power_switch`` on
+       ``signoff/pending`` carry it to the next release.
    * - R2.1
      - Second review. At -40 C a written cell whose supply is off for 10 ms keeps
        tens of millivolts on its storage nodes, so the next ramp returns the
@@ -430,3 +475,53 @@ test.
        ``moot::kits``, and ``moot::tile::run_decks`` fails on lines that leave
        the thread count open.
      - ``tests/tile.test`` cases tile-5.2, tile-7.11, tile-8.3 and tile-8.4.
+   * - R11.1
+     - Found while timing the noisy benches in step 10. ngspice's ``trrandom``
+       sets a breakpoint at every draw and restarts the step after it at a
+       tenth of the spacing, so each NT of 10 ns took about 4.5 time points
+       through every noisy power-up, 449 in the first microsecond of a tt
+       power-up of the extracted SKY130 tile, where a noiseless deck takes
+       one a step of 10 ns.
+     - medium
+     - The unit noise is a table of Gaussian draws from the bench's seed,
+       interpolated by a B source and filtered onto its node by a low-pass of
+       a quarter of NT (``moot::noise::unit_sources``). Whole noisy decks of
+       SKY130 sample 1 took 19 to 26 % less CPU than with ``trrandom``
+       (``doc/step.md``, Noisy power-ups).
+     - ``tests/noise.test`` cases noise-6.1 to noise-6.7 (seeded tables,
+       density at another table step, no breakpoint), noise-3.1 (kT/C, 0.618
+       against 0.644 mV) and noise-4.1 and 4.4 (trip point, 0.90 to 0.97).
+       The ``noise_step`` and ``trend_step`` rows of the CI signoff runs.
+   * - R11.2
+     - Found with R11.1. The noisy benches picked each power-up's unit sources
+       by ``(draw == k)``, and ngspice 45 takes ``draw == 3`` as false after
+       ``alterparam draw = 3`` while 1, 2, 4 and 5 compare equal. So the third
+       of every five noisy power-ups ran without noise, and its distance from
+       the first counted in every FHD figure of the noisy benches before this
+       change.
+     - high
+     - The tables' clock picks the segment by ``abs(draw - k) < 0.5``. The FHD
+       rows and ``make compare`` were run again on the tables.
+     - ``tests/noise.test`` case noise-6.4 holds the clock's form. A deck of
+       five ``(draw == k)`` terms printed 1, 2, 0, 4 and 5 for draws 1 to 5
+       under ngspice 45, tried once by hand.
+   * - R11.3
+     - Found while proving the trend's 100 us power-ups on the tables. At the
+       step scale of ``moot::step`` one cell of the SG13G2 schematic tile of
+       seed 1 took another state than at a half and a quarter of that scale,
+       which agreed. With ``trrandom`` the breakpoints had held those steps to
+       a fifth of NT and hidden it.
+     - medium
+     - The trend's 100 us power-ups run at half the step scale, a largest step
+       of 25 ns and trtol 1/64 (``moot::tile::slow_scale``).
+     - ``tests/tile.test`` cases tile-6.4 halve from that scale on both kits.
+   * - R11.4
+     - Found with R11.1. On bare tables the monitors of ``moot::step`` saw the
+       corner of the unit noise at every draw, and at ff_hot, with fast storage
+       nodes, power-ups 2 to 5 of both SKY130 samples ended in a step too small.
+     - medium
+     - Each table reaches its node through 1 MOhm and a capacitor of a quarter
+       of NT in time constant, whose femtocoulombs stay under chgtol.
+     - The ``powerup_noise`` bench at ff_hot in the CI signoff runs of both
+       kits.
+

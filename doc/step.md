@@ -9,7 +9,7 @@ Every deck that decides a state by regeneration uses `moot/step.tcl`:
 | Setting | Value | Why |
 |---|---|---|
 | method | gear | the trapezoidal rule flipped a resolving cell in one step (R3.1) |
-| largest step | 10 ns, and 100 ns for the trend's 100 us power-ups | the bench step limit of R2.1a, kept away from the snaps. At the 100 us ramp it follows that ramp's noise step (`doc/noise.md`) |
+| largest step | 10 ns, and 25 ns for the trend's 100 us power-ups | the bench step limit of R2.1a, kept away from the snaps. At the 100 us ramp the noise step is 100 ns (`doc/noise.md`), and those power-ups run at half the step scale |
 | monitor | a B source copying V(Q) - V(QB) onto a 20 pF capacitor of its own, on every cell | puts the cell's differential mode into ngspice's truncation estimate |
 | trtol | 0.125 | holds the steps short as a snap begins |
 | chgtol | 1 pC | the charge above which the estimate is relative |
@@ -80,9 +80,43 @@ The figures come from one `make regen` on the tree of this change, except the SG
 | `ramp_trend` bench | `trend_step` row, own | at most 0.5 |
 | `moot noise`, `moot flips` | the run fails above the limit | 0.5 |
 
-**Halving, in the tests.** `tests/tile.test` case tile-6.1 runs the bench's deck writer on the schematic tile of one fixed mismatch draw (seed 1) at tt, ss_cold and ff_hot, once as the bench runs it and once with half the largest step and an eighth of trtol, which halves the step that the monitors allow. Every cell must take the same state in both. Cases tile-6.4 do the same for the trend's two 100 us power-ups on both kits, at their noise step of 100 ns, which stays as the largest step halves (`doc/noise.md`).
+**Halving, in the tests.** `tests/tile.test` case tile-6.1 runs the bench's deck writer on the schematic tile of one fixed mismatch draw (seed 1) at tt, ss_cold and ff_hot, once as the bench runs it and once with half the largest step and an eighth of trtol, which halves the step that the monitors allow. Every cell must take the same state in both. Cases tile-6.4 do the same for the trend's two 100 us power-ups on both kits, whose unit noise is a fixed table and so the same in both runs (`doc/noise.md`). At the bench's own step scale one cell of the SG13G2 schematic tile took another state than at a half and at a quarter of it, which agreed with each other, so those power-ups run at half the scale (`moot::tile::slow_scale`) and the case halves from there.
+
+The noisy 10 us power-ups were halved once by hand on the extracted tiles of the signoff run of this change, with the mismatch of seed 1 and two power-ups a deck written by `moot::tile::noisy_deck` at step scales 1 and 0.5, so with the same tables in both runs: 0 of 64 cells changed in either power-up at tt and ss_cold on both kits. ff_hot was not halved.
 
 **Planted offsets, in the tests.** `tests/powerup.test` cases powerup-3.3 plant 1 mV on the pull-down and on the pull-up, of both signs, at ss_cold on both kits, and each cell must end in its own sense. Cases powerup-3.5 run the same decks with the old setting, without the monitor and with ngspice's default trtol, and at least one of the four must end wrong, which shows that the case can fail.
+
+## Step settings tried at ss_cold
+
+ss_cold costs most because every snap there is a nanosecond long and the whole tile steps with it. The settings below were tried on the `powerup` deck of sample 1 of the extracted ss_cold tile of each kit, from the signoff run of this change, against a reference at a quarter of the largest step (2.5 ns) with bypass off and trtol 0.125. A setting counts only where all 64 states equal the reference's and the step growth stays at most 0.5. The iterations are ngspice's own count and repeat exactly. The CPU seconds are of one thread pinned to a core while the machine's other cores carried other runs, so they vary by a third from run to run, and no core of this machine was idle.
+
+| Kit | Setting | States against the reference | Step growth | Time points | Iterations | CPU |
+|---|---|---|---|---|---|---|
+| SKY130 | reference, largest step 2.5 ns | | 0.190 | 5915 | 20 942 | 25.2 s |
+| SKY130 | the benches' setting, trtol 0.125 | 64 of 64 | 0.167 | 3684 | 16 474 | 19.7 to 41.8 s |
+| SKY130 | `.option bypass=1` | 64 of 64 | 0.180 | 4154 | 16 941 | 20.6 to 34.6 s |
+| SKY130 | trtol 0.25 | 64 of 64 | 0.196 | 3224 | 14 978 | 27.1 to 31.2 s |
+| SKY130 | trtol 0.5 | 64 of 64 | 0.254 | 2874 | 15 792 | 27.7 s |
+| SKY130 | trtol 1 | 64 of 64 | 1.46, over the limit | 2495 | 18 227 | 21.5 s |
+| SG13G2 | reference, largest step 2.5 ns | | 0.079 | 5926 | 19 608 | 56.3 s |
+| SG13G2 | the benches' setting, trtol 0.125 | 64 of 64 | 0.106 | 3594 | 15 355 | 41.3 to 53.9 s |
+| SG13G2 | `.option bypass=1` | 64 of 64 | 0.106 | 3594 | 15 355 | 41.2 to 50.6 s |
+| SG13G2 | trtol 0.25 | 64 of 64 | 0.148 | 3170 | 13 826 | 38.9 to 42.3 s |
+| SG13G2 | trtol 0.5 | stopped, step too small at 5.89 us | | | | |
+
+bypass changes nothing on SG13G2, whose PSP models come through OSDI, and adds iterations on SKY130. A looser trtol takes fewer time points but more iterations each, since a longer step needs more Newton passes: trtol 0.25 saves 9 % of SKY130's iterations and 10 % of SG13G2's, trtol 0.5 saves 4 % on SKY130 and fails on SG13G2, and trtol 1 passes the growth limit. The steps through the snaps are held less by trtol than these figures suggest. Over the 1 us in which most cells snap, the largest step growth of any cell in a step is 0.03 at the median, a fifth of what the monitors allow for a pure exponential, because the monitors also see the bend of each cell's difference as it saturates. No setting was taken: trtol 0.25 passes the test above and would save about a tenth of every tile power-up, and it stays the next step lever (README, Budget), since taking it means proving the planted cases and the halving cases again.
+
+## Noisy power-ups
+
+The noisy benches draw each unit noise source from a table (`doc/noise.md`). ngspice's `trrandom`, which they used before, sets a breakpoint at every draw, and after each breakpoint ngspice starts again from a tenth of the breakpoint spacing and doubles. Each NT of 10 ns then took 4.5 time points through the whole ramp, where a noiseless deck takes one (a noisy tt power-up of the extracted SKY130 tile: 449 time points in its first microsecond). A table read by a B source sets no breakpoint. Whole noisy decks of sample 1 on the extracted SKY130 tile, run by hand from the same run folders, took this CPU on one thread each, six at once:
+
+| Corner | trrandom | tables | Saving |
+|---|---|---|---|
+| tt | 154.8 s | 113.9 s | 26 % |
+| ss_cold | 429.9 s | 349.0 s | 19 % |
+| ff_hot | 110.5 s | 81.4 s | 26 % |
+
+Each reset reloads the deck, and a table deck of five power-ups is about 5 MB, so each power-up spends 4 to 5 s parsing it, which the figures above include. The tables also carry a corner at every draw, and the monitors saw them: at ff_hot, with fast storage nodes, the bare tables ended power-ups 2 to 5 of both samples in a step too small. Each table therefore reaches its node through a low-pass of a quarter of NT (`moot::noise::unit_sources`), with which those power-ups finish. At tt the low-pass took the first power-up of sample 1 from 847 to 1233 accepted time points, and the table above is with it. The third power-up of every five had no noise at all before this change, because ngspice 45 takes `draw == 3` as false after `alterparam draw = 3` (R11.2).
 
 ## Cost
 
