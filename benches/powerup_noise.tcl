@@ -9,7 +9,7 @@
 # across each cell's snap by the monitors of moot::step and at most 10 ns elsewhere, and
 # stops once every cell has resolved to 90 % of the supply.
 #   tclsh benches/powerup_noise.tcl --kit KIT [--powerups N]
-#       N power-ups at a 10 us ramp, 5 unless given and at least 5: fhd_pct, the mean
+#       N power-ups at a 10 us ramp, 5 unless given and at least 3: fhd_pct, the mean
 #       share of cells that differ from the first in those after it, and fhd_pairs_pct,
 #       the mean over all pairs, which make compare sets against the model
 #   tclsh benches/powerup_noise.tcl --kit KIT trend
@@ -62,8 +62,8 @@ if {$arguments eq "trend"} {
     set ramps {1e-6 1e-6 100e-6 100e-6}
 } elseif {[llength $arguments] == 2 && [lindex $arguments 0] eq "--powerups"} {
     set powerups [lindex $arguments 1]
-    if {![string is integer -strict $powerups] || $powerups < 5} {
-        fail "--powerups takes a whole number of at least 5, not '$powerups'"
+    if {![string is integer -strict $powerups] || $powerups < 3} {
+        fail "--powerups takes a whole number of at least 3, not '$powerups'"
     }
 } elseif {[llength $arguments] != 0} {
     fail "unknown arguments '$arguments': give none, --powerups N or trend"

@@ -354,10 +354,10 @@ proc noisy_arguments {args} {
     list $status [lindex [split $output \n] 0]
 }
 
-test tile-7.9 {four power-ups, a garbled count and an unknown argument fail} -body {
-    list [noisy_arguments --kit sky130 --powerups 4] [noisy_arguments --kit ihp-sg13g2 --powerups five] \
-        [noisy_arguments --kit sky130 --ramps 5]
-} -result {{1 {powerup_noise: --powerups takes a whole number of at least 5, not '4'}} {1 {powerup_noise: --powerups takes a whole number of at least 5, not 'five'}} {1 {powerup_noise: unknown arguments '--ramps 5': give none, --powerups N or trend}}}
+test tile-7.9 {two power-ups, a garbled count and an unknown argument fail, and three pass the count} -body {
+    list [noisy_arguments --kit sky130 --powerups 2] [noisy_arguments --kit ihp-sg13g2 --powerups five] \
+        [noisy_arguments --kit sky130 --ramps 5] [noisy_arguments --kit sky130 --powerups 3]
+} -result {{1 {powerup_noise: --powerups takes a whole number of at least 3, not '2'}} {1 {powerup_noise: --powerups takes a whole number of at least 3, not 'five'}} {1 {powerup_noise: unknown arguments '--ramps 5': give none, --powerups N or trend}} {1 {powerup_noise: SIGNOFF_SEED is not a sample number of 1 or more: the noise draws follow it}}}
 
 test tile-5.2 {the power-up bench fails without a kit, with an unknown kit and with more arguments} -body {
     set saved [array get ::env SIGNOFF_*]
