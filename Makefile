@@ -20,7 +20,7 @@ SG13G2_GEOMETRY := layout/common/draw.tcl layout/common/sizes.tcl layout/sg13g2/
 MAGICRC_sky130 := $(SKY130_MAGICRC)
 MAGICRC_sg13g2 := $(SG13G2_MAGICRC)
 
-.PHONY: all netlists layouts klayout-lvs test signoff lef kit noise skew compare model budget regen clean
+.PHONY: all netlists layouts klayout-lvs test signoff lef kit noise skew noise-check compare model budget regen clean
 
 all: netlists layouts klayout-lvs
 
@@ -103,23 +103,43 @@ lef: $(SKY130_CELLS:%=build/sky130/lef/%.lef) $(SG13G2_CELLS:%=build/sg13g2/lef/
 	cp $(SG13G2_CELLS:%=build/sg13g2/lef/%.lef) build/sg13g2/lef/puf_site.lef lef/sg13g2/
 
 # Fit the square law and measure the mismatch of each kit, size the noise at tt and the
-# extreme corners, and compare the model with ngspice at every corner.
+# extreme corners, and predict the start-up statistics there. Each kit's fit, and each
+# kit's sizing and prediction at each corner, is a target of its own, such as
+# noise.ihp-sg13g2.ss_cold, so that make -j2 runs them side by side.
+KITS := sky130 ihp-sg13g2
 NOISE_CORNERS := tt ss_cold ff_hot
+KIT_FITS := $(KITS:%=kit.%)
+NOISE_SIZINGS := $(foreach kit,$(KITS),$(NOISE_CORNERS:%=noise.$(kit).%))
+SKEW_PREDICTIONS := $(foreach kit,$(KITS),$(NOISE_CORNERS:%=skew.$(kit).%))
+kit_of = $(word 1,$(subst ., ,$(1)))
+corner_of = $(word 2,$(subst ., ,$(1)))
 
-kit:
-	bin/moot kit --kit sky130
-	bin/moot kit --kit ihp-sg13g2
+.PHONY: $(KIT_FITS) $(NOISE_SIZINGS) $(SKEW_PREDICTIONS)
 
-noise: netlists
-	for kit in sky130 ihp-sg13g2; do \
-		for corner in $(NOISE_CORNERS); do bin/moot noise --kit $$kit --corner $$corner || exit 1; done; \
-	done
+kit: $(KIT_FITS)
+noise: $(NOISE_SIZINGS)
+skew: $(SKEW_PREDICTIONS)
 
-# Predict the start-up statistics where the noise is sized.
-skew: netlists kit noise
-	for kit in sky130 ihp-sg13g2; do \
-		for corner in $(NOISE_CORNERS); do bin/moot skew --kit $$kit --corner $$corner || exit 1; done; \
-	done
+$(KIT_FITS): kit.%:
+	bin/moot kit --kit $*
+
+$(NOISE_SIZINGS): noise.%: netlists
+	bin/moot noise --kit $(call kit_of,$*) --corner $(call corner_of,$*)
+
+# Predict the start-up statistics where the noise is sized, from the kit's fit and the
+# corner's noise.
+$(foreach kit,$(KITS),$(foreach corner,$(NOISE_CORNERS),$(eval skew.$(kit).$(corner): kit.$(kit) noise.$(kit).$(corner))))
+
+$(SKEW_PREDICTIONS): skew.%: netlists
+	bin/moot skew --kit $(call kit_of,$*) --corner $(call corner_of,$*)
+
+# Run the trip-point check of the sized noise at tt, ss_cold and ff_hot of both kits,
+# outside CI. It is the long form of tests/noise.test case noise-4.1, which CI runs at
+# tt and ss_cold, and passes only when its case noise-4.4 passes.
+noise-check: noise
+	@mkdir -p build/noise_check
+	tclsh tests/noise.test -constraints noiseCheck -match noise-4.4 -verbose tpbse -tmpdir build/noise_check 2>&1 | tee build/noise_check/noise.log
+	@grep -q '^++++ noise-4.4 PASSED' build/noise_check/noise.log || { echo "noise-check failed: see build/noise_check/noise.log"; exit 1; }
 
 # Compare the predictions with noisy power-ups, outside CI: 400 single cells at 1 and
 # 2 sigma_n, and 12 extracted tiles of 6 power-ups at each corner. signoff sim exits
@@ -150,6 +170,7 @@ regen: netlists
 	bin/moot regen --kit sky130 --corner tt --ramp 1e-6 --output build/regen/sky130/tt_1us
 	bin/moot regen --kit sky130 --corner tt --ramp 100e-6 --output build/regen/sky130/tt_100us
 
+# Compare the model with ngspice at every corner.
 model: netlists kit skew
 	bin/moot model --kit sky130
 	bin/moot model --kit ihp-sg13g2
@@ -161,8 +182,13 @@ EXTRACTED_TILE := build/signoff/puf_sky130/netlists/puf_tile8.spice
 budget: netlists noise
 	tclsh benches/budget.tcl build/budget $(wildcard $(EXTRACTED_TILE))
 
+# Run the test files in two groups at once, the files below and every other file. The
+# flips runs of skew.test, one ngspice run at a time, take over 40 % of the tests' CPU
+# time, so that file starts at once in a group of its own (README, Budget).
+TEST_GROUP := skew.test
+
 test: all kit noise skew
-	tclsh tests/all.tcl
+	tclsh tests/all.tcl -split '$(TEST_GROUP)'
 
 signoff: all noise
 	signoff run signoff/puf_sky130.toml

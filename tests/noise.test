@@ -127,34 +127,32 @@ test noise-3.1 {an RC node driven by a sized source shows kT/C within 20 %} -bod
 # At the decision supply of each corner, inverter 1 held at its trip point with the
 # sized source of noise.spice on its output must show a transient rms within 20 % of
 # what .noise integrates over the band the transient sees. The transient lasts 500 time
-# constants of the output node and is read after 20.
+# constants of the output node and is read after 20. CI runs the check at tt and
+# ss_cold of both kits (noise-4.1). Its long form, noise-4.4, adds ff_hot and runs
+# outside CI in make noise-check.
 
-set trip_cases {}
-foreach kit {sky130 ihp-sg13g2} folder {sky130 sg13g2} {
-    foreach corner {tt ss_cold ff_hot} {
-        lappend trip_cases $kit $folder $corner
-    }
-}
-
-test noise-4.1 {the trip-point transient rms meets .noise within 20 % at tt and both extremes of both kits} -body {
+# Run the check at the corners named on both kits; return "ok" or the misses.
+proc trip_check {corners} {
+    global root
     set jobs {}
     set settles {}
-    foreach {kit folder corner} $trip_cases {
-        dict lappend jobs $kit {}
-        set window [read_window $kit $corner]
-        set kit_entry [moot::kits::get $kit]
-        set corner_entry [moot::kits::corner $kit_entry $corner]
-        set tau [expr {1.0 / (2 * acos(-1) * [dict get $window bandwidth])}]
-        set run [file join [temporaryDirectory] noise_trip_${kit}_$corner]
-        set supply [lindex [lsort -command [list moot::noise::nearer [dict get $window decision]] \
-            [moot::noise::grid [dict get $window decision] [dict get $window resolve] [dict get $corner_entry vdd]]] 0]
-        dict lappend jobs $kit [list $run trip [moot::noise::trip_deck $kit_entry [dict get $corner_entry process] \
-            [dict get $corner_entry temp] [file join $root build $folder netlist puf_cell.spice] \
-            [file join $root build noise $kit $corner noise.spice] $supply [dict get $window step] [expr {500 * $tau}]]]
-        dict set settles $run [expr {20 * $tau}]
+    foreach kit {sky130 ihp-sg13g2} folder {sky130 sg13g2} {
+        foreach corner $corners {
+            set window [read_window $kit $corner]
+            set kit_entry [moot::kits::get $kit]
+            set corner_entry [moot::kits::corner $kit_entry $corner]
+            set tau [expr {1.0 / (2 * acos(-1) * [dict get $window bandwidth])}]
+            set run [file join [temporaryDirectory] noise_trip_${kit}_$corner]
+            set supply [lindex [lsort -command [list moot::noise::nearer [dict get $window decision]] \
+                [moot::noise::grid [dict get $window decision] [dict get $window resolve] [dict get $corner_entry vdd]]] 0]
+            dict lappend jobs $kit [list $run trip [moot::noise::trip_deck $kit_entry [dict get $corner_entry process] \
+                [dict get $corner_entry temp] [file join $root build $folder netlist puf_cell.spice] \
+                [file join $root build noise $kit $corner noise.spice] $supply [dict get $window step] [expr {500 * $tau}]]]
+            dict set settles $run [expr {20 * $tau}]
+        }
     }
     dict for {kit list} $jobs {
-        moot::spice::run_all [moot::kits::get $kit] [lsearch -all -inline -not -exact $list {}] 2
+        moot::spice::run_all [moot::kits::get $kit] $list 2
     }
     set misses {}
     dict for {run settle} $settles {
@@ -168,6 +166,14 @@ test noise-4.1 {the trip-point transient rms meets .noise within 20 % at tt and 
         }
     }
     expr {[llength $misses] ? [join $misses "; "] : "ok"}
+}
+
+test noise-4.1 {the trip-point transient rms meets .noise within 20 % at tt and ss_cold of both kits} -body {
+    trip_check {tt ss_cold}
+} -result ok
+
+test noise-4.4 {the long form of noise-4.1, at tt, ss_cold and ff_hot of both kits, for make noise-check} -constraints noiseCheck -body {
+    trip_check {tt ss_cold ff_hot}
 } -result ok
 
 test noise-4.2 {an unbound source, the sized current on a node it does not reach, fails the check} -body {

@@ -217,8 +217,10 @@ test skew-7.1 {each corner's predictions are written, with sigma_m above sigma_n
 
 # The short form against ngspice.
 # 100 noisy power-ups with the offset planted at the predicted 1 sigma_n must flip 7 to
-# 22 times (doc/skew.md derives the window). At ss_cold the noisy power-ups of both
-# kits flip far more than a normal noise allows, and these cases are listed misses.
+# 22 times (doc/skew.md derives the window). The cases run at tt and at ss_cold, where a
+# step across the snap once flipped cells whatever their offset (design review, finding
+# 13). make compare runs the long form outside CI, 400 power-ups at 1 and 2 sigma_n at
+# tt, ss_cold and ff_hot of both kits. The SKY130 ss_cold case is a listed miss.
 
 foreach kit {sky130 ihp-sg13g2} {
     foreach corner {tt ss_cold} {
