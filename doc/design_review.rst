@@ -23,11 +23,12 @@ test.
      - The noise source follows the supply through a ``pwl(v(VDD))`` envelope
        from ``.noise`` at 0.1 to 0.5 V and the corner supply.
      - ``moot noise`` sizes S at each corner's own grid (``doc/noise.md``).
-       ``tests/noise.test`` holds an RC node to kT/C and, at tt, ss_cold and ff_hot
-       of both kits, the trip-point transient rms to the ``.noise`` rms within
-       20 %; the density at the corner supply is 290 to 22 000 times that at the
-       decision. The tile's ``powerup_noise`` and ``ramp_trend`` benches use
-       those sources at each corner in the CI signoff run.
+       ``tests/noise.test`` holds an RC node to kT/C and, at tt and ss_cold of
+       both kits, the trip-point transient rms to the ``.noise`` rms within
+       20 %; ``make noise-check`` holds it at tt, ss_cold and ff_hot of both
+       kits, outside CI. The density at the corner supply is 290 to 22 000 times
+       that at the decision. The tile's ``powerup_noise`` and ``ramp_trend``
+       benches use those sources at each corner in the CI signoff run.
    * - 2
      - Charge left from one power-up repeats its state on the next, so the FHD
        reads 0 % and can never fail.
@@ -138,8 +139,10 @@ test.
      - high
      - One inverter is held at its trip point by a DC source on its input, and its
        transient rms must lie within 20 % of what ``.noise`` integrates.
-     - ``tests/noise.test``: the trip-point check at tt, ss_cold and ff_hot of both
-       kits (ratios 0.92 to 1.00), and a source moved off the node, which fails.
+     - ``tests/noise.test``: the trip-point check at tt and ss_cold of both kits
+       in CI, and at tt, ss_cold and ff_hot of both kits in ``make noise-check``
+       outside CI (ratios 0.92 to 1.00), and a source moved off the node, which
+       fails.
        The tile's noisy benches do not repeat the trip-point check in each run;
        they fail when a storage node leaves the rails by 0.5 V, the walk of a
        source off its node (``tests/tile.test`` case tile-7.6).

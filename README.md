@@ -126,16 +126,28 @@ You need Magic, netgen, ngspice, xschem, KLayout, tclsh with tcllib and the `sig
 
     make         # netlists from xschem, GDS, LEF and Magic views from the layout scripts, under build/KIT/,
                  # and the kit's KLayout LVS of the SG13G2 row (make klayout-lvs)
-    make test    # the tests in tests/, run by tests/all.tcl
+    make test    # the tests in tests/, run by tests/all.tcl in two groups at once
     make kit     # fit the model and measure the mismatch of both kits, under build/kit/
     make noise   # size the noise at tt, ss_cold and ff_hot of both kits, under build/noise/
     make skew    # predict sigma_m, sigma_n, the cell classes and the FHD there, under build/skew/
+    make noise-check # the trip-point check of the sized noise at tt, ss_cold and ff_hot of both kits, outside CI
     make compare # 400 noisy power-ups at 1 and 2 sigma_n, and the FHD of 12 tiles, against the prediction, outside CI
     make model   # compare the model with ngspice at every corner
     make budget  # time one noiseless and one noisy tile power-up of each kit, outside CI
     make regen   # the cell's regeneration time constant against the bench step, outside CI
 
-`make test` runs `make kit noise skew` first.
+`make test` runs `make kit noise skew` first. Give make two jobs to keep two cores busy, as `.ci/run` does with `make -j2 all` and `make -j2 test`. Each kit's fit, and each kit's noise sizing and prediction at each corner, is a target of its own, such as `kit.sky130`, `noise.ihp-sg13g2.ss_cold` or `skew.sky130.tt`, and make runs two of them side by side. They write the same files as the targets run one after another.
+
+`make test` runs the test files in two groups at once with `tclsh tests/all.tcl -split LIST`. The first group is the files of `TEST_GROUP` in the Makefile, today `skew.test`, whose flips take one ngspice run at a time, and the second every other file (Budget). Each line of the output starts with its group's number in brackets, and each group ends with its verdict. A group judges the listed misses of `tests/misses.txt` that belong to its files, a miss belonging to the file its name starts with, and the second group also judges a miss whose file is gone. A new failure, a listed miss that passes or does not run, or a test file that stops with an error fails its group, and either group failing fails `make test` after both have reported. `tclsh tests/all.tcl` alone runs every file in one process, and `-files LIST` or `-except LIST` runs one group.
+
+Two tests are short forms of longer runs outside CI. Each runs at tt and at ss_cold, the corner of two faults found here, the fixed noise grid that put the ss_cold decision between grid points (design review, finding 9) and the step across the snap that flipped ss_cold cells whatever their offset (finding 13).
+
+| Test in `make test` | Runs at | The long form, outside CI |
+|---|---|---|
+| trip-point check of the sized noise, `tests/noise.test` case noise-4.1 | tt and ss_cold of both kits | `make noise-check`, case noise-4.4, at tt, ss_cold and ff_hot of both kits |
+| flips at the predicted sigma_n, `tests/skew.test` cases skew-8 | 100 power-ups at 1 sigma_n, at tt and ss_cold of both kits | `make compare`, 400 power-ups at 1 and 2 sigma_n, at tt, ss_cold and ff_hot of both kits |
+
+The trip-point check ran at ff_hot too until it moved to `make noise-check`. No other test repeats at ff_hot what a longer run covers. Case tile-6.1 halves the tile's steps at tt, ss_cold and ff_hot, and is the only proof of the power-up step at ff_hot. The cases compare-2 hold the model to ngspice at each of the five corners, which `make model` prints but does not judge.
 
 `make lef` copies the built LEF into `lef/` after you change a layout. The sign-off holds the committed LEF to the built one.
 
@@ -229,6 +241,31 @@ SG13G2's schematic tile now costs 1.19 times SKY130's noiseless and 0.96 times i
 | bitcell rows and their faults | butterfly, leakage, symmetry, poweroff | about 6 CPU-min | about 16 CPU-min, its whole run before step 8 |
 | StrongARM latch | 30 offset samples, 5 corners | 8 CPU-min, the plan's estimate | 8 CPU-min, the plan's estimate |
 
+The build and tests use both cores since the change that gave each kit and corner its own target and split the tests in two groups. Each test file alone on one core, before that change:
+
+| Test file | One core | Group of `make test` |
+|---|---|---|
+| `skew.test` | 456 s, and 399 s in a second run | 1 |
+| `noise.test` | 230 s, and 212 s with noise-4.1 at tt and ss_cold | 2 |
+| `tile.test` | 185 s | 2 |
+| `powerup.test` | 88 s | 2 |
+| `compare.test` | 56 s | 2 |
+| `poweroff.test` | 49 s | 2 |
+| the other 13 files, and `runner.test` | 30 s, and 0.7 s | 2 |
+
+`skew.test` runs its flips one ngspice run at a time, so it starts at once in a group of its own. `make clean`, then the build and the tests, on two cores of this machine while other work loaded the other six, with the tree before the change and after it taken in turn:
+
+| Run | Make | Fits, sizings and predictions | Tests | In all |
+|---|---|---|---|---|
+| before, 1 | `make all`, `make test` | 247 s | 725 s | 979 s |
+| after, first grouping, with `noise.test`, `tile.test`, `powerup.test` and `compare.test` in group 1 | `make -j2 all`, `make -j2 test` | 226 s | 736 s | 969 s |
+| before, 2 | `make all`, `make test` | 325 s | 783 s | 1117 s |
+| after, 1 | `make -j2 all`, `make -j2 test` | 202 s | 569 s | 778 s |
+| before, 3 | `make all`, `make test` | 279 s | 796 s | 1085 s |
+| after, 2 | `make -j2 all`, `make -j2 test` | 233 s | 540 s | 782 s |
+
+The fits, sizings and predictions alone, `make -j2 kit noise skew` taken in turn with the Makefile before the change, took 270 s and 226 s against 379 s and 316 s. Every file they wrote under build/kit, build/noise and build/skew matched the files of the run before the change, but for the progress lines that ngspice prints into its logs.
+
 The SG13G2 tile's benches were timed on its extracted tile with `signoff sim` and two jobs on the two cores here, for the figures in The SG13G2 tile:
 
 | Bench | Runs | tt | ss_cold | ff_hot | Two cores in all |
@@ -245,10 +282,10 @@ The budget does not close for the whole plan. `.ci/run` took 67 minutes here and
 | Short form | Today | Shrinks to | Keeps judging | Saves |
 |---|---|---|---|---|
 | noisy power-ups a sample (`noise_powerups`) | 5, the plan's 1 + 4 | 3 | the FHD rows at every sample and corner, over 3 pairs instead of 10, and the pooled CI check at a weaker chance of catching a doubled sigma_n, which `bin/moot fhd` prints | about 16 CPU-min for both kits |
-| trip-point check of the sized noise, `noise-4.1` | tt, ss_cold, ff_hot of both kits | tt of both kits | the scale of the sized density on both kits; the extremes stay judged by the flips at ss_cold | about 3 CPU-min |
-| flips short form, `skew-8` | 100 power-ups at tt and ss_cold of both kits | 100 at tt of both kits and at ss_cold of SKY130, whose count is a listed miss | sigma_n at tt on both kits, and at ss_cold through `make compare` | about 1.5 CPU-min |
+| trip-point check of the sized noise, `noise-4.1` | tt and ss_cold of both kits, and ff_hot in `make noise-check` outside CI | applied, from tt, ss_cold and ff_hot of both kits | the sized density against `.noise` at tt and at ss_cold, the corner of finding 9, on both kits | 10 s of one core, the ff_hot runs of both kits timed alone |
+| flips short form, `skew-8` | 100 power-ups at tt and ss_cold of both kits | stays, since ss_cold is where a step across the snap flipped cells (finding 13) | sigma_n at tt and ss_cold on both kits, and at ff_hot through `make compare` | nothing |
 
-Together these save about 20 CPU-minutes, 10 minutes on two cores, which does not bring today's run under 60 minutes, let alone the four configurations. None of them is applied yet. What remains is a cheaper converged step for the noiseless tile rows of both kits, 120 power-ups each, or more than two cores for CI, and neither is decided by this step.
+The trip-point check's short form is applied and the noisy power-ups' is not. Together they save about 16 CPU-minutes, 8 minutes on two cores, which does not bring today's run under 60 minutes, let alone the four configurations. What remains is a cheaper converged step for the noiseless tile rows of both kits, 120 power-ups each, or more than two cores for CI, and neither is decided by this step.
 
 ## The model
 

@@ -63,7 +63,7 @@ The decision supplies lie above those of the plan's review (about 0.53 V at tt a
 | Check | Case | Figure |
 |---|---|---|
 | kT/C | a 1 MOhm resistor's noise, 4 kT / R, sized at NT = 1 ns into 10 fF, must give sqrt(kT / C) within 20 %. A two-sided density would read 41 % high or 29 % low | 0.637 mV against 0.644 mV |
-| trip point | at each decision supply, inverter 1 held at its trip point with `noise.spice` on its output, transient rms against the rms that `.noise` integrates over the transient's band, within 20 %. The transient lasts 500 time constants of the node | ratios 0.92 to 1.00 at tt, ss_cold and ff_hot on both kits |
+| trip point | at each decision supply, inverter 1 held at its trip point with `noise.spice` on its output, transient rms against the rms that `.noise` integrates over the transient's band, within 20 %. The transient lasts 500 time constants of the node | ratios 0.92 to 0.98 at tt and ss_cold on both kits, and 0.99 and 1.00 at ff_hot in `make noise-check`, outside CI |
 | unbound source | the same with the source on another node must fail | fails |
 | envelope | between grid points a decade apart in S the B source must give the log-interpolated rms within 5 %, where interpolating the rms would be 17 % high. Four decades apart the rms interpolation is five times too high | 1.261e-10 A against 1.257e-10 A by hand |
 | ramp start | each of repeated power-ups, a fresh tran after reset from VDD = 0, starts below 0.1 mV. A planted 0.11 mV on Q fails and 0.09 mV passes | passes, fails and passes as required |
