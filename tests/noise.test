@@ -142,7 +142,9 @@ test noise-3.1 {an RC node driven by a sized source shows kT/C within 20 %} -bod
 # At the decision supply of each corner, inverter 1 held at its trip point with the
 # sized source of noise.spice on its output must show a transient rms within 20 % of
 # what .noise integrates over the band the transient sees. The transient lasts 500 time
-# constants of the output node and is read after 20.
+# constants of the output node and is read after 20. CI runs the check at tt and
+# ss_cold of both kits (noise-4.1). Its long form, noise-4.4, adds ff_hot and runs
+# outside CI in make noise-check. noise-4.6 holds the trend's 100 us sizing.
 
 # Run the trip-point check of each case {kit netlist_folder corner sizing}, where sizing
 # names the noise folder, and return "ok" or the misses.
@@ -151,7 +153,6 @@ proc run_trip_checks {cases} {
     set jobs {}
     set settles {}
     foreach {kit folder corner sizing} $cases {
-        dict lappend jobs $kit {}
         set window [read_window $kit $sizing]
         set kit_entry [moot::kits::get $kit]
         set corner_entry [moot::kits::corner $kit_entry $corner]
@@ -165,7 +166,7 @@ proc run_trip_checks {cases} {
         dict set settles $run [expr {20 * $tau}]
     }
     dict for {kit list} $jobs {
-        moot::spice::run_all [moot::kits::get $kit] [lsearch -all -inline -not -exact $list {}] 2
+        moot::spice::run_all [moot::kits::get $kit] $list 2
     }
     set misses {}
     dict for {run settle} $settles {
@@ -181,22 +182,30 @@ proc run_trip_checks {cases} {
     expr {[llength $misses] ? [join $misses "; "] : "ok"}
 }
 
-set trip_cases {}
-foreach kit {sky130 ihp-sg13g2} folder {sky130 sg13g2} {
-    foreach corner {tt ss_cold ff_hot} {
-        lappend trip_cases $kit $folder $corner $corner
+# Collect the cases {kit netlist_folder corner sizing} of both kits at some corners.
+proc trip_cases {corners} {
+    set cases {}
+    foreach kit {sky130 ihp-sg13g2} folder {sky130 sg13g2} {
+        foreach corner $corners {
+            lappend cases $kit $folder $corner $corner
+        }
     }
+    return $cases
 }
 
-test noise-4.1 {the trip-point transient rms meets .noise within 20 % at tt and both extremes of both kits} -body {
-    run_trip_checks $trip_cases
+test noise-4.1 {the trip-point transient rms meets .noise within 20 % at tt and ss_cold of both kits} -body {
+    run_trip_checks [trip_cases {tt ss_cold}]
+} -result ok
+
+test noise-4.4 {the long form of noise-4.1, at tt, ss_cold and ff_hot of both kits, for make noise-check} -constraints noiseCheck -body {
+    run_trip_checks [trip_cases {tt ss_cold ff_hot}]
 } -result ok
 
 # The trend's 100 us power-ups take sources sized at that ramp, with a longer NT. The
 # same check holds them at the decision supply of that ramp, where the transient of 500
 # time constants of the slower node runs 10 times as long at 10 times the step.
 
-test noise-4.4 {the trip-point transient rms meets .noise within 20 % at the trend's 100 us NT on both kits} -body {
+test noise-4.6 {the trip-point transient rms meets .noise within 20 % at the trend's 100 us NT on both kits} -body {
     run_trip_checks {sky130 sky130 tt tt_100us ihp-sg13g2 sg13g2 tt tt_100us}
 } -result ok
 

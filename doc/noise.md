@@ -79,7 +79,7 @@ These checks hold the longer NT.
 
 | Check | Case | Figure |
 |---|---|---|
-| trip point | the trip-point check below at the 100 us decision supply and NT, within 20 % (`tests/noise.test` case noise-4.4) | ratios 0.960 on SKY130 and 0.925 on SG13G2 |
+| trip point | the trip-point check below at the 100 us decision supply and NT, within 20 % (`tests/noise.test` case noise-4.6) | ratios 0.960 on SKY130 and 0.925 on SG13G2 |
 | halving | the two 100 us power-ups of the schematic tile of seed 1 at tt, at the bench's step scale of 0.5 and at 0.25, with the same tables, keep every state (`tests/tile.test` cases tile-6.4) | 0 of 64 cells change in each power-up on both kits |
 | step growth | the `trend_step` row of every trend power-up in the signoff run | at most 0.5 |
 
@@ -90,7 +90,7 @@ These checks hold the longer NT.
 | Check | Case | Figure |
 |---|---|---|
 | kT/C | a 1 MOhm resistor's noise, 4 kT / R, sized at NT = 1 ns into 10 fF, must give sqrt(kT / C) within 20 %. A two-sided density would read 41 % high or 29 % low | 0.618 mV against 0.644 mV |
-| trip point | at each decision supply, inverter 1 held at its trip point with `noise.spice` on its output, transient rms against the rms that `.noise` integrates over the transient's band, within 20 %. The transient lasts 500 time constants of the node | ratios 0.90 to 0.97 at tt, ss_cold and ff_hot on both kits, 0.92 to 1.00 with `trrandom` |
+| trip point | at each decision supply, inverter 1 held at its trip point with `noise.spice` on its output, transient rms against the rms that `.noise` integrates over the transient's band, within 20 %. The transient lasts 500 time constants of the node | ratios 0.90 to 0.97 at tt and ss_cold on both kits (case noise-4.1), and at ff_hot 0.93 and 0.92 in `make noise-check` (case noise-4.4), outside CI. With `trrandom` they were 0.92 to 1.00 |
 | unbound source | the same with the source on another node must fail | fails |
 | envelope | between grid points a decade apart in S the B source must scale its unit noise by the log-interpolated rms within 1 %, where interpolating the rms would be 17 % high. Four decades apart the rms interpolation is five times too high | 1.257e-10 A against 1.257e-10 A by hand |
 | unit noise | the tables repeat for a seed and differ for another, start at 0 V, draw every step, have zero mean and unit variance within four sampling sigmas, keep the density at four times the table step by half the rms, and set no breakpoint (`tests/noise.test` cases noise-6.1 to noise-6.7) | 121 time points in 1 us of noise at NT = 10 ns |
