@@ -128,10 +128,11 @@ You need Magic, netgen, ngspice, xschem, KLayout, tclsh with tcllib and the `sig
                  # and the kit's KLayout LVS of the SG13G2 row (make klayout-lvs)
     make test    # the tests in tests/, run by tests/all.tcl in two groups at once
     make kit     # fit the model and measure the mismatch of both kits, under build/kit/
-    make noise   # size the noise at tt, ss_cold and ff_hot of both kits, under build/noise/
+    make noise   # size the noise at tt, ss_cold and ff_hot of both kits, and at tt for the trend's 100 us ramp, under build/noise/
     make skew    # predict sigma_m, sigma_n, the cell classes and the FHD there, under build/skew/
     make noise-check # the trip-point check of the sized noise at tt, ss_cold and ff_hot of both kits, outside CI
-    make compare # 400 noisy power-ups at 1 and 2 sigma_n, and the FHD of 12 tiles, against the prediction, outside CI
+    make compare # 400 noisy power-ups at 1 and 2 sigma_n, and the FHD of 12 tiles of each kit, against the prediction, outside CI
+    make compare-tiles # the tile part of make compare alone
     make model   # compare the model with ngspice at every corner
     make budget  # time one noiseless and one noisy tile power-up of each kit, outside CI
     make regen   # the cell's regeneration time constant against the bench step, outside CI
@@ -326,8 +327,8 @@ Three checks hold the decisions:
 | poweroff | powers up, writes 0 and then 1, switches off with the word line pulse and wait of `doc/poweroff.md`, and powers up again | restored, memory_uv, residual_mv, changed |
 | powerup | runs `benches/powerup.sp` on the tile of the kit that `--kit` names, with that kit's `.spiceinit` lines from `moot/kits.tcl`. The deck powers the tile up from the operating point at VDD = 0, word lines at VSS and bit lines on VDD, at 10 us for the corner supply, holds VDD past resolution for 100 ns, steps it to the corner supply and reads each row through the bit lines. It steps across each cell's snap by the monitors of `doc/step.md`. Every storage node is also recorded by name (`xdut.x3_5_q` for row 3, column 5), on the clean tile and on the copy that the `pullup_widened` fault patches alike | ones_fraction, start_mv, unresolved, read_disagree, step_growth |
 | pattern | two power-ups, each writing a checkerboard or its inverse through the bit lines and reading it back | errors |
-| powerup_noise | five power-ups of the tile in one run (`noise_powerups` in the configuration), with the noise sources that `bin/moot noise` sized for the kit that `--kit` names and the corner on both storage nodes of every cell, each power-up with its own draws. Each starts from the operating point at VDD = 0, steps as `powerup` does and stops once every cell has resolved. It fails on a start above 0.1 mV, an unresolved cell, or a storage node outside the rails, which is what a source off its node gives. It writes the states to `states.txt` for `bin/moot fhd` | fhd_pct, the mean share of cells that differ from the first power-up, fhd_pairs_pct, the mean over all pairs, start_mv, step_growth |
-| ramp_trend | the same with two power-ups at a 1 us ramp and two at a 100 us ramp, each ramp a deck of its own. The 100 us power-ups take the sources that `bin/moot noise --ramp 100e-6` sized at that ramp, with NT and the largest step at 100 ns (`doc/noise.md`) | fhd_1us_pct, fhd_100us_pct, start_mv, step_growth |
+| powerup_noise | several power-ups of the tile in one run, three a sample on SKY130 and five on SG13G2 (`noise_powerups` in each configuration), with the noise sources that `bin/moot noise` sized for the kit that `--kit` names and the corner on both storage nodes of every cell. Each power-up draws its own table of unit noise from the sample's seed (`doc/noise.md`), starts from the operating point at VDD = 0, steps as `powerup` does and stops once every cell has resolved. It fails on a start above 0.1 mV, an unresolved cell, a power-up that runs past its noise table, or a storage node outside the rails, which is what a source off its node gives. It writes the states to `states.txt` for `bin/moot fhd` | fhd_pct, the mean share of cells that differ from the first power-up, fhd_pairs_pct, the mean over all pairs, start_mv, step_growth |
+| ramp_trend | the same with two power-ups at a 1 us ramp and two at a 100 us ramp, each ramp a deck of its own. The 100 us power-ups take the sources that `bin/moot noise --ramp 100e-6` sized at that ramp, with NT at 100 ns, and step at half the scale of `doc/step.md` | fhd_1us_pct, fhd_100us_pct, start_mv, step_growth |
 
 ## Files
 
