@@ -2,7 +2,7 @@
 
 MOOT (Mismatch-Ordered Onset Tool) sizes power-up-fingerprint SRAM. It turns the analytical start-up model of the 6T cell from *Modeling SRAM Start-up Characteristics For Physical Unclonable Functions* (chapter 4) into device sizes, and proves them on a fingerprint bitcell, its 8x8 tile and a StrongARM bit line latch, on SKY130 and SG13G2, over -40 to 125 C.
 
-This release holds the SKY130 bitcell `puf_cell`, its tap `puf_tap` and the fingerprint tile `puf_tile8` from schematic to a signed-off layout, the SG13G2 bitcell, tap and tile from schematic to layout, and the first parts of the tool: `bin/moot` fits the square-law model to both kits and compares it with ngspice, measures the devices' mismatch, sizes the storage-node noise of the power-up benches, and predicts the start-up statistics. The tile's noisy power-up benches give the FHD between power-ups. Every power-up deck steps across each cell's snap in steps shorter than its regeneration time constant, and every state that a bench reports is proved against that step (`doc/step.md`). The sizing step, the latch and the SG13G2 tile's power-up rows in CI follow in later steps, and `signoff/pending` lists each of them.
+This release holds the SKY130 bitcell `puf_cell`, its tap `puf_tap` and the fingerprint tile `puf_tile8` from schematic to a signed-off layout, the SG13G2 bitcell, tap and tile from schematic to a layout signed off but for the bitcell's area, and the first parts of the tool: `bin/moot` fits the square-law model to both kits and compares it with ngspice, measures the devices' mismatch, sizes the storage-node noise of the power-up benches, and predicts the start-up statistics. The tile's noisy power-up benches give the FHD between power-ups. Every power-up deck steps across each cell's snap in steps shorter than its regeneration time constant, and every state that a bench reports is proved against that step (`doc/step.md`). The sizing step and the latch follow in later steps, and `signoff/pending` lists each of them.
 
 ## The bitcell
 
@@ -77,7 +77,7 @@ The cell area misses. signoff measures the bounding box, and the n strips cross 
 | the n well grown 50 nm towards the n strips | `tests/faults/sg13g2_spacing_cut.patch` | drc | NW.d in `puf_cell` |
 | Q shorted to BL by Metal1 | `tests/faults/sg13g2_storage_short.patch` | lvs of puf_cell | ports BL and Q shorted |
 | extra Metal1 on Q only | `tests/faults/sg13g2_storage_metal.patch` | storage_c_symmetry | 4.01 % |
-| switch-off sequence without its word line pulse | `tests/faults/poweroff_no_pulse.patch`, shared with SKY130 | poweroff_restored | 1 |
+| switch-off sequence without its word line pulse | `tests/faults/poweroff_no_pulse.patch`, shared with SKY130 | poweroff_restored_cold, ss_cold | 1, in all 20 samples |
 
 ### The SG13G2 tile
 
@@ -90,7 +90,7 @@ The SG13G2 `puf_tile8` is placed as the SKY130 tile is, eight rows of a `puf_tap
 | VDD | Metal5 strap over the left taps | supply, joined to every row's centre rail |
 | VSS | Metal5 strap over the right taps | ground, joined to every row's edge rails |
 
-CI signs the tile off in layout, drc with density, lvs, pex and lef, and by its pattern bench. Its power-up benches are the SKY130 tile's, shared in `benches/` and given `--kit ihp-sg13g2`, and they run on it outside CI, because CI's two cores cannot hold them (Budget). Their figures on the extracted tile, from `signoff sim` of the configuration with the tile's benches added, 20 samples a corner (`build/probe/sgtile/`, not committed):
+CI signs the tile off in layout, drc with density, lvs, pex and lef, and by the SKY130 tile's benches, shared in `benches/` and given `--kit ihp-sg13g2`: powerup, pattern, powerup_noise with five power-ups a sample, and ramp_trend. Figures of the extracted tile from `signoff run signoff/puf_sg13g2.toml` in the two-core `.ci/run` of the Budget section:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -101,12 +101,18 @@ CI signs the tile off in layout, drc with density, lvs, pex and lef, and by its 
 | cells unresolved when the ramp stops (own row) | 0 | 0 | 0 | 0 |
 | bit line read against the storage nodes (own row) | 0 | 0 | 0 | 0 |
 | largest step growth (own row) | at most 0.5 | 0.125 | 0.123 | 0.213 |
-| FHD between power-ups, larger of 2 samples of 5 | at most 10 % at tt, 15 % at ss_cold and ff_hot | 6.25 % | 1.17 % | 6.25 % |
-| largest step growth of the noisy power-ups (own row) | at most 0.5 | 0.104 | 0.098 | 0.108 |
-| FHD at the 1 us and 100 us ramps, larger of 2 samples (stretch) | printed only | 9.38 % and 4.69 % | | |
-| largest step growth of the trend's power-ups (own row) | at most 0.5 | 0.122 | | |
+| FHD between power-ups, larger of 2 samples of 5 | at most 10 % at tt, 15 % at ss_cold and ff_hot | 8.20 % | 5.08 % | 5.86 % |
+| largest step growth of the noisy power-ups (own row) | at most 0.5 | 0.099 | 0.106 | 0.085 |
+| FHD at the 1 us and 100 us ramps, larger of 2 samples (stretch) | printed only | 6.25 % and 6.25 % | | |
+| largest step growth of the trend's power-ups (own row) | at most 0.5 | 0.128 | | |
 
-CI now meets the pattern row. The other tile rows stay on `signoff/pending` until CI runs them, with the `pullup_widened` fault for this kit, which is not written yet.
+The FHD at tt is the thinnest margin of the project, 1.8 % inside the limit in CI. Over the 12 tiles of `make compare`, six power-ups each, it ran from 2.8 to 10.3 % at tt, and one tile of the 12 lay above 10 % (`doc/skew.md`), so the specification's two samples pass where a larger draw would show a tile over the limit. Three noisy power-ups a sample would leave the FHD at tt a margin of only one to three times its spread over the pairs of its sample, so this kit keeps five (Budget).
+
+| Fault | Patch | Must fail | Caught by |
+|---|---|---|---|
+| Q-side pull-up of the cell drawn 0.34 um wide instead of 0.30 um | `tests/faults/sg13g2_pullup_widened.patch` | ones_fraction_tt, tt | 0.613 |
+
+The widened pull-up moves the ones fraction at tt from 0.502 to 0.613, the mean of 20 samples, 0.063 past the band, 4.5 times the sampling sigma. A probe of 0.32 um had moved it only to 0.557, 0.007 past the band, so the patch widens by 0.04 um.
 
 Moving the benches out of `benches/sky130/` moved no SKY130 figure. `signoff sim signoff/puf_sky130.toml powerup --corner ss_cold --samples 2` on the commit before the move and on the tree that moved them wrote byte-identical records of every storage node of the extracted tile, so all 64 states of both samples are equal.
 
@@ -139,7 +145,7 @@ You need Magic, netgen, ngspice, xschem, KLayout, tclsh with tcllib and the `sig
 
 `make test` runs `make kit noise skew` first. Give make two jobs to keep two cores busy, as `.ci/run` does with `make -j2 all` and `make -j2 test`. Each kit's fit, and each kit's noise sizing and prediction at each corner, is a target of its own, such as `kit.sky130`, `noise.ihp-sg13g2.ss_cold` or `skew.sky130.tt`, and make runs two of them side by side. They write the same files as the targets run one after another.
 
-`make test` runs the test files in two groups at once with `tclsh tests/all.tcl -split LIST`. The first group is the files of `TEST_GROUP` in the Makefile, today `skew.test`, whose flips take one ngspice run at a time, and the second every other file (Budget). Each line of the output starts with its group's number in brackets, and each group ends with its verdict. A group judges the listed misses of `tests/misses.txt` that belong to its files, a miss belonging to the file its name starts with, and the second group also judges a miss whose file is gone. A new failure, a listed miss that passes or does not run, or a test file that stops with an error fails its group, and either group failing fails `make test` after both have reported. `tclsh tests/all.tcl` alone runs every file in one process, and `-files LIST` or `-except LIST` runs one group.
+`make test` runs the test files in two groups at once with `tclsh tests/all.tcl -split LIST`. The first group is the files of `TEST_GROUP` in the Makefile, today `skew.test`, whose flips take one ngspice run at a time, 456 s of one core, and the second every other file, together about as long. Each line of the output starts with its group's number in brackets, and each group ends with its verdict. A group judges the listed misses of `tests/misses.txt` that belong to its files, a miss belonging to the file its name starts with, and the second group also judges a miss whose file is gone. A new failure, a listed miss that passes or does not run, or a test file that stops with an error fails its group, and either group failing fails `make test` after both have reported. `tclsh tests/all.tcl` alone runs every file in one process, and `-files LIST` or `-except LIST` runs one group.
 
 Two tests are short forms of longer runs outside CI. Each runs at tt and at ss_cold, the corner of two faults found here, the fixed noise grid that put the ss_cold decision between grid points (design review, finding 9) and the step across the snap that flipped ss_cold cells whatever their offset (finding 13).
 
@@ -161,7 +167,7 @@ The project needs the `signoff` command, which judges what the project builds. O
 
 Each configuration includes its kit's locked specification, `signoff/puf_sky130.limits.toml` or `signoff/puf_sg13g2.limits.toml`, and `signoff/pending` lists what is open and why. A run ends in SIGNOFF OPEN while rows stay on that list. The SG13G2 figures are in the section on its bitcell above.
 
-Figures of the extracted bitcell and tile from `signoff run signoff/puf_sky130.toml` in `.ci/run` on a clean clone of the commit that gave the converged figures in this guide (its table is `build/signoff/puf_sky130/spec/table.md`):
+Figures of the extracted bitcell and tile from `signoff run signoff/puf_sky130.toml` in the two-core `.ci/run` of the Budget section, on a clean clone of the commit that brought the noise tables and the faults at one corner (its table is `build/signoff/puf_sky130/spec/table.md`):
 
 | Row | Limit | Worst | Margin | Where |
 |---|---|---|---|---|
@@ -176,18 +182,20 @@ Figures of the extracted bitcell and tile from `signoff run signoff/puf_sky130.t
 | ones fraction of the tile | 0.45 to 0.55 | 0.510 | 0.040 | tt and ss_cold, mean of 20 samples each (ff_hot 0.498) |
 | bits read wrong, checkerboard and inverse | at most 0 | 0 | | tt, ss_cold, ff_hot |
 | written state back after the switch-off sequence (own row) | at most 0 | 0 | | tt, ss_cold, ff_hot, 20 samples each |
+| the same at ss_cold, the corner of the `poweroff_no_pulse` fault (own row) | at most 0 | 0 | | ss_cold, 20 samples |
 | shift of V(Q) - V(QB) at the next ramp by the written state (own row) | at most 100 uV | 4.49 uV | 95.5 uV | tt, sample 12 |
 | common charge left on Q and QB 1 us after the pulse (own row, printed only) | none | 91 mV below VSS | | largest of 60 samples |
 | largest storage node voltage of the tile at the ramp start (own row) | at most 0.1 mV | 1.5e-14 mV | 0.1 mV | ff_hot, sample 16 |
 | cells of the tile not resolved when the ramp stops (own row) | at most 0 | 0 | | tt, ss_cold, ff_hot, 20 samples each |
 | cells whose bit line read differs from their storage nodes (own row) | at most 0 | 0 | | tt, ss_cold, ff_hot, 20 samples each |
 | step growth of the tile's power-ups (own row) | at most 0.5 | 0.249 | 0.251 | ff_hot, sample 17 |
-| FHD between noisy power-ups, tt | at most 10 % | 1.56 % | 8.4 % | sample 1, the other 0 % |
-| FHD between noisy power-ups, ss_cold and ff_hot | at most 15 % | 1.95 % | 13.0 % | ss_cold, sample 1 |
-| step growth of the noisy power-ups (own row) | at most 0.5 | 0.152 | 0.348 | ss_cold, sample 1 |
-| FHD at a 1 us ramp, tt (printed only) | none | 1.56 % | | sample 1, the other 0 % |
-| FHD at a 100 us ramp, tt (printed only) | none | 0 % | | both samples |
-| step growth of the 1 us and 100 us power-ups (own row) | at most 0.5 | 0.173 | 0.327 | tt, sample 1 |
+| ones fraction at tt, the corner of the `pullup_widened` fault (own row) | 0.45 to 0.55 | 0.510 | 0.040 | tt, mean of 20 samples |
+| FHD between noisy power-ups, tt | at most 10 % | 1.56 % | 8.4 % | sample 1 of 2, three power-ups a sample |
+| FHD between noisy power-ups, ss_cold and ff_hot | at most 15 % | 3.91 % | 11.1 % | ss_cold, sample 1 |
+| step growth of the noisy power-ups (own row) | at most 0.5 | 0.148 | 0.352 | ss_cold, sample 1 |
+| FHD at a 1 us ramp, tt (printed only) | none | 0 % and 3.13 % | | samples 1 and 2 |
+| FHD at a 100 us ramp, tt (printed only) | none | 1.56 % and 0 % | | samples 1 and 2 |
+| step growth of the 1 us and 100 us power-ups (own row) | at most 0.5 | 0.168 | 0.332 | tt, sample 1 |
 
 The read SNM at the skewed corners is the tightest row of the bitcell. Outside the specification's points, 20 mismatch samples of the schematic at sf_hot, 1.98 V and 125 C gave 142 mV (`signoff sim signoff/puf_sky130.toml butterfly --corner sf_hot --schematic`). The ones fraction lies 2.9 times the sampling sigma of 0.014 that 1280 cells give inside the band's upper edge at tt and ss_cold. Before the power-up step of `doc/step.md`, about a third of the cells at ss_cold took a state that the integrator's time points decided, not their mismatch (`doc/design_review.rst`, R5.3 and R8.1), and the ss_cold FHD read 22.7 %. The step growth rows show every step of every tile power-up at under half the cell's local e-folding time.
 
@@ -202,91 +210,53 @@ The same run passes drc, lvs of `puf_cell` and `puf_tile8`, pex, lef, the lock a
 | the bitcell's n well grown 50 nm towards its n strips | `tests/faults/spacing_cut.patch` | drc | diff/tap.9 in `puf_cell` |
 | Q shorted to BL | `tests/faults/storage_short.patch` | lvs of puf_cell | ports BL and Q shorted |
 | extra metal 1 on Q only | `tests/faults/storage_metal.patch` | storage_c_symmetry | 17.5 % |
-| switch-off sequence without its word line pulse | `tests/faults/poweroff_no_pulse.patch` | poweroff_restored | 1 |
-| Q-side pull-up of the cell drawn 0.45 um wide instead of 0.42 um | `tests/faults/pullup_widened.patch` | ones_fraction | 0.627 at ss_cold |
+| switch-off sequence without its word line pulse | `tests/faults/poweroff_no_pulse.patch` | poweroff_restored_cold, ss_cold | 1, in all 20 samples |
+| Q-side pull-up of the cell drawn 0.45 um wide instead of 0.42 um | `tests/faults/pullup_widened.patch` | ones_fraction_tt, tt | 0.585 |
 
-The widened pull-up moves the ones fraction up, as it must, from 0.510 to 0.585 at tt, from 0.510 to 0.627 at ss_cold and from 0.498 to 0.523 at ff_hot, the means of 20 samples each from the fault run of the same signoff run. ss_cold leaves the band by 0.077, 5.5 times the sampling sigma, and tt by 0.035. At ff_hot the wider pull-up counts for less and the fraction stays inside. At ss_cold, where the pull-up outweighs the pull-down 19 times at the decision (`doc/skew.md`), the converged step lets the widened device show fully; before it the fault moved ss_cold only to 0.557.
+signoff runs a fault's row at every corner and sample of that row, one run at a time. So each fault that simulates points at an own row of the project that holds the same figure to the same limits at the one corner where the fault shows, and the specification's row keeps its three corners. The widened pull-up moves the ones fraction up, as it must, from 0.510 to 0.585 at tt, the mean of 20 samples, 0.035 past the band and 2.5 times the sampling sigma of 0.014. It moved ss_cold further, to 0.627, in the signoff runs before this release, where the fault ran at all three corners, and ff_hot less, to 0.523, where the wider pull-up counts for less. Without its word line pulse the switch-off sequence brings the written state back in every sample at ss_cold, where leakage, which would also clear it, is least. The spec phase ran each of the 60 power-ups and the 60 switch-off runs once: the rows at one corner read the runs of their rows of three corners.
 
 ## Budget
 
-CI must end within 60 minutes on two cores. `.ci/run` builds and tests first, then signs off both configurations side by side. The project's CI passed the landing of step 8 in 3454 s, 146 s inside the limit, while the same tree took 67 min 10 s on the machine of step 8, so the two hosts differ in speed by more than the margin.
+CI must end within 60 minutes, and the plan holds it to 50 on two cores. `.ci/run` builds and tests with two make jobs, then signs off both configurations side by side, each with as many jobs as the machine has cores, then pools the tiles' FHD against the model. The CI host's recorded time of each landing is the budget figure, and a two-core run here is the local check, since the host has run from 0.86 to 1.6 times the two-core time of the machine that measured it.
 
-`.ci/run` on a clean clone of the commit that gave the converged figures in this guide, on two cores of the machine of step 8 with an empty HOME, passed in 67 min 10 s: 17 min 3 s for the build and tests, then 3006 s for `signoff run signoff/puf_sky130.toml` (spec 2093 s, faults 912 s) with `signoff run signoff/puf_sg13g2.toml` beside it in 1175 s (spec 490 s, faults 683 s). A trial that ran the tests beside the two sign-off runs, in a copy of the built tree, was slower, 92 min 52 s in all: the two cores were already full, and the tests took 2316 s there, SG13G2 1804 s and SKY130 5183 s. Before the converged power-up step the same machine ran the CI of the commit that mended the design review in 37 min 30 s, and the project's CI recorded 3613 s for that commit, so its host may run up to 1.6 times slower than the figures here.
+| Run | Build and tests | `signoff/puf_sky130.toml`: spec, faults | `signoff/puf_sg13g2.toml`: spec, faults | In all |
+|---|---|---|---|---|
+| the CI host, landing of the previous release | | | | 3899 s |
+| the previous release, two cores here, the review's measurement | 12 min | 3419 s: 2214 s, 1205 s | 1264 s: 461 s, 802 s, the tile's power-up rows not in it | 68 min 54 s |
+| this release, two cores here (`taskset -c 0,1`) | 898 s | 2722 s: 2319 s, 402 s | 3245 s: 2938 s, 307 s | 69 min 6 s |
+| this release, all eight cores here | 890 s | 1152 s: 938 s, 213 s | 1405 s: 1152 s, 252 s | 38 min 18 s |
 
-The converged step of `doc/step.md` costs most at ss_cold, where every cell snaps within a nanosecond. One power-up of the extracted tile in the `powerup` deck with its reads, on one thread, took:
+The runs of this release are `.ci/run` on clean clones beside a copy of `shared/`, with an empty HOME, both while other work held about four of the machine's eight cores. The two-core run is of the tree that added the SG13G2 tile's power-up rows and their fault. It ended in SIGNOFF FAIL for SG13G2 only because the pending list still named the tile rows that the run met, which the next commit took off. The all-core run is of that commit and passed. The CI host has not run this release yet.
 
-| Step | tt | ss_cold | ff_hot |
+The SG13G2 tile's power-up rows, 60 noiseless and 10 noisy power-ups and the trend, and its widened pull-up, joined CI in this release, and the two-core time stayed where it was. Each of these changes carries a share of that, measured as this section's tables give:
+
+| Change | What it saves |
+|---|---|
+| each fault that simulates points at an own row of one corner (README, Sign-off) | `pullup_widened` runs 20 power-ups at tt instead of 60 at three corners, `poweroff_no_pulse` 20 switch-off runs instead of 60. SKY130's faults took 402 s against 1205 s, and SG13G2's, with its new fault, 307 s against 802 s |
+| the unit noise drawn from tables, without `trrandom`'s breakpoint at every draw (`doc/step.md`, Noisy power-ups) | 19 to 26 % of each noisy deck's CPU |
+| the trend's 100 us power-ups at their own NT of 100 ns (`doc/noise.md`) | about three quarters of a trend sample |
+| three noisy power-ups a SKY130 sample instead of five | two fifths of SKY130's noisy runs. Every FHD figure of that kit kept a margin to its limit of at least 8.9 times its spread over the pairs of its sample in a run of five power-ups. SG13G2 keeps five, whose margin at tt was 1.1 and 2.8 times its spread in that run |
+| both cores through build and tests, and the trip-point short form at tt and ss_cold (Build and test) | build and tests in 778 to 782 s against 979 to 1117 s, in runs taken in turn |
+
+In the two-core run each signoff run's own simulations took these sums of wall seconds, with four runs sharing the two cores, so about twice their CPU:
+
+| Bench | Runs | SKY130 | SG13G2 |
 |---|---|---|---|
-| largest step 10 ns, default step control (before step 8) | 12.5 s | 20.3 s | 7.7 s |
-| monitors and trtol of `moot::step` (step 8) | 16.3 s | 45.6 s | 11.6 s |
+| powerup | 20 samples at tt, ss_cold and ff_hot | 2179 s, of which ss_cold 1502 s | 2664 s |
+| powerup_noise | 2 samples at 3 corners, 3 and 5 power-ups | 1281 s | 2284 s |
+| ramp_trend | 2 samples of 4 power-ups | 534 s | 311 s |
+| poweroff | 20 samples at 3 corners | 320 s | 326 s |
+| butterfly, pattern, leakage | | 307 s | 274 s |
 
-`make budget` times one power-up of each tile on one thread with the step of `moot::step`, noiseless to 80 % of the supply and noisy to resolution. Its run on the tree of step 8:
+So the two configurations hold about 39 and 49 CPU-minutes of simulation, build and tests about 30, and the faults, one run at a time, at most 7 and 5, 130 in all, 65 minutes of two cores against the 69 measured. The longest serial chain is the build and tests, then the SG13G2 sign-off, whose faults run one after another after its spec: 898 s and 3245 s of the 4146 s.
 
-| Kit | Tile | Run | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| SKY130 | extracted | noiseless | 18.8 s | 44.5 s | 12.8 s |
-| SKY130 | extracted | noisy | 29.7 s | 68.2 s | 27.5 s |
-| SKY130 | schematic | noiseless | 16.4 s | 34.3 s | 14.1 s |
-| SKY130 | schematic | noisy | 25.0 s | 65.2 s | 29.9 s |
-| SG13G2 | schematic | noiseless | 13.3 s | 54.5 s | 9.4 s |
-| SG13G2 | schematic | noisy | 21.9 s | 74.4 s | 19.5 s |
+The whole plan adds the two latches. Their configurations are estimated at 8 CPU-minutes each, the plan's figure, and the latch tests at about 6. The sum comes to about 152 CPU-minutes, 76 minutes on two cores, against the 60 of the limit and the 50 of the plan: the gap is about 26 minutes on two cores, 52 CPU-minutes, and 16 minutes to the limit. The next levers, none of which cuts a row, sample or corner:
 
-SG13G2's schematic tile now costs 1.19 times SKY130's noiseless and 0.96 times its noisy, against 0.62 and 0.70 with the old step, because its cell snaps at ss_cold as fast as SKY130's.
-
-| Item | Runs | SKY130 | SG13G2 |
-|---|---|---|---|
-| build: netlists, layouts, KLayout LVS, kit fits, noise sizing and predictions of both kits | `make all kit noise skew` | 6.5 min measured in the trial | (in SKY130) |
-| tests, both kits | `make test` | about 10.6 min, the 17.1 min of build and tests less the trial's build | (in SKY130) |
-| tile power-ups, noiseless | 20 samples at 3 corners, and again for `pullup_widened` | 51 CPU-min from `make budget` | 61 CPU-min projected, 1.19 of SKY130 |
-| tile power-ups, noisy | 2 samples of 5 at 3 corners, and the trend's 2 samples of 4 | 21 CPU-min from `make budget`, and about 6 for the trend | about 26 CPU-min projected, 0.96 of SKY130 |
-| bitcell rows and their faults | butterfly, leakage, symmetry, poweroff | about 6 CPU-min | about 16 CPU-min, its whole run before step 8 |
-| StrongARM latch | 30 offset samples, 5 corners | 8 CPU-min, the plan's estimate | 8 CPU-min, the plan's estimate |
-
-The build and tests use both cores since the change that gave each kit and corner its own target and split the tests in two groups. Each test file alone on one core, before that change:
-
-| Test file | One core | Group of `make test` |
+| Lever | Saves | Why not taken |
 |---|---|---|
-| `skew.test` | 456 s, and 399 s in a second run | 1 |
-| `noise.test` | 230 s, and 212 s with noise-4.1 at tt and ss_cold | 2 |
-| `tile.test` | 185 s | 2 |
-| `powerup.test` | 88 s | 2 |
-| `compare.test` | 56 s | 2 |
-| `poweroff.test` | 49 s | 2 |
-| the other 13 files, and `runner.test` | 30 s, and 0.7 s | 2 |
-
-`skew.test` runs its flips one ngspice run at a time, so it starts at once in a group of its own. `make clean`, then the build and the tests, on two cores of this machine while other work loaded the other six, with the tree before the change and after it taken in turn:
-
-| Run | Make | Fits, sizings and predictions | Tests | In all |
-|---|---|---|---|---|
-| before, 1 | `make all`, `make test` | 247 s | 725 s | 979 s |
-| after, first grouping, with `noise.test`, `tile.test`, `powerup.test` and `compare.test` in group 1 | `make -j2 all`, `make -j2 test` | 226 s | 736 s | 969 s |
-| before, 2 | `make all`, `make test` | 325 s | 783 s | 1117 s |
-| after, 1 | `make -j2 all`, `make -j2 test` | 202 s | 569 s | 778 s |
-| before, 3 | `make all`, `make test` | 279 s | 796 s | 1085 s |
-| after, 2 | `make -j2 all`, `make -j2 test` | 233 s | 540 s | 782 s |
-
-The fits, sizings and predictions alone, `make -j2 kit noise skew` taken in turn with the Makefile before the change, took 270 s and 226 s against 379 s and 316 s. Every file they wrote under build/kit, build/noise and build/skew matched the files of the run before the change, but for the progress lines that ngspice prints into its logs.
-
-The SG13G2 tile's benches were timed on its extracted tile with `signoff sim` and two jobs on the two cores here, for the figures in The SG13G2 tile:
-
-| Bench | Runs | tt | ss_cold | ff_hot | Two cores in all |
-|---|---|---|---|---|---|
-| powerup | 20 samples | 2 min 45 s | 10 min 52 s | 2 min 50 s | 16 min 27 s, about 33 CPU-min |
-| pattern | one run | 26 s | 29 s | 31 s | 1 min 26 s |
-| powerup_noise | 2 samples of 5 power-ups | 2 min 48 s | 9 min 1 s | 1 min 39 s | 13 min 28 s, about 27 CPU-min |
-| ramp_trend | 2 samples of 4 power-ups | 5 min 0 s | | | 5 min 0 s |
-
-Only the pattern bench joined CI. With the `pullup_widened` fault re-running the power-ups, the SG13G2 tile's rows need about 100 CPU-minutes, 50 minutes of two cores, on top of a CI that already takes 58 minutes on the project's host.
-
-The budget does not close for the whole plan. `.ci/run` took 67 minutes here and 58 minutes on the project's CI at step 8. On the tree that built the SG13G2 tile, a clean-clone run here, started at 20:26 on two cores, ended its build and tests at 20:51, its SG13G2 sign-off in 1713 s (was 1175 s) and its SKY130 sign-off in 4712 s (was 3006 s; spec 3072 s, faults 1638 s) beside it, and passed in 103 min 30 s. Of the SG13G2 increase, the tile's pattern bench and its drc, lvs and pex make about 3 CPU-minutes. The rest was not traced. The SKY130 spec, whose work did not change, slowed alike, and probes of the SG13G2 fault used four other cores of this machine for 9 minutes of the run. The SG13G2 tile adds about 100 CPU-minutes as measured above, 50 minutes on two cores, and the two latches about 8 minutes, so both kits with their tiles and latches would take about 125 minutes here. The specification's rows, samples and corners are never cut, and its tile rows alone, with the widened pull-up's re-run, need about 180 CPU-minutes for both kits, the SKY130 side projected from `make budget` and the SG13G2 side measured. The short forms that shrink, and what each keeps judging:
-
-| Short form | Today | Shrinks to | Keeps judging | Saves |
-|---|---|---|---|---|
-| noisy power-ups a sample (`noise_powerups`) | 5, the plan's 1 + 4 | 3 | the FHD rows at every sample and corner, over 3 pairs instead of 10, and the pooled CI check at a weaker chance of catching a doubled sigma_n, which `bin/moot fhd` prints | about 16 CPU-min for both kits |
-| trip-point check of the sized noise, `noise-4.1` | tt and ss_cold of both kits, and ff_hot in `make noise-check` outside CI | applied, from tt, ss_cold and ff_hot of both kits | the sized density against `.noise` at tt and at ss_cold, the corner of finding 9, on both kits | 10 s of one core, the ff_hot runs of both kits timed alone |
-| flips short form, `skew-8` | 100 power-ups at tt and ss_cold of both kits | stays, since ss_cold is where a step across the snap flipped cells (finding 13) | sigma_n at tt and ss_cold on both kits, and at ff_hot through `make compare` | nothing |
-
-The trip-point check's short form is applied and the noisy power-ups' is not. Together they save about 16 CPU-minutes, 8 minutes on two cores, which does not bring today's run under 60 minutes, let alone the four configurations. What remains is a cheaper converged step for the noiseless tile rows of both kits, 120 power-ups each, or more than two cores for CI, and neither is decided by this step.
+| trtol 0.25 in `moot::step` | about a tenth of every tile power-up's iterations, some 8 CPU-minutes | passes the test of `doc/step.md` at ss_cold on both kits, but needs the planted cases and the halving cases proved again |
+| the second test group's files beside `skew.test` in a third process | the build and tests' serial chain, about 4 minutes | both cores are already busy through it |
+| more than two cores for CI | half the wall time with four | not this project's choice |
 
 ## The model
 

@@ -98,13 +98,16 @@ ss_cold costs most because every snap there is a nanosecond long and the whole t
 | SKY130 | trtol 0.25 | 64 of 64 | 0.196 | 3224 | 14 978 | 27.1 to 31.2 s |
 | SKY130 | trtol 0.5 | 64 of 64 | 0.254 | 2874 | 15 792 | 27.7 s |
 | SKY130 | trtol 1 | 64 of 64 | 1.46, over the limit | 2495 | 18 227 | 21.5 s |
+| SKY130 | monitor 0.4 V tanh(difference / 0.4 V) | 64 of 64 | 0.234 | 2733 | 14 835 | 21.5 s |
+| SKY130 | monitor 0.7 V tanh(difference / 0.7 V) | 64 of 64 | 0.165 | 3246 | 15 261 | 20.7 s |
+| SKY130 | monitor 0.2 V tanh(difference / 0.2 V) | 64 of 64 | 1.40, over the limit | 1923 | 13 204 | 23.8 s |
 | SG13G2 | reference, largest step 2.5 ns | | 0.079 | 5926 | 19 608 | 56.3 s |
 | SG13G2 | the benches' setting, trtol 0.125 | 64 of 64 | 0.106 | 3594 | 15 355 | 41.3 to 53.9 s |
 | SG13G2 | `.option bypass=1` | 64 of 64 | 0.106 | 3594 | 15 355 | 41.2 to 50.6 s |
 | SG13G2 | trtol 0.25 | 64 of 64 | 0.148 | 3170 | 13 826 | 38.9 to 42.3 s |
 | SG13G2 | trtol 0.5 | stopped, step too small at 5.89 us | | | | |
 
-bypass changes nothing on SG13G2, whose PSP models come through OSDI, and adds iterations on SKY130. A looser trtol takes fewer time points but more iterations each, since a longer step needs more Newton passes: trtol 0.25 saves 9 % of SKY130's iterations and 10 % of SG13G2's, trtol 0.5 saves 4 % on SKY130 and fails on SG13G2, and trtol 1 passes the growth limit. The steps through the snaps are held less by trtol than these figures suggest. Over the 1 us in which most cells snap, the largest step growth of any cell in a step is 0.03 at the median, a fifth of what the monitors allow for a pure exponential, because the monitors also see the bend of each cell's difference as it saturates. No setting was taken: trtol 0.25 passes the test above and would save about a tenth of every tile power-up, and it stays the next step lever (README, Budget), since taking it means proving the planted cases and the halving cases again.
+bypass changes nothing on SG13G2, whose PSP models come through OSDI, and adds iterations on SKY130. A monitor that saturates, d tanh(difference / d), leaves the bend of a resolved cell out of the estimate: at d = 0.4 V it took 26 % fewer time points but only 10 % fewer iterations, and at 0.2 V the steps past the monitor's knee grew cells by 1.40, over the limit, although no state changed. A looser trtol, like the saturating monitor, takes fewer time points but more iterations each, since a longer step needs more Newton passes: trtol 0.25 saves 9 % of SKY130's iterations and 10 % of SG13G2's, trtol 0.5 saves 4 % on SKY130 and fails on SG13G2, and trtol 1 passes the growth limit. The steps through the snaps are held less by trtol than these figures suggest. Over the 1 us in which most cells snap, the largest step growth of any cell in a step is 0.03 at the median, a fifth of what the monitors allow for a pure exponential, because the monitors also see the bend of each cell's difference as it saturates. No setting was taken: trtol 0.25 passes the test above and would save about a tenth of every tile power-up, and it stays the next step lever (README, Budget), since taking it means proving the planted cases and the halving cases again.
 
 ## Noisy power-ups
 
