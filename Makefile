@@ -20,7 +20,7 @@ SG13G2_GEOMETRY := layout/common/draw.tcl layout/common/sizes.tcl layout/sg13g2/
 MAGICRC_sky130 := $(SKY130_MAGICRC)
 MAGICRC_sg13g2 := $(SG13G2_MAGICRC)
 
-.PHONY: all netlists layouts klayout-lvs test signoff lef kit noise skew compare model budget regen clean
+.PHONY: all netlists layouts klayout-lvs test signoff lef kit noise skew compare model budget regen latch latch-size clean
 
 all: netlists layouts klayout-lvs
 
@@ -156,6 +156,16 @@ regen: netlists
 model: netlists kit skew
 	bin/moot model --kit sky130
 	bin/moot model --kit ihp-sg13g2
+
+# Size the StrongARM latch from its model, outside CI. The bit line load comes from the
+# extracted tile, which signoff extract signoff/puf_sky130.toml puf_tile8 writes.
+latch-size:
+	bin/moot latch --kit sky130 --size sizes/sky130_latch.tcl --simulate none
+
+# Set the latch model against ngspice at every corner, with 40 mismatch samples at each,
+# outside CI; the tests run the mismatch at tt alone.
+latch:
+	bin/moot latch --kit sky130 --offset-corners all
 
 # Time one power-up of the 8x8 tile of each kit, noiseless and noisy, outside CI. After
 # a signoff run the extracted SKY130 tile is timed too.

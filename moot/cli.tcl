@@ -82,6 +82,23 @@ namespace eval moot::cli {
                 --instances {N "" "fail unless each corner has this many runs"}
             }
         }
+        latch {
+            summary "predict the StrongARM latch's offset sigma and decision time, size it, and compare with ngspice"
+            options {
+                --kit {NAME "" "kit: sky130 or ihp-sg13g2"}
+                --sizes {FILE sizes/{kit}_latch.tcl "latch sizes to evaluate"}
+                --size {FILE "" "search the smallest sizes that meet the limits and write them to FILE"}
+                --load {FF "" "bit line load in fF, or tile to measure it; the sizes file's by default, the tile's when searching"}
+                --devices {FILE build/kit/{name}/latch/devices.tcl "latch device parameters, characterised when missing"}
+                --pairs {N 200 "mismatch pairs a geometry and corner, at least 200"}
+                --simulate {WHAT all "ngspice runs: none, decide (decision time) or all (and offset)"}
+                --offset-corners {LIST tt "corners of the mismatch runs, by commas, all or none"}
+                --samples {N 40 "mismatch samples of the offset run, at least 30"}
+                --seed {N 1 "seed of the mismatch run"}
+                --output {FILE build/latch/{name}/table.csv "table to write; the runs go beside it"}
+                --jobs {N 2 "ngspice runs at once, one thread each"}
+            }
+        }
         model {
             summary "predict the bitcell's VTCs, critical points and margins and compare them with the ngspice butterfly"
             options {
@@ -217,6 +234,9 @@ proc moot::cli::main {arguments} {
             }
             flips {
                 moot::skew::flips $options $command_line
+            }
+            latch {
+                moot::latch::run $options $command_line
             }
             fhd {
                 if {[dict get $options runs] eq ""} {

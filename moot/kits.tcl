@@ -1,15 +1,18 @@
 # Process kits
 
-# Each kit names its folder in the project, its locked limits, its model library and
-# the way one section of that library is chosen, without and with local mismatch, its
-# two 1.8 V or 1.2 V devices and the instance line that places one of them. {w} and {l}
-# are in um.
+# Each kit names its folder in the project, its locked limits of the bitcell and of the
+# latch, whether its mismatch section varies beta apart from the threshold, its model
+# library and the way one section of that library is chosen, without and with local
+# mismatch, its two 1.8 V or 1.2 V devices and the instance line that places one of
+# them. {w} and {l} are in um.
 
 namespace eval moot::kits {
     variable table {
         sky130 {
             folder sky130
             limits signoff/puf_sky130.limits.toml
+            latch_limits signoff/latch_sky130.limits.toml
+            beta_mismatch 0
             library {sky130A/libs.tech/combined/sky130.lib.spice}
             section {%s}
             mismatch {%s_mm}
@@ -23,6 +26,8 @@ namespace eval moot::kits {
         ihp-sg13g2 {
             folder sg13g2
             limits signoff/puf_sg13g2.limits.toml
+            latch_limits signoff/latch_sg13g2.limits.toml
+            beta_mismatch 1
             library {ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib}
             section {mos_%s}
             mismatch {mos_%s_mismatch}
@@ -83,15 +88,16 @@ proc moot::kits::pdk_path {relative} {
     return $path
 }
 
-# Path of the kit's locked limits in the project.
-proc moot::kits::limits_path {kit} {
-    file join $moot::root [dict get $kit limits]
+# Path of the kit's locked limits in the project, of the bitcell or, with the key
+# latch_limits, of the latch.
+proc moot::kits::limits_path {kit {key limits}} {
+    file join $moot::root [dict get $kit $key]
 }
 
 # Read the corners of the kit's locked limits: a list of dicts with name, process, vdd
-# and temp, and the extra temperatures and supplies that its rows' at tables name.
-proc moot::kits::corners {kit} {
-    set path [limits_path $kit]
+# and temp.
+proc moot::kits::corners {kit {key limits}} {
+    set path [limits_path $kit $key]
     set limits [moot::toml::read_file $path]
     if {![dict exists $limits kit]} {
         moot::input_error "$path names no kit"

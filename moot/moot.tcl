@@ -39,12 +39,31 @@ proc moot::write_text {path text} {
     close $channel
 }
 
+# Run a file of commands in a safe interpreter that knows only the listed commands, each
+# handled by the procedure of the prefix and its name, as an input error naming the
+# file when any line does not read.
+proc moot::read_commands {path what commands prefix} {
+    set text [read_text $path $what]
+    set reader [interp create -safe]
+    foreach command [$reader eval {info commands}] {
+        $reader hide $command
+    }
+    foreach command $commands {
+        $reader alias $command $prefix$command
+    }
+    set status [catch {$reader invokehidden eval $text} message]
+    interp delete $reader
+    if {$status} {
+        input_error "$what $path does not read: $message"
+    }
+}
+
 # Check that a value is a finite number.
 proc moot::is_number {value} {
     expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
 }
 
-foreach file {toml kits sizes params spice stats model butterfly fit pelgrom step powerup regen noise skew tile fhd compare cli} {
+foreach file {toml kits sizes params spice stats model butterfly fit pelgrom step powerup regen noise skew tile fhd compare latchsizes latchsim latchfit latch cli} {
     source [file join [file dirname [file normalize [info script]]] $file.tcl]
 }
 

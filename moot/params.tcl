@@ -36,20 +36,8 @@ proc moot::params::write_file {path params command_line} {
 # Read a parameter file into a dict of kit, supply, devices and fits.
 proc moot::params::read_file {path} {
     variable parsed
-    set text [moot::read_text $path "parameter file"]
     set parsed [dict create kit "" supply "" devices {} fits {} path $path]
-    set reader [interp create -safe]
-    foreach command [$reader eval {info commands}] {
-        $reader hide $command
-    }
-    foreach command {kit supply device fit} {
-        $reader alias $command moot::params::on_$command
-    }
-    set status [catch {$reader invokehidden eval $text} message]
-    interp delete $reader
-    if {$status} {
-        moot::input_error "parameter file $path does not read: $message"
-    }
+    moot::read_commands $path "parameter file" {kit supply device fit} moot::params::on_
     if {[dict get $parsed kit] eq ""} {
         moot::input_error "parameter file $path names no kit"
     }

@@ -7,9 +7,10 @@
 
 namespace eval moot::sizes {}
 
-# Read a sizes file into the array values: a dict of index to value.
-proc moot::sizes::read_array {path} {
-    set text [moot::read_text $path "sizes file"]
+# Read a sizes file into the values of one array, puf unless named: a dict of index to
+# value.
+proc moot::sizes::read_array {path {array puf} {what "sizes file"}} {
+    set text [moot::read_text $path $what]
     set reader [interp create -safe]
     foreach command [$reader eval {info commands}] {
         if {$command ni {set array info rename}} {
@@ -19,9 +20,9 @@ proc moot::sizes::read_array {path} {
     set status [catch {$reader eval $text} message]
     if {$status} {
         interp delete $reader
-        moot::input_error "sizes file $path does not read: $message"
+        moot::input_error "$what $path does not read: $message"
     }
-    set values [$reader eval {array get puf}]
+    set values [$reader eval [list array get $array]]
     interp delete $reader
     return $values
 }

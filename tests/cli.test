@@ -84,12 +84,12 @@ test cli-2.3 {an option given twice fails} -body {
 } -result ok
 
 test cli-2.4 {an unknown command fails} -body {
-    expect_input_error [moot fit --kit sky130] {moot: unknown command 'fit': the commands are kit, noise, regen, skew, flips, fhd, model}
+    expect_input_error [moot fit --kit sky130] {moot: unknown command 'fit': the commands are kit, noise, regen, skew, flips, fhd, latch, model}
 } -result ok
 
 test cli-2.5 {each command prints its options with --help and exits 0} -body {
     set misses {}
-    foreach command {kit noise regen skew flips fhd model} {
+    foreach command {kit noise regen skew flips fhd latch model} {
         lassign [moot $command --help] status errors output
         if {$status != 0 || ![string match "usage: moot $command --kit KIT*--kit *" $output]} {
             lappend misses "$command: status $status, output '$output'"
