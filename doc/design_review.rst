@@ -97,7 +97,11 @@ test.
        points around it and fails on a residual over 20 %
        (``doc/model.md``, Mismatch). ``tests/pelgrom.test`` holds the drawn pairs
        to the kits' own parameters by hand and plants a residual of 20.1 % and a
-       section without mismatch, which fail.
+       section without mismatch, which fail. ``moot latch`` measures 200 pairs
+       of every nfet geometry that the latch's pairs may draw, at each corner of
+       the latch limits, and takes the kit's form between them
+       (``doc/latch.md``, Device parameters); ``tests/latch.test`` bends one
+       point past the residual limit, which fails.
    * - 7
      - SNM mismatch sampled at the typical corner only misses samples of 101 to
        120 mV at the skewed corners.

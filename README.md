@@ -2,7 +2,7 @@
 
 MOOT (Mismatch-Ordered Onset Tool) sizes power-up-fingerprint SRAM. It turns the analytical start-up model of the 6T cell from *Modeling SRAM Start-up Characteristics For Physical Unclonable Functions* (chapter 4) into device sizes, and proves them on a fingerprint bitcell, its 8x8 tile and a StrongARM bit line latch, on SKY130 and SG13G2, over -40 to 125 C.
 
-This release holds the SKY130 bitcell `puf_cell`, its tap `puf_tap` and the fingerprint tile `puf_tile8` from schematic to a signed-off layout, the SG13G2 bitcell, tap and tile from schematic to layout, and the first parts of the tool: `bin/moot` fits the square-law model to both kits and compares it with ngspice, measures the devices' mismatch, sizes the storage-node noise of the power-up benches, and predicts the start-up statistics. The tile's noisy power-up benches give the FHD between power-ups. Every power-up deck steps across each cell's snap in steps shorter than its regeneration time constant, and every state that a bench reports is proved against that step (`doc/step.md`). The sizing step, the latch and the SG13G2 tile's power-up rows in CI follow in later steps, and `signoff/pending` lists each of them.
+This release holds the SKY130 bitcell `puf_cell`, its tap `puf_tap` and the fingerprint tile `puf_tile8` from schematic to a signed-off layout, the SG13G2 bitcell, tap and tile from schematic to layout, and the first parts of the tool: `bin/moot` fits the square-law model to both kits and compares it with ngspice, measures the devices' mismatch, sizes the storage-node noise of the power-up benches, and predicts the start-up statistics. `bin/moot latch` sizes the StrongARM bit line latch from its model and sets it against ngspice (`doc/latch.md`). The tile's noisy power-up benches give the FHD between power-ups. Every power-up deck steps across each cell's snap in steps shorter than its regeneration time constant, and every state that a bench reports is proved against that step (`doc/step.md`). The sizing step, the latch's drawn cell and its sign-off, and the SG13G2 tile's power-up rows in CI follow in later steps, and `signoff/pending` lists each of them.
 
 ## The bitcell
 
@@ -265,6 +265,10 @@ The figures come from `bin/moot model --kit sky130` and `bin/moot model --kit ih
 
 `bin/moot fhd` sets the tile's FHD over all pairs of noisy power-ups beside the model's arccos formula. Over 12 extracted tiles of 6 power-ups each, the bench gives 1.10 % against the model's 0.99 % at tt, 0.73 % against 1.19 % at ff_hot, and 1.09 % against 0.56 % at ss_cold (`doc/skew.md`, from `make compare`). The model's FHD is thus about 1.6 times high at ff_hot and 2 times low at ss_cold, while its sigma_n holds at both. After the signoff run, CI pools the four tiles that the run simulates at tt and ff_hot and fails when their FHD exceeds 1.414 times the model's, a bound that `doc/skew.md` derives.
 
+## The latch
+
+`bin/moot latch` sizes `sense_latch`, the StrongARM latch that reads a bit line pair. It fits the square law, its body effect and capacitances to every device geometry the latch may draw at each corner of `signoff/latch_sky130.limits.toml`, measures their mismatch, and predicts the offset sigma and, from the latch's node equations in time, the decision time at 50 mV. Its search took the smallest gate area that meets both rows at every corner with a margin on the time, and wrote `sizes/sky130_latch.tcl` with the bit line load of the extracted tile. `doc/latch.md` is the guide, with the predicted figures against the tool's own ngspice runs of a schematic netlist at every corner. `make latch` runs those outside CI.
+
 ## The power-up step
 
 A power-up decides each cell's state as its cross-coupled pair snaps, and a step longer than the snap can land the cell in the other state. Every power-up deck therefore puts a monitor on each cell, a B source that copies V(Q) - V(QB) onto a capacitor of its own, and runs with trtol = 0.125 and chgtol = 1 pC, so that ngspice's truncation estimate follows each cell's growing difference and holds the steps short as it snaps. `doc/step.md` is the guide.
@@ -307,4 +311,4 @@ Three checks hold the decisions:
 | `signoff/` | configuration, locked specification and pending list |
 | `lef/`, `lef/sg13g2/` | committed LEF of the cells and the row site of each kit |
 | `tests/` | tcltest files, `cases/` written here, `faults/` patches |
-| `doc/` | sizing analysis, model, noise, power-up step and start-up guides, switch-off sequence and design review table |
+| `doc/` | sizing analysis, model, noise, power-up step, start-up and latch guides, switch-off sequence and design review table |
