@@ -192,7 +192,7 @@ test.
      - high
      - Each fault at one corner, both cores through build and tests, the short
        forms at tt and ss_cold, the trend's longer NT, and the noise drawn from
-       tables without breakpoints (R11.1). The README's Budget section writes
+       tables without breakpoints (R10.4). The README's Budget section writes
        the sum per configuration and names the next lever in numbers (R11.5).
      - The README's Budget section, from the clean-clone ``.ci/run`` of this
        change on two cores and on all cores, and row R11.5.
@@ -214,7 +214,7 @@ test.
        100 ns on both kits, 0.16 and 0.12 of the cell's e-folding time below
        100 mV as 10 ns is at the 10 us ramp. The bench runs the 100 us
        power-ups as a deck of their own, on unit noise tables that set no
-       breakpoint (R11.1), at half the step scale of ``moot::step`` (R11.3).
+       breakpoint (R10.4), at half the step scale of ``moot::step`` (R10.6).
        With ``trrandom`` at NT = 100 ns a trend sample cost 43 s on SKY130 and
        51 s on SG13G2 on one core, against 177 s and 223 s at 10 ns
        (``doc/noise.md``).
@@ -482,7 +482,7 @@ test.
        ``moot::kits``, and ``moot::tile::run_decks`` fails on lines that leave
        the thread count open.
      - ``tests/tile.test`` cases tile-5.2, tile-7.11, tile-8.3 and tile-8.4.
-   * - R11.1
+   * - R10.4
      - Found while timing the noisy benches in step 10. ngspice's ``trrandom``
        sets a breakpoint at every draw and restarts the step after it at a
        tenth of the spacing, so each NT of 10 ns took about 4.5 time points
@@ -499,8 +499,8 @@ test.
        density at another table step, no breakpoint), noise-3.1 (kT/C, 0.618
        against 0.644 mV) and noise-4.1 and 4.4 (trip point, 0.90 to 0.97).
        The ``noise_step`` and ``trend_step`` rows of the CI signoff runs.
-   * - R11.2
-     - Found with R11.1. The noisy benches picked each power-up's unit sources
+   * - R10.5
+     - Found with R10.4. The noisy benches picked each power-up's unit sources
        by ``(draw == k)``, and ngspice 45 takes ``draw == 3`` as false after
        ``alterparam draw = 3`` while 1, 2, 4 and 5 compare equal. So the third
        of every five noisy power-ups ran without noise, and its distance from
@@ -512,7 +512,7 @@ test.
      - ``tests/noise.test`` case noise-6.4 holds the clock's form. A deck of
        five ``(draw == k)`` terms printed 1, 2, 0, 4 and 5 for draws 1 to 5
        under ngspice 45, tried once by hand.
-   * - R11.3
+   * - R10.6
      - Found while proving the trend's 100 us power-ups on the tables. At the
        step scale of ``moot::step`` one cell of the SG13G2 schematic tile of
        seed 1 took another state than at a half and a quarter of that scale,
@@ -522,8 +522,8 @@ test.
      - The trend's 100 us power-ups run at half the step scale, a largest step
        of 25 ns and trtol 1/64 (``moot::tile::slow_scale``).
      - ``tests/tile.test`` cases tile-6.4 halve from that scale on both kits.
-   * - R11.4
-     - Found with R11.1. On bare tables the monitors of ``moot::step`` saw the
+   * - R10.7
+     - Found with R10.4. On bare tables the monitors of ``moot::step`` saw the
        corner of the unit noise at every draw, and at ff_hot, with fast storage
        nodes, power-ups 2 to 5 of both SKY130 samples ended in a step too small.
      - medium

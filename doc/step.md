@@ -119,7 +119,7 @@ The noisy benches draw each unit noise source from a table (`doc/noise.md`). ngs
 | ss_cold | 429.9 s | 349.0 s | 19 % |
 | ff_hot | 110.5 s | 81.4 s | 26 % |
 
-Each reset reloads the deck, and a table deck of five power-ups is about 5 MB, so each power-up spends 4 to 5 s parsing it, which the figures above include. The tables also carry a corner at every draw, and the monitors saw them: at ff_hot, with fast storage nodes, the bare tables ended power-ups 2 to 5 of both samples in a step too small. Each table therefore reaches its node through a low-pass of a quarter of NT (`moot::noise::unit_sources`), with which those power-ups finish. At tt the low-pass took the first power-up of sample 1 from 847 to 1233 accepted time points, and the table above is with it. The third power-up of every five had no noise at all before this change, because ngspice 45 takes `draw == 3` as false after `alterparam draw = 3` (R11.2).
+Each reset reloads the deck, and a table deck of five power-ups is about 5 MB, so each power-up spends 4 to 5 s parsing it, which the figures above include. The tables also carry a corner at every draw, and the monitors saw them: at ff_hot, with fast storage nodes, the bare tables ended power-ups 2 to 5 of both samples in a step too small. Each table therefore reaches its node through a low-pass of a quarter of NT (`moot::noise::unit_sources`), with which those power-ups finish. At tt the low-pass took the first power-up of sample 1 from 847 to 1233 accepted time points, and the table above is with it. The third power-up of every five had no noise at all before this change, because ngspice 45 takes `draw == 3` as false after `alterparam draw = 3` (R10.5).
 
 ## Cost
 
