@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(SKY130_MAGICRC)
 XSCHEM := xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 XSCHEM_LVS := xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_netlist 1'
 
-SKY130_CELLS := puf_cell puf_tap puf_tile8
+SKY130_CELLS := puf_cell puf_tap puf_tile8 sense_latch
 SG13G2_CELLS := puf_cell puf_tap puf_tile8
 NETLISTS := $(SKY130_CELLS:%=build/sky130/netlist/%.spice) $(SG13G2_CELLS:%=build/sg13g2/netlist/%.spice)
 LAYOUTS := $(SKY130_CELLS:%=build/sky130/gds/%.gds) $(SG13G2_CELLS:%=build/sg13g2/gds/%.gds)
@@ -20,9 +20,9 @@ SG13G2_GEOMETRY := layout/common/draw.tcl layout/common/sizes.tcl layout/sg13g2/
 MAGICRC_sky130 := $(SKY130_MAGICRC)
 MAGICRC_sg13g2 := $(SG13G2_MAGICRC)
 
-.PHONY: all netlists layouts klayout-lvs test signoff lef kit noise skew compare model budget regen clean
+.PHONY: all netlists layouts loads klayout-lvs test signoff lef kit noise skew compare model budget regen clean
 
-all: netlists layouts klayout-lvs
+all: netlists layouts loads klayout-lvs
 
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
@@ -38,11 +38,25 @@ build/sg13g2/netlist/%.spice: xschem/sg13g2/%.sch xschem/common/puf_cell.sym xsc
 	$(XSCHEM) --rcfile $(SG13G2_XSCHEMRC) -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
+# The latch's schematic takes its sizes through the kit's xschemrc.
+build/sky130/netlist/sense_latch.spice: sizes/sky130_latch.tcl $(SKY130_XSCHEMRC)
+
+# Write the bit line load that the latch benches read from the latch sizes.
+LOADS := build/sky130/latch_load.spice
+loads: $(LOADS)
+
+build/sky130/latch_load.spice: benches/latch_load.tcl sizes/sky130_latch.tcl
+	tclsh benches/latch_load.tcl sizes/sky130_latch.tcl $@
+
 # Draw each layout and write its GDS, LEF and Magic view.
 build/sky130/gds/%.gds: layout/sky130/%.tcl $(GEOMETRY)
 	@mkdir -p build/sky130
 	BUILD=$(CURDIR)/build/sky130 $(MAGIC) $< > build/sky130/$*.layout.log 2>&1 || { cat build/sky130/$*.layout.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
+
+# Draw the latch with the row helpers and the floor plan that both kits share.
+build/sky130/gds/sense_latch.gds: layout/common/sense_latch.tcl layout/common/mos_rows.tcl layout/common/latch_rows.tcl \
+	layout/sky130/latch_geometry.tcl sizes/sky130_latch.tcl
 
 # Place the signed-off cells in the tile.
 build/sky130/gds/puf_tile8.gds: build/sky130/gds/puf_cell.gds build/sky130/gds/puf_tap.gds layout/common/tile.tcl
@@ -170,6 +184,7 @@ test: all kit noise skew
 signoff: all noise
 	signoff run signoff/puf_sky130.toml
 	signoff run signoff/puf_sg13g2.toml
+	signoff run signoff/latch_sky130.toml
 
 clean:
 	rm -rf build

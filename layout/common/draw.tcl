@@ -73,3 +73,14 @@ proc write_site {name width height build} {
     puts $site "END LIBRARY"
     close $site
 }
+
+# Read the kit folder that KIT names (sky130, sg13g2) and the build folder that BUILD
+# names, by default build/KIT, for a shared script in the folder here. Returns both.
+proc kit_folders {here} {
+    if {![info exists ::env(KIT)]} {
+        error "set KIT to the kit folder under layout, sky130 or sg13g2"
+    }
+    set kit $::env(KIT)
+    set build [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : [file join $here .. .. build $kit]}]
+    list $kit $build
+}

@@ -7,11 +7,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here draw.tcl]
-if {![info exists env(KIT)]} {
-    error "set KIT to the kit folder under layout, sky130 or sg13g2"
-}
-set kit $env(KIT)
-set build [expr {[info exists env(BUILD)] ? $env(BUILD) : [file join $here .. .. build $kit]}]
+lassign [kit_folders $here] kit build
 source [file join $here .. $kit bitcell_geometry.tcl]
 cell_size [expr {2 * $tap_half_x}] [expr {2 * $half_cell_y}]
 

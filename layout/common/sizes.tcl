@@ -20,3 +20,31 @@ proc read_bitcell_sizes {kit} {
         error "this layout shares one gate between pull-up and pull-down"
     }
 }
+
+# Read a kit's latch sizes, or those of the file at path, into the caller's array
+# latch, and fail on a missing or non-positive key, or a finger count that is not a
+# whole number.
+proc read_latch_sizes {kit {path ""}} {
+    if {$path eq ""} {
+        set path [file join $::project_root sizes ${kit}_latch.tcl]
+    }
+    uplevel 1 [list source $path]
+    upvar 1 latch latch
+    foreach role {input tail cross_n cross_p reset buffer_n buffer_p} {
+        set keys [list ${role}_width ${role}_length]
+        if {$role ni {buffer_n buffer_p}} {
+            lappend keys ${role}_fingers
+        }
+        foreach key $keys {
+            if {![info exists latch($key)]} {
+                error "$path sets no latch($key)"
+            }
+            if {![string is double -strict $latch($key)] || $latch($key) <= 0} {
+                error "$path: latch($key) is not a positive number: '$latch($key)'"
+            }
+        }
+        if {[info exists latch(${role}_fingers)] && (![string is integer -strict $latch(${role}_fingers)] || $latch(${role}_fingers) < 1)} {
+            error "$path: latch(${role}_fingers) is not a whole number: '$latch(${role}_fingers)'"
+        }
+    }
+}
