@@ -430,3 +430,72 @@ test.
        ``moot::kits``, and ``moot::tile::run_decks`` fails on lines that leave
        the thread count open.
      - ``tests/tile.test`` cases tile-5.2, tile-7.11, tile-8.3 and tile-8.4.
+   * - R11.1
+     - Found while drawing the latch. The first floor plan drew the input pair
+       and both cross-coupled pairs in common centroid, ABBA, each pair's two
+       gate straps on opposite sides of its row and each net's tracks at its
+       own height. The extracted latch without mismatch had an offset of
+       -9.5 mV at tt. With every coupling capacitance set to the mean of it
+       and its mirror the offset fell to -0.04 mV, so the offset came from
+       couplings that differ between a p net and its n partner, by 1.76 fF on
+       VDD to latch, 0.31 fF on CLK to INP and INN and 0.23 fF on INP and INN
+       to tail.
+     - high
+     - The block is its own mirror about its axis with every p net and its n
+       partner exchanged: the pairs are interdigitated, ABAB, in islands that
+       are their own mirrors, and each pair's straps and tracks are twisted
+       pairs that cross on the axis, in a wider gap where no column of another
+       net faces the crossing. The offset without mismatch is -0.44 to
+       -0.15 mV over the five corners.
+     - Own row ``offset_systematic`` of ``signoff/latch_sky130.toml``, at most
+       2 mV of either sign at every corner. ``tests/latch.test`` cases
+       latch-3.1 and latch-3.2 hold each row pattern to its own mirror.
+   * - R11.2
+     - Found while balancing the latch's crossings. Where two lines of a pair
+       cross, one of them jumps on another layer, and Magic extracts that
+       jumper's coupling to every shape within its side halo of 8 um. Each
+       crossing therefore moved the offset without mismatch by 0.04 to 1.8 mV
+       according to which net jumped. A sweep of the 32 choices of five
+       crossings fitted a sum of one term for each crossing within 0.03 mV.
+     - medium
+     - The n net jumps at every crossing, the crossings of the latch tracks
+       stand where latch_p and latch_n face each other across the axis, and
+       the cross-coupled p pair's straps lie on its drain tracks below the row,
+       away from the VDD rail and the VDD columns. A choice tuned to cancel the
+       terms came to -0.04 mV at tt and spread from -0.35 to 0.20 mV over three
+       other corners, about as far as the same net everywhere, which keeps
+       -0.44 to -0.15 mV over all five and needs no tuning for new sizes.
+     - Own row ``offset_systematic`` in the CI run of
+       ``signoff/latch_sky130.toml``.
+   * - R11.3
+     - Found while proving the latch's step. Halving the step of the trim
+       search of seed 1 on the schematic latch moved its offset from 20.166 to
+       20.068 mV: the last trial of the search fell within microvolts of the
+       flip, where a balanced latch decides either way on any step. Steps of
+       0.25 and 0.1 ps gave 20.166 mV, as the bench's step does.
+     - low
+     - The halving proof holds the offset to the search's resolution of 0.1 mV
+       and every decision at 50 mV to the same outcome, and states so.
+     - ``tests/latch.test`` cases latch-7.1 at every corner and latch-7.2 at
+       tt.
+   * - R11.4
+     - Found while writing the latch tests. ``moot::tile::run_decks`` fails a
+       deck whose log has a line beginning with ``error``, so the latch
+       benches' figure ``errors = 0`` reads as an ngspice error there.
+     - low
+     - ``tests/latch.test`` runs its decks with its own runner, which takes an
+       error only from a line that begins ``error:`` in any case. The tile's
+       runner is unchanged, since no tile deck prints such a figure.
+     - ``tests/latch.test`` cases latch-5.1 to latch-5.3, which run benches that
+       print ``errors``.
+   * - R11.5
+     - Found while running the latch's trim search at ss_cold. At 1.62 V and
+       -40 C the latch regenerates slowly near balance: with 0.5 mV at its
+       inputs the output nodes stood at 0.60 and 0.87 V 1.5 ns after the clock
+       edge, and no output reached 90 % of the supply within 5 ns, so a trial
+       read 2 ns after the edge failed the run.
+     - low
+     - A trial that has not resolved 4 ns after the edge runs again to 16 ns,
+       and one still unresolved then fails the run.
+     - ``offset_systematic`` at ss_cold in the CI run, and
+       ``tests/latch.test`` case latch-5.7, whose latch never resolves.

@@ -2,7 +2,7 @@
 
 MOOT (Mismatch-Ordered Onset Tool) sizes power-up-fingerprint SRAM. It turns the analytical start-up model of the 6T cell from *Modeling SRAM Start-up Characteristics For Physical Unclonable Functions* (chapter 4) into device sizes, and proves them on a fingerprint bitcell, its 8x8 tile and a StrongARM bit line latch, on SKY130 and SG13G2, over -40 to 125 C.
 
-This release holds the SKY130 bitcell `puf_cell`, its tap `puf_tap` and the fingerprint tile `puf_tile8` from schematic to a signed-off layout, the SG13G2 bitcell, tap and tile from schematic to layout, and the first parts of the tool: `bin/moot` fits the square-law model to both kits and compares it with ngspice, measures the devices' mismatch, sizes the storage-node noise of the power-up benches, and predicts the start-up statistics. The tile's noisy power-up benches give the FHD between power-ups. Every power-up deck steps across each cell's snap in steps shorter than its regeneration time constant, and every state that a bench reports is proved against that step (`doc/step.md`). The sizing step, the latch and the SG13G2 tile's power-up rows in CI follow in later steps, and `signoff/pending` lists each of them.
+This release holds the SKY130 bitcell `puf_cell`, its tap `puf_tap` and the fingerprint tile `puf_tile8` from schematic to a signed-off layout, the SG13G2 bitcell, tap and tile from schematic to layout, the SKY130 bit line latch `sense_latch` from schematic to a signed-off layout on provisional hand sizes, and the first parts of the tool: `bin/moot` fits the square-law model to both kits and compares it with ngspice, measures the devices' mismatch, sizes the storage-node noise of the power-up benches, and predicts the start-up statistics. The tile's noisy power-up benches give the FHD between power-ups. Every power-up deck steps across each cell's snap in steps shorter than its regeneration time constant, and every state that a bench reports is proved against that step (`doc/step.md`). The sizing step, the latch's sizes from it, the SG13G2 latch and the SG13G2 tile's power-up rows in CI follow in later steps, and `signoff/pending` lists each of them.
 
 ## The bitcell
 
@@ -120,6 +120,51 @@ Moving the benches out of `benches/sky130/` moved no SKY130 figure. `signoff sim
 
 The KLayout deck checks the row, not the bare cell, because the bare cell has no tap and its bodies would float. The row's schematic is the bitcell's, since the taps hold no devices, so the match also proves that the taps tie every body to VDD or VSS, which stands in for the refused lvs of the SG13G2 tap. On SKY130 `tests/tap.test` stands in for it. `make klayout-lvs` reads only the deck's printed verdict, because the deck exits 0 on a mismatch as well.
 
+## The latch
+
+`sense_latch` reads a bit line pair that is precharged to VDD. It is a StrongARM latch: an n input pair on a tail that CLK switches, a cross-coupled n pair on the input pair's drains, a cross-coupled p pair to VDD, four p switches that hold both output nodes and both drains at VDD while CLK is low, and an inverter on each output node. OUTP goes high when INP is above INN as CLK rises.
+
+| Port | Layer and place | Use |
+|---|---|---|
+| CLK | metal 3, risers at both ends, joined inside | low resets the latch, the rising edge decides |
+| INP, INN | metal 2, left and right edges | bit line inputs, gates of the input pair |
+| OUTP, OUTN | metal 1, the inverters at the left and right ends | low through reset, one of them high after the decision |
+| VDD | metal 1 rail along the top edge | supply, and the well through the tap strip under it |
+| VSS | metal 1 rail along the bottom edge | ground, and the substrate through the tap strip under it |
+
+| Device | Model | W a finger (um) | L (um) | Fingers |
+|---|---|---|---|---|
+| input pair, INP and INN | `sky130_fd_pr__nfet_01v8` | 1.0 | 0.5 | 4 each |
+| tail | `sky130_fd_pr__nfet_01v8` | 1.0 | 0.15 | 2 |
+| cross-coupled n pair | `sky130_fd_pr__nfet_01v8` | 1.0 | 0.15 | 2 each |
+| cross-coupled p pair | `sky130_fd_pr__pfet_01v8` | 1.0 | 0.15 | 2 each |
+| reset switches, four | `sky130_fd_pr__pfet_01v8` | 0.42 | 0.15 | 1 each |
+| output inverters, n and p | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` | 0.42 and 0.84 | 0.15 | 1 |
+
+These are provisional hand sizes in `sizes/sky130_latch.tcl`, which `bin/moot latch` will replace. The schematic `xschem/sky130/sense_latch.sch` takes them through `tcleval`, since `xschem/sky130/xschemrc` reads the file, the layout script reads them too, and the benches take the bit line load `latch(load_ff)` from `build/sky130/latch_load.spice`, which `make` writes from the same file. New sizes need only `make`. The load of 7.3 fF is the bit line of the extracted tile, as the sizes file says.
+
+To read a pair, hold CLK low while the bit lines precharge and develop their difference, then leave them floating and raise CLK. One output rises within the decision time below and the other stays low. Drop CLK to reset the latch before the next read. The benches release the lines 0.5 ns before a clock edge of 50 ps.
+
+The layout script `layout/sky130/sense_latch.tcl` draws the block with the floor plan that both kits are to share, `layout/common/sense_latch.tcl`, the row helpers of `layout/common/mos_rows.tcl` and `layout/common/latch_rows.tcl`, and the kit's layers and rules in `layout/sky130/latch_geometry.tcl`. The block is its own mirror about its vertical axis with every p net and its n partner exchanged. From the bottom, a substrate tap strip under the VSS rail, the tail, the input pair, the cross-coupled n pair, the reset switches, the cross-coupled p pair and a well tap strip under the VDD rail. The input pair and the cross-coupled p pair are islands of one INP and one INN finger (latch_n and latch_p gates) about a shared tail (VDD) column, the cross-coupled n pair islands of one finger, so all three pairs are interdigitated, ABAB. Every matched row ends in a dummy finger butted to a tap on each side, all its terminals on the tap, and leaves a wider gap on the axis. The gate straps and drain tracks of a pair are twisted: a net runs on one line left of the axis and on the other right of it, and the two cross on the axis, the n net on a jumper. The inverters stand at the ends, OUTP on the left. The block is 15.30 by 16.885 um.
+
+The symmetry is what holds the offset without mismatch. The first floor plan, with common-centroid ABBA rows and each pair's straps on opposite sides of its row, gave -9.5 mV on the extracted latch at tt (`doc/design_review.rst`, R11.1). On the mirrored layout, a coupling of CLK to drain_p 0.035 fF above that to drain_n alone moved the offset by 2.1 mV.
+
+The two benches share `benches/latch_bench.spice`: the latch, a load of `load_ff` on each input, switches that charge the loads to VDD and to VDD less the difference until 0.5 ns, and the clock. `latch_decide` decides at 50 mV of each sign, each after reset, and prints `errors` and `time_ps`, from CLK at 50 % to the rising output at 90 % of the supply, the slower sign. `latch_offset` bisects the difference in one run, each trial set by alterparam and run after reset, from 100 mV of each sign to an interval of 0.1 mV, and prints `offset_mv`, where the decision flips. A trial near the flip that has not resolved 4 ns after the edge runs again to 16 ns, because at ss_cold the latch needs more than 5 ns at 0.5 mV.
+
+Both decks step by `benches/latch_step.spice`, gear with a largest step of 1 ps and trtol = 1. The shortest e-folding time of V(latch_p) - V(latch_n) on the extracted latch, with 1 mV planted and steps of 0.1 ps, is 47 ps at ff_hot, 67 ps at tt, 85 and 88 ps at sf_hot and fs_hot and 119 ps at ss_cold, from probe runs outside the project. `tests/latch.test` proves the step by halving on the schematic latch: cases latch-7.1 run `latch_decide` at the five corners at the bench's step and at half the largest step with an eighth of trtol, and no decision changes while the times move by 0.02 % at most. Case latch-7.2 runs the trim search of one mismatch draw (seed 1) at tt both ways, and the offsets, 20.166 and 20.068 mV, agree to the search's 0.1 mV. The two searches differ only in their last trial, which fell within microvolts of the flip. In probe runs, steps of 0.25 and 0.1 ps gave 20.166 mV, as the bench's step does. The same halving on the extracted latch, in probe runs, changed no decision at any corner, moved the decision times by 0.05 % at most, and left the trim search of seed 1 at 34.912 mV with every trial alike.
+
+Figures of the extracted latch from `signoff run signoff/latch_sky130.toml -j 2` on the tree of the change that brought it (its table is `build/signoff/latch_sky130/spec/table.md`). The run ended SIGNOFF PASS in 4 min 2 s, 7.7 CPU-minutes:
+
+| Row | Limit | Worst | Margin | Where |
+|---|---|---|---|---|
+| wrong decisions at 50 mV of either sign | at most 0 | 0 | | every corner |
+| decision time, slower sign (stretch) | at most 300 ps | 455.2 ps, missed | -155.2 ps | ss_cold. tt 305.1 ps, ff_hot 254.7 ps, sf_hot 395.0 ps, fs_hot 437.2 ps |
+| offset sigma over 30 samples (stretch) | at most 8 mV | 14.31 mV, missed | -6.31 mV | tt. Mean 4.14 mV, from -23.2 to 41.3 mV |
+| offset without mismatch (own row) | -2 to 2 mV | -0.44 mV | 1.56 mV | tt, ff_hot and sf_hot. ss_cold -0.15 mV, fs_hot -0.34 mV |
+| area | | 259.52 um2 | | bounding box |
+
+The same run passes drc in the kit's KLayout deck and Magic's full rules, lvs with sizes (15 devices and 7 ports), pex (50.2 fF of wiring), lef, rebuilt and the lock. Both stretch rows miss on the provisional sizes. The decision time also carries the wiring: on the schematic the same sizes decide in 190.3 ps at tt (case latch-7.1). The offset row's own counterpart, `offset_systematic`, is the project's, in `signoff/latch_sky130.toml`, because `offset_sigma` is taken about the mean and does not see an offset that the layout adds to every sample.
+
 ## Build and test
 
 You need Magic, netgen, ngspice, xschem, KLayout, tclsh with tcllib and the `signoff` command on your PATH, and `PDK_ROOT` pointing at the process kits (`$PDK_ROOT/sky130A` and `$PDK_ROOT/ihp-sg13g2`).
@@ -145,8 +190,9 @@ The project needs the `signoff` command, which judges what the project builds. O
 
     signoff run signoff/puf_sky130.toml
     signoff run signoff/puf_sg13g2.toml
+    signoff run signoff/latch_sky130.toml
 
-Each configuration includes its kit's locked specification, `signoff/puf_sky130.limits.toml` or `signoff/puf_sg13g2.limits.toml`, and `signoff/pending` lists what is open and why. A run ends in SIGNOFF OPEN while rows stay on that list. The SG13G2 figures are in the section on its bitcell above.
+Each configuration includes its locked specification, `signoff/puf_sky130.limits.toml`, `signoff/puf_sg13g2.limits.toml` or `signoff/latch_sky130.limits.toml`, and `signoff/pending` lists what is open and why. A run ends in SIGNOFF OPEN while rows stay on that list. The SG13G2 figures are in the section on its bitcell above, and the latch's in The latch.
 
 Figures of the extracted bitcell and tile from `signoff run signoff/puf_sky130.toml` in `.ci/run` on a clean clone of the commit that gave the converged figures in this guide (its table is `build/signoff/puf_sky130/spec/table.md`):
 
@@ -196,7 +242,7 @@ The widened pull-up moves the ones fraction up, as it must, from 0.510 to 0.585 
 
 ## Budget
 
-CI must end within 60 minutes on two cores. `.ci/run` builds and tests first, then signs off both configurations side by side. The project's CI passed the landing of step 8 in 3454 s, 146 s inside the limit, while the same tree took 67 min 10 s on the machine of step 8, so the two hosts differ in speed by more than the margin.
+CI must end within 60 minutes on two cores. `.ci/run` builds and tests first, then signs off its three configurations side by side, the latch's since the change that brought it, whose wall time in CI is not measured yet. The project's CI passed the landing of step 8 in 3454 s, 146 s inside the limit, while the same tree took 67 min 10 s on the machine of step 8, so the two hosts differ in speed by more than the margin.
 
 `.ci/run` on a clean clone of the commit that gave the converged figures in this guide, on two cores of the machine of step 8 with an empty HOME, passed in 67 min 10 s: 17 min 3 s for the build and tests, then 3006 s for `signoff run signoff/puf_sky130.toml` (spec 2093 s, faults 912 s) with `signoff run signoff/puf_sg13g2.toml` beside it in 1175 s (spec 490 s, faults 683 s). A trial that ran the tests beside the two sign-off runs, in a copy of the built tree, was slower, 92 min 52 s in all: the two cores were already full, and the tests took 2316 s there, SG13G2 1804 s and SKY130 5183 s. Before the converged power-up step the same machine ran the CI of the commit that mended the design review in 37 min 30 s, and the project's CI recorded 3613 s for that commit, so its host may run up to 1.6 times slower than the figures here.
 
@@ -227,7 +273,7 @@ SG13G2's schematic tile now costs 1.19 times SKY130's noiseless and 0.96 times i
 | tile power-ups, noiseless | 20 samples at 3 corners, and again for `pullup_widened` | 51 CPU-min from `make budget` | 61 CPU-min projected, 1.19 of SKY130 |
 | tile power-ups, noisy | 2 samples of 5 at 3 corners, and the trend's 2 samples of 4 | 21 CPU-min from `make budget`, and about 6 for the trend | about 26 CPU-min projected, 0.96 of SKY130 |
 | bitcell rows and their faults | butterfly, leakage, symmetry, poweroff | about 6 CPU-min | about 16 CPU-min, its whole run before step 8 |
-| StrongARM latch | 30 offset samples, 5 corners | 8 CPU-min, the plan's estimate | 8 CPU-min, the plan's estimate |
+| StrongARM latch | `signoff/latch_sky130.toml` whole: 30 offset samples at tt, both benches at 5 corners, layout checks | 7.7 CPU-min, 4 min 2 s with `-j 2`, on the change that brought it | 8 CPU-min, the plan's estimate |
 
 The SG13G2 tile's benches were timed on its extracted tile with `signoff sim` and two jobs on the two cores here, for the figures in The SG13G2 tile:
 
@@ -291,20 +337,22 @@ Three checks hold the decisions:
 | pattern | two power-ups, each writing a checkerboard or its inverse through the bit lines and reading it back | errors |
 | powerup_noise | five power-ups of the tile in one run (`noise_powerups` in the configuration), with the noise sources that `bin/moot noise` sized for the kit that `--kit` names and the corner on both storage nodes of every cell, each power-up with its own draws. Each starts from the operating point at VDD = 0, steps as `powerup` does and stops once every cell has resolved. It fails on a start above 0.1 mV, an unresolved cell, or a storage node outside the rails, which is what a source off its node gives. It writes the states to `states.txt` for `bin/moot fhd` | fhd_pct, the mean share of cells that differ from the first power-up, fhd_pairs_pct, the mean over all pairs, start_mv, step_growth |
 | ramp_trend | the same with two power-ups at a 1 us ramp and two at a 100 us ramp, each ramp a deck of its own. The 100 us power-ups take the sources that `bin/moot noise --ramp 100e-6` sized at that ramp, with NT and the largest step at 100 ns (`doc/noise.md`) | fhd_1us_pct, fhd_100us_pct, start_mv, step_growth |
+| latch_decide | two decisions of `sense_latch` at 50 mV of each sign, inputs on bit line loads precharged to VDD and VDD less the difference (The latch) | errors, time_ps |
+| latch_offset | a trim search on the input difference to 0.1 mV in one run, on the same circuit | offset_mv |
 
 ## Files
 
 | Path | Holds |
 |---|---|
 | `bin/moot`, `moot/` | the command line and the Tcl package: kit fit, mismatch, model, butterfly geometry, comparison, power-ups and their time step, regeneration, noise sizing, start-up statistics and the tile's reads |
-| `xschem/sky130/`, `xschem/sg13g2/` | each kit's xschem settings and schematics of the bitcell, the tap and the tile, whose schematic `xschem/make_tile.tcl` writes |
+| `xschem/sky130/`, `xschem/sg13g2/` | each kit's xschem settings and schematics of the bitcell, the tap and the tile, whose schematic `xschem/make_tile.tcl` writes, and the SKY130 latch |
 | `xschem/common/` | the symbols of the bitcell and the tap, which name each kit's schematic of the same name |
-| `layout/common/` | drawing helpers, the tap script and the tile's placement and fill helpers that both kits share |
-| `layout/sky130/`, `layout/sg13g2/` | each kit's geometry and its bitcell, row and tile scripts |
-| `sizes/sky130.tcl`, `sizes/sg13g2.tcl` | device sizes |
-| `benches/` | what the kits share: the butterfly and leakage decks, the butterfly post script, the symmetry command, the body of the switch-off deck `poweroff.spice`, the tile's power-up, pattern and noisy benches, and the tile's timing script `budget.tcl` |
+| `layout/common/` | drawing helpers, the tap script, the tile's placement and fill helpers, and the latch's floor plan and row helpers, which both kits share |
+| `layout/sky130/`, `layout/sg13g2/` | each kit's geometry and its bitcell, row and tile scripts, and the SKY130 latch's geometry and script |
+| `sizes/sky130.tcl`, `sizes/sg13g2.tcl`, `sizes/sky130_latch.tcl` | device sizes of the bitcells and the latch |
+| `benches/` | what the kits share: the butterfly and leakage decks, the butterfly post script, the symmetry command, the body of the switch-off deck `poweroff.spice`, the tile's power-up, pattern and noisy benches, the tile's timing script `budget.tcl`, and the latch's decks, their circuit and step, and the writer of their load |
 | `benches/sky130/`, `benches/sg13g2/` | each kit's switch-off deck, which names its mismatch switch and includes the shared body |
 | `signoff/` | configuration, locked specification and pending list |
-| `lef/`, `lef/sg13g2/` | committed LEF of the cells and the row site of each kit |
+| `lef/`, `lef/sg13g2/` | committed LEF of the cells, the latch and the row site of each kit |
 | `tests/` | tcltest files, `cases/` written here, `faults/` patches |
 | `doc/` | sizing analysis, model, noise, power-up step and start-up guides, switch-off sequence and design review table |
