@@ -153,7 +153,7 @@ The two benches share `benches/latch_bench.spice`: the latch, a load of `load_ff
 
 Both decks step by `benches/latch_step.spice`, gear with a largest step of 1 ps and trtol = 1. The shortest e-folding time of V(latch_p) - V(latch_n) on the extracted latch, with 1 mV planted and steps of 0.1 ps, is 47 ps at ff_hot, 67 ps at tt, 85 and 88 ps at sf_hot and fs_hot and 119 ps at ss_cold, from probe runs outside the project. `tests/latch.test` proves the step by halving on the schematic latch: cases latch-7.1 run `latch_decide` at the five corners at the bench's step and at half the largest step with an eighth of trtol, and no decision changes while the times move by 0.02 % at most. Case latch-7.2 runs the trim search of one mismatch draw (seed 1) at tt both ways, and the offsets, 20.166 and 20.068 mV, agree to the search's 0.1 mV. The two searches differ only in their last trial, which fell within microvolts of the flip. In probe runs, steps of 0.25 and 0.1 ps gave 20.166 mV, as the bench's step does. The same halving on the extracted latch, in probe runs, changed no decision at any corner, moved the decision times by 0.05 % at most, and left the trim search of seed 1 at 34.912 mV with every trial alike.
 
-Figures of the extracted latch from `signoff run signoff/latch_sky130.toml -j 2` on the tree of the change that brought it (its table is `build/signoff/latch_sky130/spec/table.md`). The run ended SIGNOFF PASS in 4 min 2 s, 7.7 CPU-minutes:
+Figures of the extracted latch from `signoff run signoff/latch_sky130.toml -j 2` on the tree of the change that brought it (its table is `build/signoff/latch_sky130/spec/table.md`). The run, after `make clean` and `make all`, ended SIGNOFF PASS in 3 min 20 s, 6.5 CPU-minutes, and an earlier run of the same layout and benches took 4 min 2 s with the same figures:
 
 | Row | Limit | Worst | Margin | Where |
 |---|---|---|---|---|
@@ -273,7 +273,7 @@ SG13G2's schematic tile now costs 1.19 times SKY130's noiseless and 0.96 times i
 | tile power-ups, noiseless | 20 samples at 3 corners, and again for `pullup_widened` | 51 CPU-min from `make budget` | 61 CPU-min projected, 1.19 of SKY130 |
 | tile power-ups, noisy | 2 samples of 5 at 3 corners, and the trend's 2 samples of 4 | 21 CPU-min from `make budget`, and about 6 for the trend | about 26 CPU-min projected, 0.96 of SKY130 |
 | bitcell rows and their faults | butterfly, leakage, symmetry, poweroff | about 6 CPU-min | about 16 CPU-min, its whole run before step 8 |
-| StrongARM latch | `signoff/latch_sky130.toml` whole: 30 offset samples at tt, both benches at 5 corners, layout checks | 7.7 CPU-min, 4 min 2 s with `-j 2`, on the change that brought it | 8 CPU-min, the plan's estimate |
+| StrongARM latch | `signoff/latch_sky130.toml` whole: 30 offset samples at tt, both benches at 5 corners, layout checks | 6.5 CPU-min, 3 min 20 s with `-j 2`, on the change that brought it | 8 CPU-min, the plan's estimate |
 
 The SG13G2 tile's benches were timed on its extracted tile with `signoff sim` and two jobs on the two cores here, for the figures in The SG13G2 tile:
 
