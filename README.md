@@ -141,7 +141,7 @@ The KLayout deck checks the row, not the bare cell, because the bare cell has no
 | reset switches, four | `sky130_fd_pr__pfet_01v8` | 0.42 | 0.15 | 1 each |
 | output inverters, n and p | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` | 0.42 and 0.84 | 0.15 | 1 |
 
-These are provisional hand sizes in `sizes/sky130_latch.tcl`, which `bin/moot latch` will replace. The schematic `xschem/sky130/sense_latch.sch` takes them through `tcleval`, since `xschem/sky130/xschemrc` reads the file, the layout script reads them too, and the benches take the bit line load `latch(load_ff)` from `build/sky130/latch_load.spice`, which `make` writes from the same file. New sizes need only `make`. The load of 7.3 fF is the bit line of the extracted tile, as the sizes file says.
+These are provisional hand sizes in `sizes/sky130_latch.tcl`, which `bin/moot latch` will replace. The schematic `xschem/sky130/sense_latch.sch` takes them through `tcleval`, since `xschem/sky130/xschemrc` reads the file, the layout script reads them too, and the benches take the bit line load `latch(load_ff)` from `build/sky130/latch_load.spice`, which `make` writes from the same file. New sizes need only `make`. The layout draws widths and lengths on a 10 nm grid, lengths from 0.15 um and any finger count from 1, and `tests/latch.test` cases latch-8.1 hold three other sets of sizes to Magic's full rules. The load of 7.3 fF is the bit line of the extracted tile, as the sizes file says.
 
 To read a pair, hold CLK low while the bit lines precharge and develop their difference, then leave them floating and raise CLK. One output rises within the decision time below and the other stays low. Drop CLK to reset the latch before the next read. The benches release the lines 0.5 ns before a clock edge of 50 ps.
 
