@@ -193,9 +193,9 @@ test.
      - Each fault at one corner, both cores through build and tests, the short
        forms at tt and ss_cold, the trend's longer NT, and the noise drawn from
        tables without breakpoints (R10.4). The README's Budget section writes
-       the sum per configuration and names the next lever in numbers (R11.5).
+       the sum per configuration and names the next lever in numbers (R10.8).
      - The README's Budget section, from the clean-clone ``.ci/run`` of this
-       change on two cores and on all cores, and row R11.5.
+       change on two cores and on all cores, and row R10.8.
    * - 15
      - Design review, finding 15. The noise sources put a breakpoint at every
        NT, and ngspice starts again from a short step after each. On the
@@ -531,4 +531,84 @@ test.
        of NT in time constant, whose femtocoulombs stay under chgtol.
      - The ``powerup_noise`` bench at ff_hot in the CI signoff runs of both
        kits.
-
+   * - R10.8
+     - Step 10's budget decision. With the SG13G2 tile's power-up rows and
+       fault in CI, ``.ci/run`` took 69 min 6 s on two cores here and
+       38 min 18 s on eight, and the whole plan with both latches sums to about
+       152 CPU-minutes, 76 minutes on two cores.
+     - high
+     - Taken: each fault at one corner, the noise tables, the trend's NT,
+       three noisy power-ups a SKY130 sample, both cores through build and
+       tests. Not taken: trtol 0.25, about 8 CPU-minutes, which needs the
+       planted and halving cases proved again. The gap to the plan's 50
+       minutes is about 26 minutes on two cores.
+     - The README's Budget section, from the clean-clone runs of this step.
+   * - R11.1
+     - Found while drawing the latch. The first floor plan drew the input pair
+       and both cross-coupled pairs in common centroid, ABBA, each pair's two
+       gate straps on opposite sides of its row and each net's tracks at its
+       own height. The extracted latch without mismatch had an offset of
+       -9.5 mV at tt. With every coupling capacitance set to the mean of it
+       and its mirror the offset fell to -0.04 mV, so the offset came from
+       couplings that differ between a p net and its n partner, by 1.76 fF on
+       VDD to latch, 0.31 fF on CLK to INP and INN and 0.23 fF on INP and INN
+       to tail.
+     - high
+     - The block is its own mirror about its axis with every p net and its n
+       partner exchanged: the pairs are interdigitated, ABAB, in islands that
+       are their own mirrors, and each pair's straps and tracks are twisted
+       pairs that cross on the axis, in a wider gap where no column of another
+       net faces the crossing. The offset without mismatch is -0.44 to
+       -0.15 mV over the five corners.
+     - Own row ``offset_systematic`` of ``signoff/latch_sky130.toml``, at most
+       2 mV of either sign at every corner. ``tests/sense_latch.test`` cases
+       sense_latch-3.1 and sense_latch-3.2 hold each row pattern to its own mirror.
+   * - R11.2
+     - Found while balancing the latch's crossings. Where two lines of a pair
+       cross, one of them jumps on another layer, and Magic extracts that
+       jumper's coupling to every shape within its side halo of 8 um. Each
+       crossing therefore moved the offset without mismatch by 0.04 to 1.8 mV
+       according to which net jumped. A sweep of the 32 choices of five
+       crossings fitted a sum of one term for each crossing within 0.03 mV.
+     - medium
+     - The n net jumps at every crossing, the crossings of the latch tracks
+       stand where latch_p and latch_n face each other across the axis, and
+       the cross-coupled p pair's straps lie on its drain tracks below the row,
+       away from the VDD rail and the VDD columns. A choice tuned to cancel the
+       terms came to -0.04 mV at tt and spread from -0.35 to 0.20 mV over three
+       other corners, about as far as the same net everywhere, which keeps
+       -0.44 to -0.15 mV over all five and needs no tuning for new sizes.
+     - Own row ``offset_systematic`` in the CI run of
+       ``signoff/latch_sky130.toml``.
+   * - R11.3
+     - Found while proving the latch's step. Halving the step of the trim
+       search of seed 1 on the schematic latch moved its offset from 20.166 to
+       20.068 mV: the last trial of the search fell within microvolts of the
+       flip, where a balanced latch decides either way on any step. Steps of
+       0.25 and 0.1 ps gave 20.166 mV, as the bench's step does.
+     - low
+     - The halving proof holds the offset to the search's resolution of 0.1 mV
+       and every decision at 50 mV to the same outcome, and states so.
+     - ``tests/sense_latch.test`` cases sense_latch-7.1 at every corner and sense_latch-7.2 at
+       tt.
+   * - R11.4
+     - Found while writing the latch tests. ``moot::tile::run_decks`` fails a
+       deck whose log has a line beginning with ``error``, so the latch
+       benches' figure ``errors = 0`` reads as an ngspice error there.
+     - low
+     - ``tests/sense_latch.test`` runs its decks with its own runner, which takes an
+       error only from a line that begins ``error:`` in any case. The tile's
+       runner is unchanged, since no tile deck prints such a figure.
+     - ``tests/sense_latch.test`` cases sense_latch-5.1 to sense_latch-5.3, which run benches that
+       print ``errors``.
+   * - R11.5
+     - Found while running the latch's trim search at ss_cold. At 1.62 V and
+       -40 C the latch regenerates slowly near balance: with 0.5 mV at its
+       inputs the output nodes stood at 0.60 and 0.87 V 1.5 ns after the clock
+       edge, and no output reached 90 % of the supply within 5 ns, so a trial
+       read 2 ns after the edge failed the run.
+     - low
+     - A trial that has not resolved 4 ns after the edge runs again to 16 ns,
+       and one still unresolved then fails the run.
+     - ``offset_systematic`` at ss_cold in the CI run, and
+       ``tests/sense_latch.test`` case sense_latch-5.7, whose latch never resolves.
