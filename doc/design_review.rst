@@ -291,6 +291,12 @@ test.
        ``powerup_start`` holds the start to 0.1 mV.
        ``benches/powerup_noise.tcl`` steps alike and fails on a start
        above 0.1 mV.
+   * - R2.1b
+     - With the 1 us wait, the falling word line's charge moves cells near
+       balance off their fingerprint at tt and ss_cold, extracted too.
+     - medium
+     - The guide says so and names the long wait.
+     - ``poweroff_changed``, printed in CI.
    * - R3.1
      - Found while sizing the noise. With ngspice's default trapezoidal rule the
        SG13G2 cell at ss_cold, with a +5 mV offset, jumped from Q ahead to the

@@ -140,10 +140,10 @@ The KLayout deck checks the row, not the bare cell, because the bare cell has no
 
 | Device | Model | W a finger (um) | L (um) | Fingers |
 |---|---|---|---|---|
-| input pair, INP and INN | `sky130_fd_pr__nfet_01v8` | 1.0 | 0.5 | 4 each |
-| tail | `sky130_fd_pr__nfet_01v8` | 1.0 | 0.15 | 2 |
-| cross-coupled n pair | `sky130_fd_pr__nfet_01v8` | 1.0 | 0.15 | 2 each |
-| cross-coupled p pair | `sky130_fd_pr__pfet_01v8` | 1.0 | 0.15 | 2 each |
+| input pair, INP and INN | `sky130_fd_pr__nfet_01v8` | 2.0 | 0.3 | 4 each |
+| tail | `sky130_fd_pr__nfet_01v8` | 1.0 | 0.15 | 4 |
+| cross-coupled n pair | `sky130_fd_pr__nfet_01v8` | 2.0 | 0.3 | 2 each |
+| cross-coupled p pair | `sky130_fd_pr__pfet_01v8` | 2.0 | 0.15 | 2 each |
 | reset switches, four | `sky130_fd_pr__pfet_01v8` | 0.42 | 0.15 | 1 each |
 | output inverters, n and p | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` | 0.42 and 0.84 | 0.15 | 1 |
 
@@ -153,7 +153,7 @@ The sizes live in `sizes/sky130_latch.tcl`. The schematic `xschem/sky130/sense_l
 
 To read a pair, hold CLK low while the bit lines precharge and develop their difference, then leave them floating and raise CLK. One output rises within the decision time below and the other stays low. Drop CLK to reset the latch before the next read. The benches release the lines 0.5 ns before a clock edge of 50 ps.
 
-The layout script `layout/sky130/sense_latch.tcl` draws the block with the floor plan that both kits are to share, `layout/common/sense_latch.tcl`, the row helpers of `layout/common/mos_rows.tcl` and `layout/common/latch_rows.tcl`, and the kit's layers and rules in `layout/sky130/latch_geometry.tcl`. The block is its own mirror about its vertical axis with every p net and its n partner exchanged. From the bottom, a substrate tap strip under the VSS rail, the tail, the input pair, the cross-coupled n pair, the reset switches, the cross-coupled p pair and a well tap strip under the VDD rail. The input pair and the cross-coupled p pair are islands of one INP and one INN finger (latch_n and latch_p gates) about a shared tail (VDD) column, the cross-coupled n pair islands of one finger, so all three pairs are interdigitated, ABAB. Every matched row ends in a dummy finger butted to a tap on each side, all its terminals on the tap, and leaves a wider gap on the axis. The gate straps and drain tracks of a pair are twisted: a net runs on one line left of the axis and on the other right of it, and the two cross on the axis, the n net on a jumper. The inverters stand at the ends, OUTP on the left. The block is 15.30 by 16.885 um.
+The layout script `layout/sky130/sense_latch.tcl` draws the block with the floor plan that both kits are to share, `layout/common/sense_latch.tcl`, the row helpers of `layout/common/mos_rows.tcl` and `layout/common/latch_rows.tcl`, and the kit's layers and rules in `layout/sky130/latch_geometry.tcl`. The block is its own mirror about its vertical axis with every p net and its n partner exchanged. From the bottom, a substrate tap strip under the VSS rail, the tail, the input pair, the cross-coupled n pair, the reset switches, the cross-coupled p pair and a well tap strip under the VDD rail. The input pair and the cross-coupled p pair are islands of one INP and one INN finger (latch_n and latch_p gates) about a shared tail (VDD) column, the cross-coupled n pair islands of one finger, so all three pairs are interdigitated, ABAB. Every matched row ends in a dummy finger butted to a tap on each side, all its terminals on the tap, and leaves a wider gap on the axis. The gate straps and drain tracks of a pair are twisted: a net runs on one line left of the axis and on the other right of it, and the two cross on the axis, the n net on a jumper. The inverters stand at the ends, OUTP on the left. The block is 15.80 by 19.795 um, the size in its LEF. The drawn layers reach 0.01 um past each side and 0.055 um below the bottom edge, so the layout's bounding box, the sign-off's area, is 314.03 um2.
 
 The symmetry is what holds the offset without mismatch. The first floor plan, with common-centroid ABBA rows and each pair's straps on opposite sides of its row, gave -9.5 mV on the extracted latch at tt (`doc/design_review.rst`, R11.1). On the mirrored layout, a coupling of CLK to drain_p 0.035 fF above that to drain_n alone moved the offset by 2.1 mV.
 
@@ -161,17 +161,17 @@ The two benches share `benches/latch_bench.spice`: the latch, a load of `load_ff
 
 Both decks step by `benches/latch_step.spice`, gear with a largest step of 1 ps and trtol = 1. The shortest e-folding time of V(latch_p) - V(latch_n) on the extracted latch, with 1 mV planted and steps of 0.1 ps, is 47 ps at ff_hot, 67 ps at tt, 85 and 88 ps at sf_hot and fs_hot and 119 ps at ss_cold, from probe runs outside the project. `tests/sense_latch.test` proves the step by halving on the schematic latch: cases sense_latch-7.1 run `latch_decide` at the five corners at the bench's step and at half the largest step with an eighth of trtol, and no decision changes while the times move by 0.02 % at most. Case sense_latch-7.2 runs the trim search of one mismatch draw (seed 1) at tt both ways, and the offsets, 20.166 and 20.068 mV, agree to the search's 0.1 mV. The two searches differ only in their last trial, which fell within microvolts of the flip. In probe runs, steps of 0.25 and 0.1 ps gave 20.166 mV, as the bench's step does. The same halving on the extracted latch, in probe runs, changed no decision at any corner, moved the decision times by 0.05 % at most, and left the trim search of seed 1 at 34.912 mV with every trial alike.
 
-Figures of the extracted latch from `signoff run signoff/latch_sky130.toml -j 2` on the tree of the change that brought it (its table is `build/signoff/latch_sky130/spec/table.md`). The run, after `make clean` and `make all`, ended SIGNOFF PASS in 3 min 20 s, 6.5 CPU-minutes, and an earlier run of the same layout and benches took 4 min 2 s with the same figures:
+Figures of the extracted latch from `signoff run signoff/latch_sky130.toml -j 2` after `make all` on the tree of the last landing, 0d539f2, whose table is `build/signoff/latch_sky130/spec/table.md`. It ended SIGNOFF PASS in 3 min 21 s, 6.5 CPU-minutes. CI runs the same command without `-j 2`.
 
 | Row | Limit | Worst | Margin | Where |
 |---|---|---|---|---|
 | wrong decisions at 50 mV of either sign | at most 0 | 0 | | every corner |
-| decision time, slower sign (stretch) | at most 300 ps | 455.2 ps, missed | -155.2 ps | ss_cold. tt 305.1 ps, ff_hot 254.7 ps, sf_hot 395.0 ps, fs_hot 437.2 ps |
-| offset sigma over 30 samples (stretch) | at most 8 mV | 14.31 mV, missed | -6.31 mV | tt. Mean 4.14 mV, from -23.2 to 41.3 mV |
-| offset without mismatch (own row) | -2 to 2 mV | -0.44 mV | 1.56 mV | tt, ff_hot and sf_hot. ss_cold -0.15 mV, fs_hot -0.34 mV |
-| area | | 259.52 um2 | | bounding box |
+| decision time, slower sign (stretch) | at most 300 ps | 383.4 ps, missed | -83.4 ps | ss_cold. tt 254.5 ps, ff_hot 216.7 ps, sf_hot 323.8 ps, fs_hot 336.8 ps |
+| offset sigma over 30 samples (stretch) | at most 8 mV | 6.61 mV, met | 1.39 mV | tt. Mean -0.14 mV, from -19.09 to 11.08 mV |
+| offset without mismatch (own row) | -2 to 2 mV | -0.44 mV | 1.56 mV | tt, ff_hot, sf_hot and fs_hot. ss_cold -0.34 mV |
+| area | | 314.03 um2 | | bounding box |
 
-The same run passes drc in the kit's KLayout deck and Magic's full rules, lvs with sizes (15 devices and 7 ports), pex (50.2 fF of wiring), lef, rebuilt and the lock. Both stretch rows miss on the provisional sizes. The decision time also carries the wiring: on the schematic the same sizes decide in 190.3 ps at tt (case sense_latch-7.1). The offset row's own counterpart, `offset_systematic`, is the project's, in `signoff/latch_sky130.toml`, because `offset_sigma` is taken about the mean and does not see an offset that the layout adds to every sample.
+The same run passes drc in the kit's KLayout deck and Magic's full rules, lvs with sizes (15 devices and 7 ports), pex (58.6 fF of wiring), lef, rebuilt and the lock. The decision time misses its stretch limit at ss_cold, sf_hot and fs_hot. The tool's model and its schematic runs leave out the layout's wiring, and the latch guide, `doc/latch.md`, sets them against this run corner by corner. The offset row's own counterpart, `offset_systematic`, is the project's, in `signoff/latch_sky130.toml`, because `offset_sigma` is taken about the mean and does not see an offset that the layout adds to every sample.
 
 ## Build and test
 

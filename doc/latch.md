@@ -138,15 +138,19 @@ Size e is where the gm ratio led the search while the model was being developed.
 
 ## Against the signoff run
 
-This section takes the predicted offset sigma and decision time against the figures of `latch_offset` and `latch_decide` in the signoff run of `signoff/latch_sky130.toml` on the drawn `sense_latch`, once those benches exist. No signoff run of the latch has been made yet, so it holds no figure.
+The signoff run of `signoff/latch_sky130.toml` on the drawn and extracted `sense_latch` measures both figures with the benches `latch_decide` and `latch_offset`. Its figures are in the README's table, section The latch. You find them here as ratios to the tool's figures of the two tables above, the model's and those of its ngspice runs on the schematic.
 
-| Corner | Time, model (ps) | time_ps, signoff | Ratio | Offset, model (mV) | offset_mv sigma, signoff | Ratio |
-|---|---|---|---|---|---|---|
-| tt | 176.5 | | | 6.98 | | |
-| ss_cold | 227.4 | | | 7.92 | | |
-| ff_hot | 158.9 | | | 7.38 | | |
-| sf_hot | 216.7 | | | 7.81 | | |
-| fs_hot | 238.6 | | | 6.84 | | |
+| Corner | Time, model over signoff | Time, ngspice over signoff |
+|---|---|---|
+| tt | 0.693 | 0.686 |
+| ss_cold | 0.593 | 0.667 |
+| ff_hot | 0.733 | 0.681 |
+| sf_hot | 0.669 | 0.675 |
+| fs_hot | 0.708 | 0.712 |
+
+The tool's own schematic runs fall as short as the model does, so the gap lies not in the node equations but between the tool's decide deck and the signoff run. The signoff run carries the 58.6 fF of wiring that its pex finds on the drawn latch, and its bench charges the inputs through switches and raises the clock in 50 ps, where the tool's deck charges them through 1 Mohm and raises the clock in 20 ps. The runs here do not part the two causes. The drawn latch misses the 300 ps stretch limit at ss_cold, sf_hot and fs_hot, where the search aimed at 255 ps.
+
+The signoff run takes the offset sigma at tt alone, over 30 samples. The model's figure at tt is 1.056 times it and the tool's ngspice figure of 40 samples 0.981 times it, both within the sampling spread of about 13 % for 30 samples.
 
 ## Cost
 

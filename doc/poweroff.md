@@ -1,6 +1,6 @@
 # Switching the bitcell off and on
 
-You find here how to switch a `puf_cell` array off so that its next power-up returns the fingerprint, and not the data you wrote before.
+You find here how to switch a `puf_cell` array off so that its next power-up does not depend on the data you wrote before. With the 1 us wait of step 4, some cells power up off their fingerprint. Only the long wait of the table below returns the cold-start fingerprint.
 
 ## The design
 
@@ -25,7 +25,7 @@ When VDD falls, each storage node follows the rail only until its pull-up or pul
 
 The pulse of step 3 removes the written data at once. From then on the power-up no longer depends on what you wrote: the sign-off rows `poweroff_restored` and `poweroff_memory` prove it 1 us after the pulse on the extracted cell at tt, ss_cold and ff_hot.
 
-The falling word line leaves a common charge on both nodes, up to 91 mV below VSS in those rows. It carries no written data, and it moved no sample's power-up away from its first one there. If you want the ramp to start within 1 mV of VSS, as from a cold start, lengthen step 4 to the wait of the table below (8 s at -40 C on slow silicon).
+The falling word line leaves a common charge on both nodes, up to 91 mV below VSS in those rows. It carries no written data, but the next ramp starts from it and not from 0 V, and after a wait of 1 us this moves cells near balance off their fingerprint at tt and ss_cold. If you want the ramp to start within 1 mV of VSS, as from a cold start, lengthen step 4 to the wait of the table below (8 s at -40 C on slow silicon).
 
 ## Results
 
@@ -65,7 +65,7 @@ The deck prints `restored` (1 when each run came back in the state written befor
 
 **Brown-out.** A supply that drops and returns without the sequence brings the written state back when the off time is short, and you cannot tell such a power-up from a true one. Read the fingerprint only after a power-up that your controller sequenced itself.
 
-**Short wait.** With a wait of 1 us, one schematic sample of 30 at ss_cold and one of 20 at tt powered up against their first power-up, a cell close to balance moved by the common charge. No extracted sample of the sign-off rows did. Thermal noise flips such a cell too, so the short wait costs reliability, not secrecy. Wait as the tables say when you need the cold-start distribution.
+**Short wait.** With a wait of 1 us, cells near balance power up off their first power-up at tt and ss_cold. This holds on the extracted cell and on the extracted 8x8 tile, not only in the schematic runs of the table, where one sample of 30 at ss_cold and one of 20 at tt moved. The committed deck on the extracted cell with 64 mismatch samples, `signoff sim signoff/puf_sky130.toml poweroff --corner tt --samples 64` and the same at ss_cold, moved 5 samples at tt and 6 at ss_cold, none among the first 20 that the sign-off rows draw. The sign-off rows `poweroff_restored` and `poweroff_memory` judge the written data only, and `poweroff_changed` is printed, not judged. Wait as the tables say when you need the cold-start distribution.
 
 **Slower silicon than the samples.** The leftover at ss_cold leaks through devices whose current depends exponentially on their threshold. The slowest of 40 samples still held 1.6 mV after 4 s. A tile has more cells than the samples, so its slowest cell may need longer than 8 s.
 
@@ -79,4 +79,6 @@ The deck prints `restored` (1 when each run came back in the state written befor
 
 The sign-off rows simulate the extracted cell with the committed deck and its wait of 1 us. The runs of the tables simulated the schematic netlist of `puf_cell`, one cell, at ss_cold, tt and ff_hot, with ngspice 45, a gmin of 1e-18 S and the kit's mismatch models at the sample counts of the tables. ngspice puts gmin across every junction, and a larger gmin drains the nodes faster than the devices do. With the default of 1e-12 S, the planted cell at ss_cold held less than 0.001 mV on either node after an off time of 10 ms, against 93 mV at 1e-18 S. At 1e-15 S it came back with its fingerprint after 1 s, where it came back with the written state at 1e-18 and 1e-21 S.
 
-Neither simulated the 8x8 tile with its bit line capacitance and neighbours, the skewed corners sf_hot and fs_hot, temperatures between and beyond the three corners, thermal noise, floating bit lines while VDD is off, and any power switch other than an ideal source. Nothing here was measured on silicon.
+The project's benches do not simulate the 8x8 tile through the sequence. Runs of the extracted 8x8 tile outside them, with the 1 us wait, found cells off their first power-up at tt and ss_cold (Short wait), and no deck of those runs is committed.
+
+Neither the sign-off rows nor the runs of the tables simulated the skewed corners sf_hot and fs_hot, temperatures between and beyond the three corners, thermal noise, floating bit lines while VDD is off, and any power switch other than an ideal source. Nothing here was measured on silicon.
