@@ -171,7 +171,7 @@ Figures of the extracted latch from `signoff run signoff/latch_sky130.toml -j 2`
 | offset without mismatch (own row) | -2 to 2 mV | -0.44 mV | 1.56 mV | tt, ff_hot, sf_hot and fs_hot. ss_cold -0.34 mV |
 | area | | 314.03 um2 | | bounding box |
 
-The same run passes drc in the kit's KLayout deck and Magic's full rules, lvs with sizes (15 devices and 7 ports), pex (58.6 fF of wiring), lef, rebuilt and the lock. The decision time misses its stretch limit at ss_cold, sf_hot and fs_hot. The tool's model and its schematic runs leave out the layout's wiring, and the latch guide, `doc/latch.md`, sets them against this run corner by corner. The offset row's own counterpart, `offset_systematic`, is the project's, in `signoff/latch_sky130.toml`, because `offset_sigma` is taken about the mean and does not see an offset that the layout adds to every sample.
+The same run passes drc in the kit's KLayout deck and Magic's full rules, lvs with sizes (15 devices and 7 ports), pex (58.6 fF of wiring), lef, rebuilt and the lock. The decision time misses its stretch limit at ss_cold, sf_hot and fs_hot. The tool's model and its schematic runs leave out the layout's wiring and use a deck of their own, and the latch guide, `doc/latch.md`, sets them against this run corner by corner. The offset row's own counterpart, `offset_systematic`, is the project's, in `signoff/latch_sky130.toml`, because `offset_sigma` is taken about the mean and does not see an offset that the layout adds to every sample.
 
 ## Build and test
 

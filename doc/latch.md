@@ -148,7 +148,7 @@ The signoff run of `signoff/latch_sky130.toml` on the drawn and extracted `sense
 | sf_hot | 0.669 | 0.675 |
 | fs_hot | 0.708 | 0.712 |
 
-The tool's own schematic runs fall as short as the model does, so the gap lies not in the node equations but between the tool's decide deck and the signoff run. The signoff run carries the 58.6 fF of wiring that its pex finds on the drawn latch, and its bench charges the inputs through switches and raises the clock in 50 ps, where the tool's deck charges them through 1 Mohm and raises the clock in 20 ps. The runs here do not part the two causes. The drawn latch misses the 300 ps stretch limit at ss_cold, sf_hot and fs_hot, where the search aimed at 255 ps.
+The tool's own schematic runs fall as short as the model does, so the gap lies not in the node equations but between the tool's decide deck and the signoff run. The signoff run carries the wiring that its pex finds on the drawn latch, and its bench charges the inputs through switches and raises the clock in 50 ps, where the tool's deck charges them through 1 Mohm and raises the clock in 20 ps. The runs here do not part the two causes.
 
 The signoff run takes the offset sigma at tt alone, over 30 samples. The model's figure at tt is 1.056 times it and the tool's ngspice figure of 40 samples 0.981 times it, both within the sampling spread of about 13 % for 30 samples.
 
